@@ -1,0 +1,271 @@
+Design review
+=============
+
+The plan in kindred-cells architecture was reviewed in one round before
+design work began. Three reviewers who had no part in the plan each looked
+for one kind of failure across all of it (ordinary operation, limits and
+mode changes, budgets) and reported failing cases. Each finding was checked,
+by a schematic run where one could settle it, and the plan was fixed. No
+requirement was eased. Findings R13 to R18 cover the primitive
+characterisation rows, which were added after the first round and read
+against the rest of the plan by one reviewer. A second review (issue 7 of
+the tracker) found six more cases by reading the plan, and nothing was
+simulated for it. The findings are given in full in Design review of the
+architecture, and this document tracks what the project does about each one.
+
+In this first release the project holds the ``kindred`` package (parameter
+validation, rule table, row drawer, guard rings and one-row pairs), three
+cells signed off by ``signoff run signoff/primitives.toml``, the ``pair``
+bench with its method test, and the validator and build tests. The cells are
+``guard_ring_ptap``, ``guard_ring_ntap`` and ``diff_pair_interdigitated``.
+The pair cell is nfet_01v8 at 2/0.5 in ``ABBA`` with two-finger units, one
+end dummy on each side and a ptap ring, and it is extracted with
+``parasitics = "rc"``. A case marked "not covered yet" names the test or row
+that will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - The fitted line into a plain 129 Ohm resistor reflects 15 %, which
+       moves the 90 degree point from near 491 MHz to 554.3 MHz. One lossy
+       line across the pair also left the far-end common mode undefined.
+     - Serious
+     - The 509 ps is read as the phase delay at 500 MHz. The study reports
+       the lock frequency for the matched load, for the plain resistor and
+       for 1/(4 tau) beside the paper's 500 MHz. The line is two
+       single-ended halves with the termination split to ``vcm_in``. The
+       stretch row on lock frequency is dropped.
+     - Not covered yet. The line-fit test (closed form against ngspice AC,
+       both terminations) and the ``line`` bench will cover it.
+   * - R2
+     - At a 1.15 V common mode the tail node sits at 0.18 to 0.26 V, below
+       the tail mirror's saturation voltage at tt, ss cold and ff hot, so
+       the tail current follows the input common mode instead of ``ibias``.
+     - Serious
+     - The sizing script sets ``vcm_in`` (1.3 V in the trial). It budgets
+       with gate-source voltages at the real source-bulk voltages, subtracts
+       the input-1 peak and keeps 50 mV on the tail mirror at ss, -10 C and
+       1.62 V.
+     - Not covered yet. A sizing test against an op-point run at ss, -10 C
+       and 1.62 V, and the ``gain`` row at every corner.
+   * - R3
+     - The bench methods needed 325 to 560 transients, about 27 to 47
+       minutes of benches on 2 cores, and CI would have passed 60 minutes
+       before the faults ran.
+     - Serious
+     - One zero search of 3 to 5 transients, a ``mismatch`` bench that
+       finds only the zero, the supply shift at tt only and the drift at one
+       corner per process. That gives 225 to 305 transients, about 45
+       minutes of CI on 2 cores.
+     - Not covered yet. The first extracted run of the block is timed, and
+       its logged durations are checked against 60 minutes on 2 cores.
+   * - R4
+     - A search bracket of 85 to 95 degrees misses the
+       ``halved_quad_device`` zero at 99.2 degrees, the uncompensated zeros
+       and about 1.5 % of mismatch samples. The fault would end as a bench
+       error, and one stray sample would void the mismatch row.
+     - Serious
+     - Three points at 60, 90 and 120 degrees, a sinusoid fit and two secant
+       steps, with a failure outside 30 to 150 degrees. The ``phase`` bench
+       then errors out and the ``mismatch`` bench prints ``in_window = 0``
+       for that sample.
+     - Not covered yet. A bench-method test with a known zero at 99 degrees
+       and one with no crossing, and the ``halved_quad_device`` fault.
+   * - R5
+     - At the planning point (mean 91.9, sigma 1.42 degrees) 7 % of samples
+       fall outside 86 to 94 degrees, so a 40-sample run holds 38 inside
+       only about half the time.
+     - Serious
+     - Size for \|mean - 90\| + 2.1 sigma of at most 4 degrees after
+       extraction, aiming at a mean within 0.5 degree and a sigma of at most
+       1.2 degrees. The gate resistor is tuned at 1.62 V as well as 1.8 V.
+     - Not covered yet. The ``mc_yield`` row, and ``make mc500`` for the
+       sigma.
+   * - R6
+     - Halving a quad device through its sizes unbalances the group, so the
+       validator or the layout check stops it before ``spec:zero_phase`` is
+       judged.
+     - Serious
+     - The fault patches the drawing code and the schematic line, not the
+       sizes. The layout check stays out of the build target.
+     - Not covered yet. The ``halved_quad_device`` fault in
+       ``signoff/gilbert_pd.toml``.
+   * - R7
+     - With groups defined by device letters only, ``ABBA`` with one end
+       dummy removed still mirrors every A and B shape, so only the dummy
+       count fails and not the symmetry line.
+     - Serious
+     - Symmetry covers every shape inside the group's ring, dummies
+       included.
+     - Not covered yet. The ``dropped_dummy`` fault and a layout-check case
+       with one dummy removed.
+   * - R8
+     - A block ring or a neighbouring group's ring stops the flood fill, so
+       a pair whose own ring is removed still passes.
+     - Moderate
+     - Only the group's own ring counts, within 2 um of its outermost dummy.
+     - Not covered yet. The ``removed_ring`` fault on the block and a
+       layout-check case with the own ring removed inside a larger ring.
+   * - R9
+     - With one-finger units ``ABBA`` ends in A's drain, so a dummy tied to
+       the source becomes an extra device for LVS. In ``ABCD DCBA`` a pair-a
+       unit beside a pair-b unit shorts ``ns_a`` to ``ns_b``.
+     - Moderate
+     - Dummies are tied to the net of the region they share. The validator
+       refuses neighbours that share no net. The cross-quad keeps one pair a
+       row.
+     - In part. ``tests/validator.test`` holds the forbidden neighbour case,
+       and LVS covers the two-finger pair ``diff_pair_interdigitated``. LVS
+       of a one-finger pair cell comes with the next issue.
+   * - R10
+     - By hand, the quad's gm and the gate resistor fall with temperature at
+       different rates, so the two delays could part by 1.9 to 2.4 degrees
+       over -10 to 85 C. The planning schematic gave at most 0.37 degree per
+       process.
+     - Moderate, not reproduced
+     - The sizing script estimates both temperature terms, and the ``drift``
+       bench on the extracted netlist decides.
+     - Not covered yet. The ``zero_phase_drift`` row.
+   * - R11
+     - Every corner sits at 1.8 V, which suggested that the mismatch row ran
+       there. The row's ``at`` sets ``vdd = 1.62``, and a trial showed that
+       ``signoff`` runs the samples at that supply.
+     - No fault
+     - The plan states the supply of the row.
+     - Nothing to test. The ``mc_yield`` row carries ``vdd = 1.62``.
+   * - R12
+     - The locked pending list seemed to allow only new ``tool:`` rows. It
+       holds ``kindred:miss:*``, which may be narrowed, and a trial showed
+       that ``signoff lock`` accepts ``kindred:miss:NAME``.
+     - No fault
+     - The plan states how the row is narrowed.
+     - Nothing to test. ``signoff/pending`` holds ``kindred:miss:*``.
+   * - R13
+     - In ``ABBA`` with two-finger units each end source region feeds one A
+       finger through the same 185 Ohm contacts as an inner one. That gives
+       about 94 uV of offset (250 uV with the strap fed from one end)
+       against the 50 uV limit. A 1:2 two-finger mirror misses by about
+       0.2 % the same way, and the mirror check passes both.
+     - Serious
+     - Contact cuts in a region are proportional to the fingers it feeds.
+       The limit stays.
+     - The ``pair_offset`` row on ``diff_pair_interdigitated``. The mirror
+       part is not covered yet and will be covered by the ``mirror_error``
+       row.
+   * - R14
+     - The cascode stage's output and reference devices have different
+       source and drain nets, so any centroid pattern puts two nets on one
+       shared region and the validator refuses the cell.
+     - Serious
+     - Units whose facing regions carry different nets go on separate
+       diffusion islands, mirrored about the axis.
+     - Not covered yet. LVS of ``mirror_cascode``.
+   * - R15
+     - With capacitance-only extraction the resistor row reads 0.000 %
+       whatever the straps are, even with a 900 Ohm local-interconnect strap
+       on one resistor only.
+     - Serious
+     - The resistor test cell is extracted with wire resistance, with one
+       transistor added if Magic's resistance extraction fails without one.
+     - Not covered yet. The ``resistor_error`` row and a planted strap in
+       the resistor bench-method test.
+   * - R16
+     - With 10 Ohm in one source and the body on ``vss``, the true offset is
+       21 to 25 % above current times resistance, so a correct bench fails a
+       10 % window.
+     - Moderate
+     - The hand value takes (1 + gmb/gm) from the operating point.
+     - ``tests/pair_bench.test``, with 10 Ohm in A's source and in B's
+       source. The mirror, quad and resistor method tests come with their
+       benches.
+   * - R17
+     - ``signoff`` flags a figure far below a lone maximum as a possible
+       missing unit prefix, and an exactly symmetric cell can print a solver
+       residue in that band.
+     - Moderate
+     - ``as_printed = ["offset_uv"]`` on the pair and quad benches.
+     - The ``as_printed`` entry of the ``pair`` bench and the
+       ``pair_offset`` row. The quad part comes with the ``quad`` bench and
+       the ``quad_offset`` row.
+   * - R18
+     - With the drains joined and the gates crossed as in the block, the
+       quad's differential drain current does not depend on the input, so
+       the search finds no zero.
+     - Moderate
+     - The quad test cell brings out one drain pin per device and one
+       source pin per pair.
+     - Not covered yet. The ``quad_offset`` row.
+
+Second review
+-------------
+
+All six cases hold for the plan. Two of them were already answered in part.
+The resistor cell is extracted with ``"rc"`` under kindred-cells
+architecture, section Primitive characterisation, and the issue that builds
+the ``pair`` bench asks for the offset magnitude. Where the part is not
+built yet, its rule is written into the description of that part, and the
+part stays on ``signoff/pending`` until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - State
+   * - 1
+     - The benches could drive input 1 at full swing, though the line
+       delivers it 4.38 dB lower.
+     - In the ``phase``, ``mismatch``, ``drift`` and ``supply`` benches
+       input 2 has 0.3 V differential amplitude and input 1 has 0.181 V.
+     - Not built yet (``kindred:block:gilbert_pd``).
+   * - 2
+     - A negative offset or ratio error of any size passes a row that sets
+       only a maximum.
+     - All four matching figures are magnitudes, the largest where a cell
+       has several, and every bench method is tested with the imbalance on
+       either side.
+     - Fixed for the ``pair`` bench, which prints the magnitude and whose
+       method test ``tests/pair_bench.test`` puts the imbalance on either
+       side. Not built yet for the ``mirror``, ``quad`` and ``resistor``
+       benches.
+   * - 3
+     - Nothing runs the layout check on the real layouts, so only the
+       planted faults would ever exercise it.
+     - ``make test`` runs the layout check after the build on every built
+       cell that declares ``groups`` and fails on any failed or missing
+       line. The check stays out of the build target.
+     - Not built yet (``kindred:check:layout``).
+   * - 4
+     - The sign-off rule that keeps cells without transistors at
+       capacitance only would also catch the resistor cell.
+     - Every resistor cell is extracted with ``"rc"``, with one transistor
+       added if Magic's resistance extraction fails.
+     - Not built yet (``kindred:primitive:resistor_array``).
+   * - 5
+     - If the ``cin`` bench drives one input alone, the quad's source node
+       follows it by about half, so only about half of Cgs is counted.
+     - ``cin`` drives both inputs of a port in antiphase with the other port
+       AC-grounded, and divides each input's current by that input's own
+       voltage.
+     - Not built yet (``kindred:block:gilbert_pd``).
+   * - 6
+     - In a two-row ``AB BA`` pair the A and B diagonals are wired across
+       the group's centre. The mirror maps the A wire onto the B wire, so
+       one layer shorts the nets and two layers fail the symmetry check.
+     - For patterns whose mirror swaps devices, wiring is checked by a 180
+       degree rotation about the group's centre with every net landing on
+       itself. The mirror check stays for the device shapes.
+     - Not built yet (``kindred:primitive:diff_pair_centroid``,
+       ``kindred:check:layout``).

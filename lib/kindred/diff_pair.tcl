@@ -1,0 +1,29 @@
+# Differential pair, interdigitated in one row
+
+proc kindred::diff_pair_defaults {} {
+    return {kit sky130A device nfet_01v8 w 1.0 l 0.5 fingers 2 multiplier 2
+        dummies 1 pattern {ABBA} guard ptap groups {pair {A B}}}
+}
+
+proc kindred::diff_pair_check {params} {
+    set info [dict get $params info]
+    if {[dict get $info kind] ne "mos"} {
+        fail device "a differential pair needs a transistor, not [dict get $params device]"
+    }
+    if {[dict get $params primitive] ne "diff_pair"} {
+        fail primitive "'[dict get $params primitive]' given to diff_pair"
+    }
+    if {[dict get $params letters] ne {A B}} {
+        fail pattern "a pair uses exactly the devices A and B, not [dict get $params letters]"
+    }
+    if {[llength [dict get $params rows]] != 1} {
+        fail pattern "only one-row patterns are drawn so far"
+    }
+    return $params
+}
+
+proc kindred::diff_pair {params} {
+    set params [validate $params [diff_pair_defaults]]
+    set params [diff_pair_check $params]
+    return [draw_cell $params]
+}

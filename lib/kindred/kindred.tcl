@@ -1,0 +1,11 @@
+# Matched SKY130 layout primitives for Magic
+
+namespace eval kindred {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules params row guard diff_pair guard_ring} {
+    source [file join $kindred::home $part.tcl]
+}
+
+package provide kindred 0.1

@@ -1,0 +1,346 @@
+# Cell parameters: key table, dict files and validation
+
+namespace eval kindred {
+    variable keys {name primitive device kit w l fingers multiplier dummies pattern guard pins groups}
+    variable kit_name sky130A
+
+    # device table: polarity, Magic layers, model, minimum and maximum sizes in nm
+    variable devices [dict create \
+        nfet_01v8 {kind mos polarity n gate nfet diff ndiff dcont ndc \
+            model sky130_fd_pr__nfet_01v8 wmin 420 lmin 150 wmax 100000 lmax 20000} \
+        nfet_01v8_lvt {kind mos polarity n gate nfetlvt diff ndiff dcont ndc \
+            model sky130_fd_pr__nfet_01v8_lvt wmin 420 lmin 150 wmax 100000 lmax 20000} \
+        pfet_01v8 {kind mos polarity p gate pfet diff pdiff dcont pdc \
+            model sky130_fd_pr__pfet_01v8 wmin 420 lmin 150 wmax 100000 lmax 20000} \
+        res_xhigh_po {kind res model sky130_fd_pr__res_xhigh_po \
+            widths {350 690 1410 2850 5730} lmin 500 lmax 100000} \
+    ]
+    variable terminals {d g s b}
+}
+
+proc kindred::fail {key message} {
+    return -code error -errorcode [list KINDRED $key] "$key: $message"
+}
+
+# Read a cell dict file: Tcl dict text, lines starting with # are comments.
+proc kindred::read_cell {path} {
+    if {![file isfile $path]} {
+        fail file "cell dict $path not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {llength $body} count]} {
+        fail file "cell dict $path is not a Tcl list ($count)"
+    }
+    if {$count % 2} {
+        fail file "cell dict $path has an odd number of words"
+    }
+    set params [dict create]
+    foreach {key value} $body {
+        if {[dict exists $params $key]} {
+            fail $key "given twice in $path"
+        }
+        dict set params $key $value
+    }
+    return $params
+}
+
+proc kindred::to_nm {key value} {
+    if {![string is double -strict $value]} {
+        fail $key "'$value' is not a number"
+    }
+    set nm [expr {$value * 1000.0}]
+    set rounded [expr {round($nm)}]
+    if {abs($nm - $rounded) > 1e-6 || $rounded % [rule grid] != 0} {
+        fail $key "$value um is off the [rule grid] nm grid"
+    }
+    return $rounded
+}
+
+proc kindred::check_integer {params key low high} {
+    set value [dict get $params $key]
+    if {![string is integer -strict $value]} {
+        fail $key "'$value' is not an integer"
+    }
+    if {$value < $low || $value > $high} {
+        fail $key "$value is outside $low to $high"
+    }
+}
+
+proc kindred::is_net {name} {
+    return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]
+}
+
+# Parse the pattern into rows of letters.
+proc kindred::pattern_rows {pattern} {
+    if {[catch {llength $pattern} count] || $count == 0} {
+        fail pattern "'$pattern' is not a list of rows"
+    }
+    set rows {}
+    foreach row $pattern {
+        if {![regexp {^[A-Z]+$} $row]} {
+            fail pattern "row '$row' must be upper-case device letters"
+        }
+        lappend rows [split $row {}]
+    }
+    return $rows
+}
+
+# Every device's unit centroid must lie on the pattern's centre.
+proc kindred::check_centroid {rows} {
+    set count [llength $rows]
+    set sums [dict create]
+    for {set y 0} {$y < $count} {incr y} {
+        set row [lindex $rows $y]
+        set width [llength $row]
+        for {set x 0} {$x < $width} {incr x} {
+            set letter [lindex $row $x]
+            set dx [expr {$x - ($width - 1) / 2.0}]
+            set dy [expr {$y - ($count - 1) / 2.0}]
+            if {![dict exists $sums $letter]} {dict set sums $letter {0 0 0}}
+            lassign [dict get $sums $letter] sx sy n
+            dict set sums $letter [list [expr {$sx + $dx}] [expr {$sy + $dy}] [incr n]]
+        }
+    }
+    dict for {letter sum} $sums {
+        lassign $sum sx sy n
+        if {abs($sx / $n) > 1e-9 || abs($sy / $n) > 1e-9} {
+            fail pattern "device $letter has its centroid at ([format %g [expr {$sx / $n}]],\
+                [format %g [expr {$sy / $n}]]) units from the centre, not common-centroid"
+        }
+    }
+    return [lsort [dict keys $sums]]
+}
+
+# Net of one terminal of one device letter.
+proc kindred::net_of {pins letter terminal} {
+    if {[dict exists $pins $letter.$terminal]} {
+        return [dict get $pins $letter.$terminal]
+    }
+    if {[dict exists $pins $terminal]} {
+        return [dict get $pins $terminal]
+    }
+    fail pins "no net for $letter.$terminal"
+}
+
+proc kindred::check_pins {pins letters} {
+    variable terminals
+    if {[catch {dict size $pins}]} {
+        fail pins "'$pins' is not a dict"
+    }
+    dict for {key net} $pins {
+        if {[regexp {^([A-Z])\.([a-z]+)$} $key -> letter terminal]} {
+            if {$letter ni $letters} {
+                fail pins "$key names device $letter, which the pattern does not use"
+            }
+        } elseif {[regexp {^[a-z]+$} $key]} {
+            set terminal $key
+        } else {
+            fail pins "'$key' is neither a terminal nor LETTER.terminal"
+        }
+        if {$terminal ni $terminals} {
+            fail pins "'$key' has unknown terminal $terminal (one of $terminals)"
+        }
+        if {![is_net $net]} {
+            fail pins "'$net' for $key is not a net name"
+        }
+    }
+    foreach letter $letters {
+        foreach terminal $terminals {
+            net_of $pins $letter $terminal
+        }
+    }
+}
+
+# Lay one row of units out as alternating diffusion regions and gate fingers.
+# Returns a dict: regions (net of each region), sides (up for source nets,
+# down for drain nets), fingers (one dict per finger), feeds (active fingers
+# next to each region). End dummies take the net of the region they share on
+# all three terminals, so that LVS drops them.
+proc kindred::plan_row {row fingers pins dummies} {
+    set count [llength $row]
+    set order [plan_units $row $fingers $pins 0 {}]
+    if {$order eq "fail"} {
+        fail pattern "units of row [join $row {}] would share a diffusion region\
+            without sharing its net"
+    }
+    set regions {}
+    set sides {}
+    set gates {}
+    for {set i 0} {$i < $count} {incr i} {
+        set letter [lindex $row $i]
+        set first [lindex $order $i]
+        set units [unit_regions $letter $first $fingers $pins]
+        set other [expr {$first eq "s" ? "d" : "s"}]
+        set start [expr {$i == 0 ? 0 : 1}]
+        for {set k $start} {$k <= $fingers} {incr k} {
+            lappend regions [lindex $units $k]
+            lappend sides [expr {($k % 2 ? $other : $first) eq "s" ? "up" : "down"}]
+        }
+        for {set f 0} {$f < $fingers} {incr f} {
+            lappend gates [dict create kind device letter $letter unit $i \
+                net [net_of $pins $letter g]]
+        }
+    }
+    set left [lindex $regions 0]
+    set right [lindex $regions end]
+    set left_side [lindex $sides 0]
+    set right_side [lindex $sides end]
+    for {set k 0} {$k < $dummies} {incr k} {
+        set regions [linsert $regions 0 $left]
+        lappend regions $right
+        set sides [linsert $sides 0 $left_side]
+        lappend sides $right_side
+        set gates [linsert $gates 0 [dict create kind dummy letter {} unit -1 net $left]]
+        lappend gates [dict create kind dummy letter {} unit -1 net $right]
+    }
+    set feeds {}
+    set total [llength $gates]
+    for {set r 0} {$r <= $total} {incr r} {
+        set n 0
+        if {$r > 0 && [dict get [lindex $gates [expr {$r - 1}]] kind] eq "device"} {incr n}
+        if {$r < $total && [dict get [lindex $gates $r] kind] eq "device"} {incr n}
+        lappend feeds $n
+    }
+    return [dict create regions $regions sides $sides fingers $gates feeds $feeds]
+}
+
+proc kindred::unit_regions {letter first fingers pins} {
+    set other [expr {$first eq "s" ? "d" : "s"}]
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [net_of $pins $letter [expr {$k % 2 ? $other : $first}]]
+    }
+    return $nets
+}
+
+# Choose source-first or drain-first for every unit so that neighbours share
+# only regions of one net. Depth-first, source-first tried before drain-first.
+# Returns the list of choices, or {fail} when no order fits.
+proc kindred::plan_units {row fingers pins index previous} {
+    if {$index == [llength $row]} {
+        return {}
+    }
+    set letter [lindex $row $index]
+    foreach first {s d} {
+        set nets [unit_regions $letter $first $fingers $pins]
+        if {$index > 0 && [lindex $nets 0] ne $previous} continue
+        set rest [plan_units $row $fingers $pins [expr {$index + 1}] [lindex $nets end]]
+        if {$rest ne "fail"} {
+            return [linsert $rest 0 $first]
+        }
+    }
+    return fail
+}
+
+# Merge over defaults and check every key. Returns the merged dict with
+# derived values: wn and ln (nm), rows, letters, plans.
+proc kindred::validate {params defaults {kit ""}} {
+    variable keys
+    variable devices
+    variable kit_name
+    if {[catch {dict size $params}]} {
+        fail file "parameters are not a dict"
+    }
+    dict for {key value} $params {
+        if {$key ni $keys} {
+            fail $key "unknown key (known: $keys)"
+        }
+    }
+    set params [dict merge $defaults $params]
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            fail $key "missing"
+        }
+    }
+    if {$kit eq ""} {set kit [dict get $params kit]}
+    if {[dict get $params kit] ne $kit_name || $kit ne $kit_name} {
+        fail kit "kit '[dict get $params kit]' is not $kit_name"
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $params name]]} {
+        fail name "'[dict get $params name]' is not a cell name"
+    }
+    set device [dict get $params device]
+    if {![dict exists $devices $device]} {
+        fail device "'$device' is not one of [dict keys $devices]"
+    }
+    set info [dict get $devices $device]
+    set wn [to_nm w [dict get $params w]]
+    set ln [to_nm l [dict get $params l]]
+    if {[dict get $info kind] eq "mos"} {
+        if {$wn < [dict get $info wmin] || $wn > [dict get $info wmax]} {
+            fail w "[dict get $params w] um is outside [expr {[dict get $info wmin] / 1000.0}]\
+                to [expr {[dict get $info wmax] / 1000.0}] um for $device"
+        }
+    } elseif {$wn ni [dict get $info widths]} {
+        fail w "[dict get $params w] um is not a width of $device"
+    }
+    if {$ln < [dict get $info lmin] || $ln > [dict get $info lmax]} {
+        fail l "[dict get $params l] um is outside [expr {[dict get $info lmin] / 1000.0}]\
+            to [expr {[dict get $info lmax] / 1000.0}] um for $device"
+    }
+    check_integer $params fingers 1 64
+    check_integer $params multiplier 1 32
+    check_integer $params dummies 0 4
+    set guard [dict get $params guard]
+    if {$guard ni {ptap ntap none}} {
+        fail guard "'$guard' is not ptap, ntap or none"
+    }
+    if {[dict get $info kind] eq "mos"} {
+        set polarity [dict get $info polarity]
+        if {$polarity eq "n" && $guard eq "ntap"} {
+            fail guard "an ntap ring cannot tie the body of $device"
+        }
+        if {$polarity eq "p" && $guard ne "ntap"} {
+            fail guard "$device needs an ntap ring in its n-well"
+        }
+    }
+    set rows [pattern_rows [dict get $params pattern]]
+    set letters [check_centroid $rows]
+    foreach letter $letters {
+        set units 0
+        foreach row $rows {
+            incr units [llength [lsearch -all $row $letter]]
+        }
+        if {$units != [dict get $params multiplier]} {
+            fail multiplier "device $letter has $units units in the pattern,\
+                not [dict get $params multiplier]"
+        }
+    }
+    set pins [dict get $params pins]
+    check_pins $pins $letters
+    set groups [dict get $params groups]
+    if {[catch {dict size $groups}]} {
+        fail groups "'$groups' is not a dict"
+    }
+    dict for {group members} $groups {
+        if {![is_net $group]} {
+            fail groups "'$group' is not a group name"
+        }
+        foreach letter $members {
+            if {$letter ni $letters} {
+                fail groups "group $group names device $letter, which the pattern does not use"
+            }
+        }
+    }
+    set plans {}
+    if {[dict get $info kind] eq "mos"} {
+        foreach row $rows {
+            lappend plans [plan_row $row [dict get $params fingers] $pins \
+                [dict get $params dummies]]
+        }
+    }
+    dict set params wn $wn
+    dict set params ln $ln
+    dict set params rows $rows
+    dict set params letters $letters
+    dict set params plans $plans
+    dict set params info $info
+    return $params
+}

@@ -1,0 +1,291 @@
+# Transistor rows: one shared diffusion strip, poly fingers, contacts, local
+# interconnect, metal1 strips and metal2 buses. All numbers are nanometres.
+
+namespace eval kindred {
+    variable extent {}
+}
+
+# Paint one rectangle and grow the drawn extent.
+proc kindred::paint_rect {layer x0 y0 x1 y1} {
+    variable extent
+    foreach v {x0 y0 x1 y1} {
+        if {[set $v] % [rule grid]} {
+            error "kindred: $layer edge [set $v] nm is off the grid"
+        }
+    }
+    box values [expr {$x0 / 5}]i [expr {$y0 / 5}]i [expr {$x1 / 5}]i [expr {$y1 / 5}]i
+    paint $layer
+    if {$extent eq ""} {
+        set extent [list $x0 $y0 $x1 $y1]
+    } else {
+        lassign $extent a b c d
+        set extent [list [expr {min($a, $x0)}] [expr {min($b, $y0)}] \
+            [expr {max($c, $x1)}] [expr {max($d, $y1)}]]
+    }
+}
+
+proc kindred::on_grid {value} {
+    set grid [rule grid]
+    return [expr {int(round(double($value) / $grid)) * $grid}]
+}
+
+# Label a port on a rectangle of a metal layer.
+proc kindred::port_label {name layer x0 y0 x1 y1} {
+    box values [expr {$x0 / 5}]i [expr {$y0 / 5}]i [expr {$x1 / 5}]i [expr {$y1 / 5}]i
+    label $name c $layer
+    port make
+}
+
+# Contact cuts for a region that feeds n fingers. Inner regions feed two
+# fingers and get an even count, so that an end region gets exactly half.
+proc kindred::region_cuts {wn feeds {widest 2}} {
+    set pitch [expr {[rule contact] + [rule contact_space]}]
+    set most [expr {([on_grid $wn] - 2 * [rule diff_cont_vert] + [rule contact_space]) / $pitch}]
+    if {$most < 1} {set most 1}
+    set full [expr {$most >= 2 ? $most - $most % 2 : 1}]
+    if {$feeds >= 2 || $widest < 2} {return $full}
+    return [expr {max(1, $full / 2)}]
+}
+
+proc kindred::mcon_cuts {cuts full} {
+    set pitch [expr {[rule mcon] + [rule mcon_space]}]
+    set height [expr {(2 * $full - 1) * [rule contact]}]
+    set most [expr {($height + [rule mcon_space]) / $pitch}]
+    if {$most < 1} {set most 1}
+    set even [expr {$most >= 2 ? $most - $most % 2 : 1}]
+    if {$cuts == $full} {return $even}
+    return [expr {max(1, $even / 2)}]
+}
+
+# Geometry of one row: x of every region and finger.
+proc kindred::row_geometry {plan ln} {
+    set rw [rule region_width]
+    set regions {}
+    set fingers {}
+    set count [llength [dict get $plan fingers]]
+    for {set r 0} {$r <= $count} {incr r} {
+        set x0 [expr {$r * ($rw + $ln)}]
+        lappend regions [list $x0 [expr {$x0 + $rw}]]
+        if {$r < $count} {
+            lappend fingers [list [expr {$x0 + $rw}] [expr {$x0 + $rw + $ln}]]
+        }
+    }
+    return [dict create regions $regions fingers $fingers \
+        width [expr {($count + 1) * $rw + $count * $ln}]]
+}
+
+# Group neighbouring fingers into gate bars: consecutive fingers of one unit,
+# or the dummies at one end.
+proc kindred::finger_groups {plan} {
+    set groups {}
+    set current {}
+    set key ""
+    set index 0
+    foreach finger [dict get $plan fingers] {
+        set this [list [dict get $finger kind] [dict get $finger unit] [dict get $finger net]]
+        if {[dict get $finger kind] eq "dummy"} {
+            lappend this [expr {$index < [llength [dict get $plan fingers]] / 2 ? "left" : "right"}]
+        }
+        if {$this ne $key && $current ne ""} {
+            lappend groups [list $key $current]
+            set current {}
+        }
+        set key $this
+        lappend current $index
+        incr index
+    }
+    lappend groups [list $key $current]
+    return $groups
+}
+
+# Poly bar with a poly contact at its centre, centred at height yc.
+proc kindred::gate_bar {fx0 fx1 yc} {
+    set half_pad [expr {[rule contact] / 2 + [rule pc_poly_side]}]
+    set half_bar [expr {[rule contact] / 2 + [rule pc_poly_enclosure]}]
+    set xc [on_grid [expr {($fx0 + $fx1) / 2.0}]]
+    set x0 [expr {min($fx0, $xc - $half_pad)}]
+    set x1 [expr {max($fx1, $xc + $half_pad)}]
+    paint_rect poly $x0 [expr {$yc - $half_bar}] $x1 [expr {$yc + $half_bar}]
+    set c [expr {[rule contact] / 2}]
+    paint_rect pc [expr {$xc - $c}] [expr {$yc - $c}] [expr {$xc + $c}] [expr {$yc + $c}]
+    set e [rule li_cont_enclosure]
+    paint_rect li [expr {$xc - $c - $e}] [expr {$yc - $c}] [expr {$xc + $c + $e}] [expr {$yc + $c}]
+    return $xc
+}
+
+# mcon with a metal1 pad around it, centred at (xc, yc).
+proc kindred::mcon_pad {xc yc} {
+    set c [expr {[rule mcon] / 2}]
+    paint_rect mcon [expr {$xc - $c}] [expr {$yc - $c}] [expr {$xc + $c}] [expr {$yc + $c}]
+    set e [rule m1_mcon_end]
+    paint_rect m1 [expr {$xc - $c - $e}] [expr {$yc - $c - $e}] [expr {$xc + $c + $e}] [expr {$yc + $c + $e}]
+}
+
+# via1 with metal1 and metal2 landings, centred at (xc, yc).
+proc kindred::via1_pad {xc yc} {
+    set v [expr {[rule via1] / 2}]
+    set e [rule m_via1_end]
+    paint_rect m1 [expr {$xc - $v - $e}] [expr {$yc - $v - $e}] [expr {$xc + $v + $e}] [expr {$yc + $v + $e}]
+    paint_rect m2 [expr {$xc - $v - $e}] [expr {$yc - $v - $e}] [expr {$xc + $v + $e}] [expr {$yc + $v + $e}]
+    paint_rect via1 [expr {$xc - $v}] [expr {$yc - $v}] [expr {$xc + $v}] [expr {$yc + $v}]
+}
+
+# Draw one row with its origin at (0, y0). Returns a dict of what the ring
+# and the ports need: nets with their bus rectangles, gate pads and the
+# dummy-tie ends.
+proc kindred::draw_row {params plan y0} {
+    set info [dict get $params info]
+    set wn [dict get $params wn]
+    set ln [dict get $params ln]
+    set geometry [row_geometry $plan $ln]
+    set regions [dict get $plan regions]
+    set sides [dict get $plan sides]
+    set feeds [dict get $plan feeds]
+    set fingers [dict get $plan fingers]
+    set width [dict get $geometry width]
+    set top [expr {$y0 + $wn}]
+
+    # diffusion and fingers
+    paint_rect [dict get $info diff] 0 $y0 $width $top
+    set endcap [rule poly_endcap]
+    set index 0
+    foreach finger $fingers span [dict get $geometry fingers] {
+        lassign $span fx0 fx1
+        paint_rect poly $fx0 [expr {$y0 - $endcap}] $fx1 [expr {$top + $endcap}]
+        paint_rect [dict get $info gate] $fx0 $y0 $fx1 $top
+        incr index
+    }
+
+    # region contacts, local interconnect, mcon and metal1 strips
+    set full [region_cuts $wn 2]
+    set yc [on_grid [expr {$y0 + $wn / 2.0}]]
+    set strips {}
+    foreach net $regions side $sides feed $feeds span [dict get $geometry regions] {
+        lassign $span rx0 rx1
+        set xc [expr {($rx0 + $rx1) / 2}]
+        set cuts [region_cuts $wn $feed [tcl::mathfunc::max {*}$feeds]]
+        set ch [expr {(2 * $cuts - 1) * [rule contact]}]
+        set cy0 [on_grid [expr {$yc - $ch / 2.0}]]
+        set cy1 [expr {$cy0 + $ch}]
+        set c [expr {[rule contact] / 2}]
+        paint_rect [dict get $info dcont] [expr {$xc - $c}] $cy0 [expr {$xc + $c}] $cy1
+        set e [rule li_cont_enclosure]
+        paint_rect li [expr {$xc - $c}] [expr {$cy0 - $e}] [expr {$xc + $c}] [expr {$cy1 + $e}]
+        set mcuts [mcon_cuts $cuts $full]
+        set mh [expr {$mcuts * [rule mcon] + ($mcuts - 1) * [rule mcon_space]}]
+        set my0 [on_grid [expr {$yc - $mh / 2.0}]]
+        set my1 [expr {$my0 + $mh}]
+        paint_rect mcon [expr {$xc - $c}] $my0 [expr {$xc + $c}] $my1
+        lappend strips [list $net $side $xc $my0 $my1]
+    }
+
+    # gate nets on top, one level each, bars over each unit
+    set pc_pitch [expr {2 * ([rule contact] / 2 + [rule pc_poly_enclosure]) + [rule poly_space]}]
+    set levels {}
+    foreach group [finger_groups $plan] {
+        lassign $group key members
+        lassign $key kind unit net
+        if {$kind eq "device" && $net ni $levels} {lappend levels $net}
+    }
+    set gate_y {}
+    set level 0
+    foreach net $levels {
+        dict set gate_y $net [expr {$top + [rule pc_center] + $level * $pc_pitch}]
+        incr level
+    }
+    set half_bar [expr {[rule contact] / 2 + [rule pc_poly_enclosure]}]
+    set pcs {}
+    foreach group [finger_groups $plan] {
+        lassign $group key members
+        lassign $key kind unit net end
+        set fx0 [lindex [dict get $geometry fingers] [lindex $members 0] 0]
+        set fx1 [lindex [dict get $geometry fingers] [lindex $members end] 1]
+        if {$kind eq "device"} {
+            set gy [dict get $gate_y $net]
+            foreach member $members {
+                lassign [lindex [dict get $geometry fingers] $member] a b
+                paint_rect poly $a $top $b [expr {$gy + $half_bar}]
+            }
+            set xc [gate_bar $fx0 $fx1 $gy]
+            dict lappend pcs $net $xc
+        } else {
+            set gy [expr {$y0 - [rule pc_center]}]
+            foreach member $members {
+                lassign [lindex [dict get $geometry fingers] $member] a b
+                paint_rect poly $a [expr {$gy + $half_bar}] $b $y0
+            }
+            set xc [gate_bar $fx0 $fx1 $gy]
+            # tie the dummy gate to the outer region it shares
+            set outer [expr {$end eq "left" ? 0 : [llength $regions] - 1}]
+            lassign [lindex [dict get $geometry regions] $outer] rx0 rx1
+            set c [expr {[rule contact] / 2}]
+            set rc [expr {($rx0 + $rx1) / 2}]
+            set lx0 [expr {min($rc - $c, $xc)}]
+            set lx1 [expr {max($rc + $c, $xc)}]
+            paint_rect li $lx0 [expr {$gy - $c}] $lx1 [expr {$gy + $c}]
+            paint_rect li [expr {$rc - $c}] [expr {$gy - $c}] [expr {$rc + $c}] $yc
+        }
+    }
+
+    # gate li buses run past both row ends to a metal1 pad at each end
+    set pad_x [expr {[rule li_space] + [rule contact] / 2 + [rule m1_mcon_end] + 100}]
+    set gates {}
+    set c [expr {[rule contact] / 2}]
+    foreach net $levels {
+        set gy [dict get $gate_y $net]
+        set left [expr {-$pad_x}]
+        set right [expr {$width + $pad_x}]
+        paint_rect li [expr {$left - $c}] [expr {$gy - $c}] [expr {$right + $c}] [expr {$gy + $c}]
+        mcon_pad $left $gy
+        mcon_pad $right $gy
+        set e [expr {$c + [rule m1_mcon_end]}]
+        dict set gates $net [list \
+            [list [expr {$left - $e}] [expr {$gy - $e}] [expr {$left + $e}] [expr {$gy + $e}]] \
+            [list [expr {$right - $e}] [expr {$gy - $e}] [expr {$right + $e}] [expr {$gy + $e}]]]
+    }
+
+    # source-side nets go up, drain-side nets down, each to its metal2 bus
+    set gate_top [expr {$top + [rule pc_center] + max(0, [llength $levels] - 1) * $pc_pitch + $half_bar}]
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set up_base [expr {$gate_top + [rule m1_space] + [rule contact] + $landing}]
+    set down_base [expr {$y0 - [rule pc_center] - $half_bar - [rule m1_space] - $landing}]
+    set tracks {}
+    set buses {}
+    foreach strip $strips {
+        lassign $strip net side
+        if {![dict exists $tracks $net]} {
+            set used [llength [lsearch -all -index 1 [dict values $tracks] $side]]
+            if {$side eq "up"} {
+                set ty [expr {$up_base + $used * [rule bus_pitch]}]
+            } else {
+                set ty [expr {$down_base - $used * [rule bus_pitch]}]
+            }
+            dict set tracks $net [list $ty $side]
+        }
+    }
+    set e [rule m1_mcon_side]
+    set m [rule m1_mcon_end]
+    foreach strip $strips {
+        lassign $strip net side xc my0 my1
+        set ty [lindex [dict get $tracks $net] 0]
+        if {$side eq "up"} {
+            paint_rect m1 [expr {$xc - $c - $e}] [expr {$my0 - $m}] [expr {$xc + $c + $e}] $ty
+        } else {
+            paint_rect m1 [expr {$xc - $c - $e}] $ty [expr {$xc + $c + $e}] [expr {$my1 + $m}]
+        }
+        via1_pad $xc $ty
+        dict lappend buses $net $xc
+    }
+    set bus_rects {}
+    dict for {net xs} $buses {
+        set ty [lindex [dict get $tracks $net] 0]
+        set x0 [expr {min([tcl::mathfunc::min {*}$xs], $width / 2 - $landing) - $landing}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $width / 2 + $landing) + $landing}]
+        set x0 [on_grid $x0]
+        set x1 [on_grid $x1]
+        set rect [list $x0 [expr {$ty - $landing}] $x1 [expr {$ty + $landing}]]
+        paint_rect m2 {*}$rect
+        dict set bus_rects $net $rect
+    }
+    return [dict create width $width buses $bus_rects gates $gates]
+}

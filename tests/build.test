@@ -1,0 +1,58 @@
+# Magic batch entry on bad cell dicts: refused, key named, nothing written
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]
+
+# Runs tools/build.tcl on one dict into a fresh directory. Returns whether
+# the exit code was non-zero, whether the output names the key, and the
+# names left in the directory.
+proc build {cell key} {
+    set out [exec mktemp -d]
+    set status [catch {
+        exec env KINDRED_CELL=$cell KINDRED_OUT=$out \
+            magic -dnull -noconsole -rcfile $::magicrc \
+            [file join $::root tools build.tcl] </dev/null 2>@1
+    } output options]
+    set left [lsearch -all -inline -not -regexp \
+        [glob -nocomplain -tails -directory $out .* *] {^\.\.?$}]
+    file delete -force $out
+
+    if {$status == 0} {
+        set code 0
+    } else {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            return [list $errorcode $output]
+        }
+        set code [lindex $errorcode 2]
+    }
+    set named [expr {[string first "kindred: $key: " $output] >= 0}]
+    return [list [expr {$code != 0}] $named [lsort $left]]
+}
+
+test build-magic {magic is on PATH} -body {
+    expr {[auto_execok magic] ne ""}
+} -result 1
+
+test build-unknown-key {a dict with an unknown key} -body {
+    build [file join $cases unknown_key.tcl] spacing
+} -result {1 1 {}}
+
+test build-nokit {a dict for the kit nokit} -body {
+    build [file join $cases kit_nokit.tcl] kit
+} -result {1 1 {}}
+
+test build-missing {a dict file that does not exist} -body {
+    build [file join $cases no_such_cell.tcl] file
+} -result {1 1 {}}
+
+test build-garbled {a dict file with an unbalanced brace} -body {
+    build [file join $cases garbled_brace.tcl] file
+} -result {1 1 {}}
+
+cleanupTests

@@ -1,0 +1,149 @@
+# Cell parameter validation, without Magic
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require kindred
+
+set cases [file join $root tests cases]
+set base [kindred::read_cell [file join $root cells diff_pair_interdigitated.tcl]]
+
+# Returns ok, the key of a refusal, or the raw error when it is not a
+# KINDRED error whose message starts with its key.
+proc verdict {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return ok
+    }
+    set code [dict get $options -errorcode]
+    lassign $code domain key
+    if {$domain eq "KINDRED" && [string match "$key: *" $message]} {
+        return $key
+    }
+    return [list $code $message]
+}
+
+proc changed {changes {primitive diff_pair}} {
+    set params [dict merge $::base $changes]
+    verdict {
+        kindred::${primitive}_check \
+            [kindred::validate $params [kindred::${primitive}_defaults]]
+    }
+}
+
+test validator-base {the interdigitated pair cell is accepted} -body {
+    changed {}
+} -result ok
+
+# Bad value for every key
+foreach {case changes key} {
+    name        {name 2pair}                      name
+    primitive   {primitive mirror}                primitive
+    device      {device nmos}                     device
+    resistor    {device res_xhigh_po w 0.69 l 1}  device
+    kit         {kit nokit}                       kit
+    w           {w wide}                          w
+    l           {l long}                          l
+    fingers     {fingers 1.5}                     fingers
+    multiplier  {multiplier two}                  multiplier
+    dummies     {dummies one}                     dummies
+    pattern     {pattern abba}                    pattern
+    guard       {guard nwell}                     guard
+    pins        {pins A.d}                        pins
+    groups      {groups pair}                     groups
+    unknown     {spacing 0.5}                     spacing
+} {
+    test validator-bad-$case "refused: $changes" -body [list changed $changes] -result $key
+}
+
+# Limits, each just past and at the limit
+set pfet {device pfet_01v8 guard ntap
+    pins {A.d outp A.g inp B.d outn B.g inn s tail b vdd}}
+set single {primitive guard_ring multiplier 1 pattern A pins {A.d d A.g g A.s s b vss} groups {}}
+set wide [string repeat ABBA 16]
+
+foreach {case changes primitive result} [list \
+    w-min-nfet_01v8         {w 0.415}                          diff_pair w \
+    w-at-min-nfet_01v8      {w 0.42}                           diff_pair ok \
+    w-min-nfet_01v8_lvt     {device nfet_01v8_lvt w 0.415}     diff_pair w \
+    w-at-min-nfet_01v8_lvt  {device nfet_01v8_lvt w 0.42}      diff_pair ok \
+    w-min-pfet_01v8         [dict merge $pfet {w 0.415}]       diff_pair w \
+    w-at-min-pfet_01v8      [dict merge $pfet {w 0.42}]        diff_pair ok \
+    w-max                   {w 100.005}                        diff_pair w \
+    w-at-max                {w 100}                            diff_pair ok \
+    l-min                   {l 0.145}                          diff_pair l \
+    l-at-min                {l 0.15}                           diff_pair ok \
+    l-max                   {l 20.005}                         diff_pair l \
+    l-at-max                {l 20}                             diff_pair ok \
+    fingers-min             {fingers 0}                        diff_pair fingers \
+    fingers-at-min          {fingers 1}                        diff_pair ok \
+    fingers-max             {fingers 65}                       diff_pair fingers \
+    fingers-at-max          {fingers 64}                       diff_pair ok \
+    multiplier-min          [dict merge $single {multiplier 0}] guard_ring multiplier \
+    multiplier-at-min       $single                            guard_ring ok \
+    multiplier-max          [list multiplier 33 pattern $wide] diff_pair multiplier \
+    multiplier-at-max       [list multiplier 32 pattern $wide] diff_pair ok \
+    dummies-min             {dummies -1}                       diff_pair dummies \
+    dummies-at-min          {dummies 0}                        diff_pair ok \
+    dummies-max             {dummies 5}                        diff_pair dummies \
+    dummies-at-max          {dummies 4}                        diff_pair ok \
+] {
+    test validator-$case "$primitive with $changes" \
+        -body [list changed $changes $primitive] -result $result
+}
+
+# Layout rules
+test validator-off-grid {a width off the 5 nm grid} -body {
+    changed {w 2.002}
+} -result w
+
+test validator-nokit-argument {the kit passed to validate must be sky130A} -body {
+    verdict {kindred::validate $::base [kindred::diff_pair_defaults] nokit}
+} -result kit
+
+test validator-not-centroid {ABAB puts the centroids one pitch apart} -body {
+    changed {pattern ABAB}
+} -result pattern
+
+test validator-centroid {ABBAABBA with four units a device} -body {
+    changed {pattern ABBAABBA multiplier 4}
+} -result ok
+
+test validator-neighbour-nets {A and B with separate sources cannot share a region} -body {
+    changed {pins {A.d outp A.g inp A.s sa B.d outn B.g inn B.s sb b vss}}
+} -result pattern
+
+test validator-unused-pin {pins names C, which ABBA does not use} -body {
+    changed {pins {A.d outp A.g inp B.d outn B.g inn C.d outc s tail b vss}}
+} -result pins
+
+test validator-ntap-nfet {an ntap ring cannot tie an nfet body} -body {
+    changed {guard ntap}
+} -result guard
+
+test validator-ptap-pfet {a pfet needs an ntap ring} -body {
+    changed [dict merge $pfet {guard ptap}]
+} -result guard
+
+# Dict files
+test validator-file-missing {a cell dict that does not exist} -body {
+    verdict {kindred::read_cell [file join $::cases no_such_cell.tcl]}
+} -result file
+
+test validator-file-brace {a cell dict with an unbalanced brace} -body {
+    verdict {kindred::read_cell [file join $::cases garbled_brace.tcl]}
+} -result file
+
+test validator-file-odd {a cell dict with an odd word count} -body {
+    verdict {kindred::read_cell [file join $::cases garbled_odd.tcl]}
+} -result file
+
+test validator-file-nokit {the nokit dict file reads but is refused} -body {
+    verdict {
+        kindred::validate [kindred::read_cell [file join $::cases kit_nokit.tcl]] \
+            [kindred::diff_pair_defaults]
+    }
+} -result kit
+
+cleanupTests
