@@ -74,15 +74,16 @@ proc kindred::row_geometry {plan ln} {
         width [expr {($count + 1) * $rw + $count * $ln}]]
 }
 
-# Group neighbouring fingers into gate bars: consecutive fingers of one unit,
-# or the dummies at one end.
+# Group neighbouring fingers into gate bars: consecutive fingers on one gate
+# net, or the dummies at one end. Bars of two neighbouring units on one net
+# would sit closer than the poly spacing, so they merge.
 proc kindred::finger_groups {plan} {
     set groups {}
     set current {}
     set key ""
     set index 0
     foreach finger [dict get $plan fingers] {
-        set this [list [dict get $finger kind] [dict get $finger unit] [dict get $finger net]]
+        set this [list [dict get $finger kind] [dict get $finger net]]
         if {[dict get $finger kind] eq "dummy"} {
             lappend this [expr {$index < [llength [dict get $plan fingers]] / 2 ? "left" : "right"}]
         }
@@ -121,11 +122,13 @@ proc kindred::mcon_pad {xc yc} {
     paint_rect m1 [expr {$xc - $c - $e}] [expr {$yc - $c - $e}] [expr {$xc + $c + $e}] [expr {$yc + $c + $e}]
 }
 
-# via1 with metal1 and metal2 landings, centred at (xc, yc).
+# via1 with metal1 and metal2 landings, centred at (xc, yc). The metal1
+# landing takes its end enclosure vertically only, so that landings on
+# neighbouring strips keep their spacing at the shortest gate length.
 proc kindred::via1_pad {xc yc} {
     set v [expr {[rule via1] / 2}]
     set e [rule m_via1_end]
-    paint_rect m1 [expr {$xc - $v - $e}] [expr {$yc - $v - $e}] [expr {$xc + $v + $e}] [expr {$yc + $v + $e}]
+    paint_rect m1 [expr {$xc - $v}] [expr {$yc - $v - $e}] [expr {$xc + $v}] [expr {$yc + $v + $e}]
     paint_rect m2 [expr {$xc - $v - $e}] [expr {$yc - $v - $e}] [expr {$xc + $v + $e}] [expr {$yc + $v + $e}]
     paint_rect via1 [expr {$xc - $v}] [expr {$yc - $v}] [expr {$xc + $v}] [expr {$yc + $v}]
 }
@@ -179,12 +182,12 @@ proc kindred::draw_row {params plan y0} {
         lappend strips [list $net $side $xc $my0 $my1]
     }
 
-    # gate nets on top, one level each, bars over each unit
+    # gate nets on top, one level each
     set pc_pitch [expr {2 * ([rule contact] / 2 + [rule pc_poly_enclosure]) + [rule poly_space]}]
     set levels {}
     foreach group [finger_groups $plan] {
         lassign $group key members
-        lassign $key kind unit net
+        lassign $key kind net
         if {$kind eq "device" && $net ni $levels} {lappend levels $net}
     }
     set gate_y {}
@@ -197,7 +200,7 @@ proc kindred::draw_row {params plan y0} {
     set pcs {}
     foreach group [finger_groups $plan] {
         lassign $group key members
-        lassign $key kind unit net end
+        lassign $key kind net end
         set fx0 [lindex [dict get $geometry fingers] [lindex $members 0] 0]
         set fx1 [lindex [dict get $geometry fingers] [lindex $members end] 1]
         if {$kind eq "device"} {

@@ -1,0 +1,40 @@
+# kindred-cells
+
+kindred-cells is a library of matched layout primitives for the SKY130 1.8 V devices, written in Magic Tcl, and the analog blocks built from them. Each cell is a Tcl dict under `cells/` beside a hand-written SPICE schematic. The package `kindred` (in `lib/kindred/`) validates the dict and draws the cell in Magic: transistor rows on one shared diffusion with end dummies, contact cuts in proportion to the fingers a region feeds, and closed guard rings. The first block planned is the Gilbert-cell phase detector of a transmission-line-referenced oscillator, whose zero-output phase sets the oscillator's frequency.
+
+The cells drawn so far are the two guard-ring test cells and the interdigitated differential pair. `doc/library.rst` explains how a dict becomes a layout, and `doc/design_review.rst` tracks the findings of the plan's review.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 with the sky130A kit under `$PDK_ROOT` | drawing, GDS |
+| ngspice | the benches and their method tests |
+| netgen, KLayout | run by `signoff` for LVS and DRC |
+| `signoff` | the project's sign-off: DRC on the kit's Magic and KLayout decks, LVS, extraction, the specification rows on the extracted netlists, and the lock on the specification |
+| tclsh 8.6 with tcltest, GNU make | the build and the own tests |
+
+`signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason.
+
+## Commands
+
+On a fresh machine with the tools above:
+
+```
+make          # draw every cell into build/ and sign off
+make test     # the own tests, then the same build and sign-off
+```
+
+`make test` ends with the sign-off's verdict line. `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `lib/kindred/` | the Tcl package: parameters, rules, row drawer, rings, primitives |
+| `cells/` | one dict and one schematic a cell |
+| `tools/build.tcl` | batch entry that turns a dict into `build/mag/NAME.mag` and `build/gds/NAME.gds` |
+| `benches/primitives/` | ngspice decks that `signoff` runs on the extracted cells |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest files run by `tests/all.tcl`, inputs in `tests/cases/` |
+| `doc/` | library guide and the design review table |
