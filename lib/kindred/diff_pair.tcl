@@ -22,8 +22,12 @@ proc kindred::diff_pair_check {params} {
     return $params
 }
 
+proc kindred::diff_pair_draw {params} {
+    return [draw_cell $params]
+}
+
 proc kindred::diff_pair {params} {
     set params [validate $params [diff_pair_defaults]]
     set params [diff_pair_check $params]
-    return [draw_cell $params]
+    return [diff_pair_draw $params]
 }

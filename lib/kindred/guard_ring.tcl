@@ -20,8 +20,12 @@ proc kindred::guard_ring_check {params} {
     return $params
 }
 
+proc kindred::guard_ring_draw {params} {
+    return [draw_cell $params]
+}
+
 proc kindred::guard_ring {params} {
     set params [validate $params [guard_ring_defaults]]
     set params [guard_ring_check $params]
-    return [draw_cell $params]
+    return [guard_ring_draw $params]
 }

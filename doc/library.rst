@@ -1,0 +1,452 @@
+Cell library
+============
+
+Every cell in kindred-cells starts as a small Tcl dict in ``cells/`` and is
+drawn by the ``kindred`` package inside Magic. The package reads the dict,
+merges it over the primitive's defaults, validates it and plans each row of
+transistors as one shared diffusion strip. It then draws the row, its
+contacts and wiring, a guard ring and the ports. The SPICE file beside the
+dict is the schematic that LVS holds the layout to. In this release the
+package draws one-row differential pairs (``kindred::diff_pair``) and the
+ring test cells (``kindred::guard_ring``). This document follows the
+``diff_pair_interdigitated`` cell from its dict to its layout.
+
+The dict for that cell is::
+
+   name       diff_pair_interdigitated
+   primitive  diff_pair
+   device     nfet_01v8
+   w          2.0
+   l          0.5
+   fingers    2
+   multiplier 2
+   dummies    1
+   pattern    {ABBA}
+   guard      ptap
+   pins       {A.d outp A.g inp B.d outn B.g inn s tail b vss}
+   groups     {pair {A B}}
+
+A cell file is plain Tcl dict text, and lines starting with ``#`` are
+comments. All lengths are in micrometres and must lie on the 5 nm grid.
+Inside the drawing code every length is in nanometres and is converted to
+Magic's internal unit (5 nm with the kit's ``magscale 1 2``) only when a
+rectangle is painted.
+
+
+Cell dict
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Key
+     - Meaning
+     - Allowed values
+   * - ``name``
+     - cell name, also the name of the ``.mag`` and GDS files
+     - a letter, then letters, digits or ``_``
+   * - ``primitive``
+     - the proc that draws the cell
+     - ``diff_pair`` or ``guard_ring``
+   * - ``device``
+     - device of every finger
+     - ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``res_xhigh_po``
+   * - ``kit``
+     - process kit
+     - ``sky130A``
+   * - ``w``, ``l``
+     - finger width and length in um
+     - transistors 0.42 to 100 um wide and 0.15 to 20 um long
+   * - ``fingers``
+     - gate fingers in one unit
+     - 1 to 64
+   * - ``multiplier``
+     - units of each device in the pattern
+     - 1 to 32
+   * - ``dummies``
+     - dummy fingers at each end of every row
+     - 0 to 4
+   * - ``pattern``
+     - rows of device letters, one letter a unit, left to right
+     - upper-case letters, common-centroid
+   * - ``guard``
+     - tap ring around the cell
+     - ``ptap``, ``ntap`` or ``none``
+   * - ``pins``
+     - net of each terminal (``d``, ``g``, ``s``, ``b``)
+     - bare terminal for every device, ``A.d`` for one device
+   * - ``groups``
+     - matched groups for the layout check, each a list of device letters
+     - dict of group name to letters
+
+A key in ``pins`` such as ``s tail`` applies to every device, and a key with
+a letter (``A.d outp``) overrides it for that device. Every terminal of every
+letter in the pattern must end up with a net. The device table also holds
+``res_xhigh_po`` (widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, length 0.5 to
+100 um), but neither primitive of this release accepts a resistor.
+
+The defaults are merged under the cell's own keys. ``name``, ``primitive``
+and ``pins`` have no default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Key
+     - ``diff_pair``
+     - ``guard_ring``
+   * - ``kit``
+     - ``sky130A``
+     - ``sky130A``
+   * - ``device``
+     - ``nfet_01v8``
+     - none
+   * - ``w``, ``l``
+     - 1.0, 0.5
+     - none
+   * - ``fingers``
+     - 2
+     - 1
+   * - ``multiplier``
+     - 2
+     - 1
+   * - ``dummies``
+     - 1
+     - 0
+   * - ``pattern``
+     - ``{ABBA}``
+     - ``{A}``
+   * - ``guard``
+     - ``ptap``
+     - none
+   * - ``groups``
+     - ``{pair {A B}}``
+     - ``{}``
+
+Validation
+~~~~~~~~~~
+
+The whole dict is validated before anything is drawn. The first fault
+stops the primitive with an error whose message starts with the key at fault
+(Tcl error code ``KINDRED key``), and no cell, directory or file is written.
+The table gives what is refused, with the message the current code prints
+for one example of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Refused
+     - Example message
+   * - unknown key, or a key missing after the defaults are merged
+     - ``pins: missing``
+   * - a key given twice, a missing file, a file that is not a dict
+     - ``file: cell dict cells/x.tcl not found``
+   * - kit other than sky130A
+     - ``kit: kit 'nokit' is not sky130A``
+   * - bad cell name, unknown device
+     - ``device: 'x' is not one of nfet_01v8 ...``
+   * - width or length not a number, off the grid or out of range
+     - ``w: 1.003 um is off the 5 nm grid``
+   * - ``fingers``, ``multiplier`` or ``dummies`` not an integer in range
+     - ``fingers: '2.5' is not an integer``
+   * - a ring that cannot tie the body (ntap around an nfet, no ntap around
+       a pfet)
+     - ``guard: an ntap ring cannot tie the body of nfet_01v8``
+   * - a pattern whose device centroids are off its centre
+     - ``pattern: device A has its centroid at (-0.5, 0) units from the
+       centre, not common-centroid``
+   * - a device with more or fewer units than ``multiplier``
+     - ``multiplier: device A has 2 units in the pattern, not 3``
+   * - a ``pins`` or ``groups`` entry for a letter the pattern does not use,
+       an unknown terminal, a bad net name, a terminal left without a net
+     - ``pins: C.d names device C, which the pattern does not use``
+   * - neighbouring units that would share a region without sharing its net
+     - ``pattern: units of row ABBA would share a diffusion region without
+       sharing its net`` (A and B with separate sources)
+
+Each primitive adds its own checks after the common ones. ``diff_pair``
+needs a transistor, exactly the letters A and B and a one-row pattern.
+``guard_ring`` needs a transistor, one row and a ring other than ``none``.
+Both refuse a dict whose ``primitive`` names the other one.
+
+
+Row planning
+------------
+
+A unit of F fingers covers F + 1 diffusion regions, alternately source and
+drain. It can be placed source-first (``s d s`` for two fingers) or
+drain-first (``d s d``). Neighbouring units share the region between them,
+so the two facing regions must carry the same net (Design review of the
+architecture, R9). The planner walks the row from the left and tries
+source-first before drain-first for each unit, going back when a later unit
+cannot fit. If no choice fits, the pattern is refused. Every region is then
+marked for routing up if it is a source of its unit and down if it is a
+drain.
+
+In ``ABBA`` with two-finger units every unit is placed source-first, so A is
+``tail outp tail`` and B is ``tail outn tail``, and the common source falls
+between every pair of units. One dummy at each end adds one region on each
+side. Reading the plan from the cell dict needs no Magic::
+
+   $ tclsh
+   % lappend auto_path lib; package require kindred
+   % set cell [kindred::validate [kindred::read_cell cells/diff_pair_interdigitated.tcl] \
+         [kindred::diff_pair_defaults]]
+   % dict get [lindex [dict get $cell plans] 0] regions
+   tail tail outp tail outn tail outn tail outp tail tail
+
+With the fingers between them (D for a dummy) the row is::
+
+   tail D tail A outp A tail B outn B tail B outn B tail A outp A tail D tail
+
+With one-finger units the planner places A drain-first, then B source-first,
+B drain-first and A source-first. The row becomes
+``outp outp tail outn tail outp outp``, so the two B units share their drain
+``outn`` and the row ends in A's drain.
+
+
+Contacts
+--------
+
+Every region gets one column of diffusion contacts (licon) under a local
+interconnect strip, and one column of mcon on top. The number of cuts is
+proportional to the device fingers the region feeds (Design review of the
+architecture, R13). A region between two device fingers gets the largest
+even count of licon cuts that fits in W at 0.34 um pitch with 0.06 um
+enclosure. A region that feeds one finger or none gets half of it. The mcon
+count is the largest even count that fits along a full licon column at
+0.36 um pitch, halved in the same way. Keeping the inner count even is what
+makes the end count exactly half, so at W = 1 um an inner region gets two
+licon cuts although three would fit.
+
+Without the halving, the end source regions of an ``ABBA`` row, which feed
+one A finger each, would carry half the current of an inner region through
+the same contact resistance and give A a source resistance of its own. A row
+in which no region feeds two fingers (a single one-finger unit, as in the
+ring test cells) keeps the full count in every region.
+
+For the example at W = 2 um the counts are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 20 18 18
+
+   * - Region
+     - Net
+     - Routed
+     - Device fingers fed
+     - licon cuts
+     - mcon cuts
+   * - 0
+     - tail
+     - up
+     - 0
+     - 3
+     - 2
+   * - 1
+     - tail
+     - up
+     - 1
+     - 3
+     - 2
+   * - 2
+     - outp
+     - down
+     - 2
+     - 6
+     - 4
+   * - 3
+     - tail
+     - up
+     - 2
+     - 6
+     - 4
+   * - 4
+     - outn
+     - down
+     - 2
+     - 6
+     - 4
+   * - 5
+     - tail
+     - up
+     - 2
+     - 6
+     - 4
+   * - 6
+     - outn
+     - down
+     - 2
+     - 6
+     - 4
+   * - 7
+     - tail
+     - up
+     - 2
+     - 6
+     - 4
+   * - 8
+     - outp
+     - down
+     - 2
+     - 6
+     - 4
+   * - 9
+     - tail
+     - up
+     - 1
+     - 3
+     - 2
+   * - 10
+     - tail
+     - up
+     - 0
+     - 3
+     - 2
+
+Regions 0 and 10 are the outer regions of the dummies.
+
+
+End dummies
+-----------
+
+The ``dummies`` fingers at each end of a row, and the extra region outside
+each of them, take the net of the row's end region. The dummy gates of one
+end are joined by a poly bar centred 0.32 um below the row, and a local interconnect strap
+runs from the bar's poly contact to the outer region's strip. Drain, gate
+and source of a dummy are therefore all on the net of the region it shares
+with the row (``tail`` in the example), LVS drops it, and the schematic
+carries no dummies. With one-finger ``ABBA`` units the dummies sit on
+``outp``.
+
+Note that this departs from kindred-cells architecture, section Drawing,
+which ties the dummy gate to the row's rail. On the first run of
+``signoff run signoff/primitives.toml --only drc,lvs,pex`` the sign-off LVS
+kept a dummy whose gate sat on the rail as a device, so the gate now follows
+the region's net.
+
+
+Routing and ports
+-----------------
+
+Gate nets run on local interconnect buses above the row, one level per gate
+net. The first level is centred 0.32 um above the diffusion and each
+further level is one poly contact pitch (0.54 um) higher, in the order the gate nets first
+appear from the left (``inp`` below ``inn`` in the example). The fingers of
+each unit extend up to their net's level and are joined there by a poly bar
+across the unit, with a poly contact at the bar's centre. Each bus runs past
+both ends of the row to an mcon and a metal1 pad.
+
+Every source or drain region's mcon column is covered by a metal1 strip.
+Strips of source regions run up and strips of drain regions run down, each
+to its net's track, where a via1 lands on a metal2 bus. A bus spans every
+strip of its net and at least the centre of the row. The first track on
+each side sits clear of the gate buses or the dummy bars, and each further
+net on that side is one bus pitch (0.6 um) further out. Because the gate
+buses are local interconnect, the metal1 strips cross them freely. In the
+example ``tail`` has the one track above the gate buses, and ``outp`` and
+``outn`` have two tracks below the row, ``outp`` nearer to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Port
+     - Layer
+     - Placed on
+   * - source and drain nets (``tail``, ``outp``, ``outn``)
+     - metal2
+     - the net's bus
+   * - gate nets (``inp``, ``inn``)
+     - metal1
+     - the pad at the left end of the net's bus (the right pad is the same
+       net)
+   * - body (``vss``)
+     - metal1
+     - the lower side of the ring, named by the ``b`` pin of the first
+       device
+
+A cell with ``guard none`` has no body port.
+
+
+Guard rings
+-----------
+
+The ring encloses everything drawn for the row with 0.4 um of clearance, so
+that the implants of ring and row stay apart. It is a closed ring 0.41 um
+wide (a 0.17 um contact with 0.12 um of tap enclosure on each side), with
+tap diffusion, local interconnect and metal1 over all four sides. The
+contact and mcon strips of the lower and upper sides run the full length of
+the ring. Those of the left and right sides stop short of the corners by one
+cut spacing plus the enclosure, so that the cut arrays of the sides keep
+their spacing to those of the lower and upper sides.
+
+A ``ptap`` ring ties the substrate of nfet rows. An ``ntap`` ring is drawn
+with an n-well that covers the ring and everything inside it and reaches
+0.18 um beyond the ring's outer edge, so the pfet row sits in the well that
+the ring ties.
+
+
+Building
+--------
+
+``make cells`` builds every ``cells/*.tcl`` into ``build/mag/NAME.mag`` and
+``build/gds/NAME.gds``, with one Magic run per cell. A cell is rebuilt when
+its dict, any file of ``lib/kindred`` or ``tools/build.tcl`` changes. The
+output of each run goes to ``build/NAME.build.log``, and make prints its
+last line (``kindred: wrote NAME``). One cell is built by hand with::
+
+   KINDRED_CELL=cells/diff_pair_interdigitated.tcl KINDRED_OUT=build \
+       magic -dnull -noconsole \
+       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/build.tcl
+
+``KINDRED_OUT`` defaults to ``build``. The batch script picks the primitive
+from the dict's ``primitive`` key. On any error it prints
+``kindred: KEY: message`` to standard error, writes nothing and exits with
+status 1, and make then prints the whole log and stops.
+
+
+Test cells
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 11 9 12 9 11 12
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Fingers a unit
+     - Units a device
+     - Pattern
+     - Ring
+     - Ports
+   * - ``guard_ring_ptap``
+     - nfet_01v8
+     - 1.0 / 0.15
+     - 1
+     - 1
+     - ``A``
+     - ptap on ``vss``
+     - d g s vss
+   * - ``guard_ring_ntap``
+     - pfet_01v8
+     - 1.0 / 0.15
+     - 1
+     - 1
+     - ``A``
+     - ntap on ``vdd``, in the n-well
+     - d g s vdd
+   * - ``diff_pair_interdigitated``
+     - nfet_01v8
+     - 2.0 / 0.5
+     - 2
+     - 2
+     - ``ABBA``, one dummy each end
+     - ptap on ``vss``
+     - outp outn inp inn tail vss
+
+The ring cells have no dummies. Their source is on a metal2 bus above the
+row and their drain on one below it, like any other row.

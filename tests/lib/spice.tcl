@@ -1,0 +1,132 @@
+# Deck assembly and batch ngspice runs for the bench method tests
+
+namespace eval spice {}
+
+proc spice::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc spice::library {corner} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "no model library at $path"
+    }
+    return ".lib $path $corner"
+}
+
+# Everything after the title line
+proc spice::body {path} {
+    set text [read_text $path]
+    set end [string first \n $text]
+    if {$end < 0 || [string trim [string range $text $end end]] eq ""} {
+        error "$path has no body"
+    }
+    return [string range $text [expr {$end + 1}] end]
+}
+
+# Swaps a body's control block for another, for operating-point runs
+proc spice::replace_control {body control} {
+    set pattern {(?n)^\.control$(?:.|\n)*^\.endc$}
+    if {[regsub $pattern $body [string map {\\ \\\\ & \\&} $control] result] != 1} {
+        error "no control block to replace"
+    }
+    return $result
+}
+
+proc spice::deck {title schematic body {corner tt} {vdd 1.8}} {
+    return [join [list \
+        "* $title" \
+        [library $corner] \
+        ".temp 27" \
+        ".param vdd=$vdd" \
+        [read_text $schematic] \
+        $body] \n]
+}
+
+# Starts ngspice on a deck in its own folder and returns a job for finish.
+# Jobs run concurrently, because loading the model library takes most of
+# each run.
+proc spice::start {folder deck} {
+    if {[catch {
+        file mkdir $folder
+        write_text [file join $folder run.sp] $deck
+        write_text [file join $folder .spiceinit] "set num_threads=1\n"
+        set here [pwd]
+        cd $folder
+        try {
+            set channel [open |[list ngspice -b run.sp 2>@1] r]
+        } finally {
+            cd $here
+        }
+    } message]} {
+        return [dict create folder $folder error $message]
+    }
+    return [dict create folder $folder channel $channel]
+}
+
+# Waits for a job and returns its exit status and log
+proc spice::finish {job} {
+    if {[dict exists $job error]} {
+        return [dict create status -1 log [dict get $job error]]
+    }
+    set channel [dict get $job channel]
+    set log [read $channel]
+    set status 0
+    try {
+        close $channel
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } on error {message} {
+        set status -1
+        append log \n $message
+    }
+    write_text [file join [dict get $job folder] run.log] $log
+    return [dict create status $status log $log]
+}
+
+proc spice::run {folder deck} {
+    return [finish [start $folder $deck]]
+}
+
+# Every value printed as "name = number"
+proc spice::values {log name} {
+    set values {}
+    regsub -all {[][{}()*+?.\\^$|]} $name {\\&} quoted
+    set pattern "^\\s*$quoted\\s*=\\s*(\\S+)\\s*$"
+    foreach line [split $log \n] {
+        if {[regexp $pattern $line -> value]} {
+            if {![string is double -strict $value] || ![regexp {^[-+.0-9eE]+$} $value]} {
+                error "unparsed value: $line"
+            }
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# The one figure of a clean run, else an error that quotes the log's errors
+proc spice::figure {result name} {
+    set log [dict get $result log]
+    set errors [lsearch -all -inline -nocase -regexp [split $log \n] {error}]
+    if {[dict get $result status] != 0 || [llength $errors] > 0} {
+        error "ngspice failed (status [dict get $result status]): [join $errors {; }]"
+    }
+    set values [values $log $name]
+    if {[llength $values] != 1} {
+        error "expected one $name, found [llength $values]"
+    }
+    return [lindex $values 0]
+}

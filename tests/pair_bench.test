@@ -1,0 +1,196 @@
+# Method test of the pair offset bench on schematics with a known imbalance
+
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] lib spice.tcl]
+
+namespace eval pair_bench {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable cases [file join $here cases]
+    variable bench [file join $root benches primitives pair.sp]
+    variable jobs [dict create]
+    variable results [dict create]
+    variable source_ohm 10.0
+
+    variable op_control [join {
+        .control
+        {set num_threads=1}
+        op
+        {print @m.xdut1.xa.msky130_fd_pr__nfet_01v8[id] @m.xdut1.xa.msky130_fd_pr__nfet_01v8[gm] @m.xdut1.xa.msky130_fd_pr__nfet_01v8[gmbs]}
+        {print @m.xdut1.xb.msky130_fd_pr__nfet_01v8[id] @m.xdut1.xb.msky130_fd_pr__nfet_01v8[gm] @m.xdut1.xb.msky130_fd_pr__nfet_01v8[gmbs]}
+        .endc
+    } \n]
+}
+
+proc pair_bench::start_all {} {
+    variable root
+    variable cases
+    variable bench
+    variable op_control
+    variable work
+    variable jobs
+
+    set work [exec mktemp -d]
+    set body [spice::body $bench]
+    set op_body [spice::replace_control $body $op_control]
+
+    # Search with no secant step at all, so its residual is the probe's own
+    set cut_body [string map {search_steps=4 search_steps=0} $body]
+    if {$cut_body eq $body} {
+        error "the bench no longer sets search_steps=4"
+    }
+
+    set symmetric [file join $root cells diff_pair_interdigitated.spice]
+    set runs [list \
+        source_a    pair_source_a_10ohm.spice   $body \
+        source_b    pair_source_b_10ohm.spice   $body \
+        op_a        pair_source_a_10ohm.spice   $op_body \
+        op_b        pair_source_b_10ohm.spice   $op_body \
+        symmetric   $symmetric                  $body \
+        wrong_name  pair_wrong_name.spice       $body \
+        unparsed    pair_unparsed.spice         $body \
+        gate_off    pair_gate_off.spice         $body \
+        cut_short   pair_source_a_10ohm.spice   $cut_body \
+        leak_past   pair_tail_leak_past.spice   $body \
+        leak_inside pair_tail_leak_inside.spice $body]
+    foreach {name schematic text} $runs {
+        set schematic [file join $cases $schematic]
+        if {![file readable $schematic]} {
+            error "missing case $schematic"
+        }
+        set deck [spice::deck "pair bench method, $name" $schematic $text]
+        dict set jobs $name [spice::start [file join $work $name] $deck]
+    }
+}
+
+proc pair_bench::result {name} {
+    variable setup_error
+    variable jobs
+    variable results
+    if {[info exists setup_error]} {
+        error "setup failed: $setup_error"
+    }
+    if {![dict exists $results $name]} {
+        dict set results $name [spice::finish [dict get $jobs $name]]
+    }
+    return [dict get $results $name]
+}
+
+proc pair_bench::offset {name} {
+    return [spice::figure [result $name] offset_uv]
+}
+
+# Drain current times the source resistance times (1 + gmb/gm), in uV
+proc pair_bench::hand_offset {side} {
+    variable source_ohm
+    set result [result op_$side]
+    set device @m.xdut1.x$side.msky130_fd_pr__nfet_01v8
+    foreach quantity {id gm gmbs} {
+        set value($quantity) [spice::figure $result "$device\[$quantity\]"]
+    }
+    return [expr {abs($value(id)) * $source_ohm * (1.0 + $value(gmbs) / $value(gm)) * 1e6}]
+}
+
+proc pair_bench::within {measured expected tolerance} {
+    if {abs($measured / $expected - 1.0) <= $tolerance} {
+        return ok
+    }
+    return "measured $measured, expected $expected"
+}
+
+# Exit status, figures printed, harness verdict and the deck's own reason
+proc pair_bench::refusal {name reason} {
+    set result [result $name]
+    set log [dict get $result log]
+    return [list \
+        [expr {[dict get $result status] != 0}] \
+        [llength [spice::values $log offset_uv]] \
+        [catch {spice::figure $result offset_uv}] \
+        [regexp -nocase $reason $log]]
+}
+
+proc pair_bench::finish_all {} {
+    variable jobs
+    variable work
+    foreach name [dict keys $jobs] {
+        catch {result $name}
+    }
+    if {[info exists work]} {
+        file delete -force $work
+    }
+}
+
+if {[catch {pair_bench::start_all} message]} {
+    set pair_bench::setup_error $message
+}
+
+# Known imbalance
+
+test pair_bench-1.1 {10 Ohm in A's source comes back as the hand value} -body {
+    pair_bench::within [pair_bench::offset source_a] [pair_bench::hand_offset a] 0.10
+} -result ok
+
+test pair_bench-1.2 {10 Ohm in B's source comes back as the hand value} -body {
+    pair_bench::within [pair_bench::offset source_b] [pair_bench::hand_offset b] 0.10
+} -result ok
+
+test pair_bench-1.3 {both orders print the same positive magnitude} -body {
+    pair_bench::within [pair_bench::offset source_b] [pair_bench::offset source_a] 0.01
+} -result ok
+
+test pair_bench-1.4 {the symmetric schematic prints far under 1 uV} -body {
+    expr {[pair_bench::offset symmetric] < 0.01}
+} -result 1
+
+# Broken DUT or search
+
+test pair_bench-2.1 {a DUT under another subcircuit name gives no figure} -body {
+    pair_bench::refusal wrong_name {unknown subckt}
+} -result {1 0 1 1}
+
+test pair_bench-2.2 {a schematic that does not parse gives no figure} -body {
+    pair_bench::refusal unparsed {\.subckt \.\.\. \.ends}
+} -result {1 0 1 1}
+
+test pair_bench-2.3 {a pair with no balancing input gives no figure} -body {
+    pair_bench::refusal gate_off {no gain}
+} -result {1 0 1 1}
+
+test pair_bench-2.4 {a search stopped before converging gives no figure} -body {
+    pair_bench::refusal cut_short {search left}
+} -result {1 0 1 1}
+
+test pair_bench-2.5 {tail current lost just past 0.1 % gives no figure} -body {
+    pair_bench::refusal leak_past {carries}
+} -result {1 0 1 1}
+
+test pair_bench-2.6 {tail current lost just inside 0.1 % still measures} -body {
+    expr {[pair_bench::offset leak_inside] < 0.01}
+} -result 1
+
+# Harness
+
+test pair_bench-3.1 {an error line voids a printed figure} -body {
+    catch {spice::figure {status 0 log "Error: x\noffset_uv = 1.0"} offset_uv}
+} -result 1
+
+test pair_bench-3.2 {a failed exit voids a printed figure} -body {
+    catch {spice::figure {status 1 log "offset_uv = 1.0"} offset_uv}
+} -result 1
+
+test pair_bench-3.3 {two figures where one is expected fail} -body {
+    catch {spice::figure {status 0 log "offset_uv = 1.0\noffset_uv = 2.0"} offset_uv}
+} -result 1
+
+test pair_bench-3.4 {a figure that is not a number fails} -body {
+    catch {spice::figure {status 0 log "offset_uv = nan"} offset_uv}
+} -result 1
+
+test pair_bench-3.5 {a clean figure is read} -body {
+    spice::figure {status 0 log "offset_uv = 2.400074e+02"} offset_uv
+} -result 2.400074e+02
+
+pair_bench::finish_all
+cleanupTests
