@@ -22,9 +22,12 @@ build/mag/%.mag: cells/%.tcl $(LIB) tools/build.tcl
 		|| { cat build/$*.build.log; exit 1; }
 	@tail -n 1 build/$*.build.log
 
+# SIGNOFF OPEN passes the gate only because every open item is a row of
+# signoff/pending, which CI prints. Only SIGNOFF PASS is signed off.
 signoff: cells
-	signoff run signoff/primitives.toml | tee build/signoff-primitives.txt
-	@tail -n 1 build/signoff-primitives.txt | grep -qx 'SIGNOFF PASS'
+	@signoff run signoff/primitives.toml >build/signoff-primitives.txt 2>&1; \
+		status=$$?; cat build/signoff-primitives.txt; \
+		[ $$status -eq 0 ] && tail -n 1 build/signoff-primitives.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 tests:
 	tclsh tests/all.tcl

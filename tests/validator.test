@@ -126,6 +126,14 @@ test validator-ptap-pfet {a pfet needs an ntap ring} -body {
     changed [dict merge $pfet {guard ptap}]
 } -result guard
 
+test validator-dummies-no-ring {end dummies tie to the ring, so guard none refuses them} -body {
+    changed {guard none}
+} -result dummies
+
+test validator-no-ring-no-dummies {guard none with dummies 0 is accepted} -body {
+    changed {guard none dummies 0}
+} -result ok
+
 # Dict files
 test validator-file-missing {a cell dict that does not exist} -body {
     verdict {kindred::read_cell [file join $::cases no_such_cell.tcl]}

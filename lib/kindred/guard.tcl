@@ -2,7 +2,7 @@
 
 # Draw a closed ring whose inner edge is the box x0 y0 x1 y1. Returns the
 # outer box and the metal1 rectangle that carries the ring's label.
-proc kindred::guard_ring_draw {kind x0 y0 x1 y1} {
+proc kindred::ring_draw {kind x0 y0 x1 y1} {
     if {$kind eq "ptap"} {
         set tap psd
         set cont psc
@@ -61,7 +61,18 @@ proc kindred::draw_cell {params} {
     set y1 [expr {$ey1 + $clear}]
     set ring {}
     if {$guard ne "none"} {
-        set ring [guard_ring_draw $guard $x0 $y0 $x1 $y1]
+        set ring [ring_draw $guard $x0 $y0 $x1 $y1]
+    }
+
+    # dummy gates and outer regions tie to the rail, which is the ring
+    set c [expr {[rule contact] / 2}]
+    foreach tie [dict get $row ties] {
+        lassign $tie end xc gy net
+        if {$end eq "left"} {
+            paint_rect li $x0 [expr {$gy - $c}] $xc [expr {$gy + $c}]
+        } else {
+            paint_rect li $xc [expr {$gy - $c}] $x1 [expr {$gy + $c}]
+        }
     }
 
     # ports

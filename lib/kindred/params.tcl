@@ -161,8 +161,9 @@ proc kindred::check_pins {pins letters} {
 # Lay one row of units out as alternating diffusion regions and gate fingers.
 # Returns a dict: regions (net of each region), sides (up for source nets,
 # down for drain nets), fingers (one dict per finger), feeds (active fingers
-# next to each region). End dummies take the net of the region they share on
-# all three terminals, so that LVS drops them.
+# next to each region). An end dummy shares the end region of the row, and
+# its gate and outer region sit on the rail (the body net), so it is an off
+# device from the end net to the rail.
 proc kindred::plan_row {row fingers pins dummies} {
     set count [llength $row]
     set order [plan_units $row $fingers $pins 0 {}]
@@ -188,17 +189,14 @@ proc kindred::plan_row {row fingers pins dummies} {
                 net [net_of $pins $letter g]]
         }
     }
-    set left [lindex $regions 0]
-    set right [lindex $regions end]
-    set left_side [lindex $sides 0]
-    set right_side [lindex $sides end]
+    set rail [net_of $pins [lindex $row 0] b]
     for {set k 0} {$k < $dummies} {incr k} {
-        set regions [linsert $regions 0 $left]
-        lappend regions $right
-        set sides [linsert $sides 0 $left_side]
-        lappend sides $right_side
-        set gates [linsert $gates 0 [dict create kind dummy letter {} unit -1 net $left]]
-        lappend gates [dict create kind dummy letter {} unit -1 net $right]
+        set regions [linsert $regions 0 $rail]
+        lappend regions $rail
+        set sides [linsert $sides 0 rail]
+        lappend sides rail
+        set gates [linsert $gates 0 [dict create kind dummy letter {} unit -1 net $rail]]
+        lappend gates [dict create kind dummy letter {} unit -1 net $rail]
     }
     set feeds {}
     set total [llength $gates]
@@ -291,6 +289,9 @@ proc kindred::validate {params defaults {kit ""}} {
     set guard [dict get $params guard]
     if {$guard ni {ptap ntap none}} {
         fail guard "'$guard' is not ptap, ntap or none"
+    }
+    if {$guard eq "none" && [dict get $params dummies] > 0} {
+        fail dummies "end dummies tie to the ring, so guard none needs dummies 0"
     }
     if {[dict get $info kind] eq "mos"} {
         set polarity [dict get $info polarity]

@@ -178,6 +178,8 @@ proc kindred::draw_row {params plan y0} {
         set mh [expr {$mcuts * [rule mcon] + ($mcuts - 1) * [rule mcon_space]}]
         set my0 [on_grid [expr {$yc - $mh / 2.0}]]
         set my1 [expr {$my0 + $mh}]
+        # rail regions reach the ring through the dummy tie on li
+        if {$side eq "rail"} continue
         paint_rect mcon [expr {$xc - $c}] $my0 [expr {$xc + $c}] $my1
         lappend strips [list $net $side $xc $my0 $my1]
     }
@@ -197,7 +199,7 @@ proc kindred::draw_row {params plan y0} {
         incr level
     }
     set half_bar [expr {[rule contact] / 2 + [rule pc_poly_enclosure]}]
-    set pcs {}
+    set ties {}
     foreach group [finger_groups $plan] {
         lassign $group key members
         lassign $key kind net end
@@ -210,7 +212,6 @@ proc kindred::draw_row {params plan y0} {
                 paint_rect poly $a $top $b [expr {$gy + $half_bar}]
             }
             set xc [gate_bar $fx0 $fx1 $gy]
-            dict lappend pcs $net $xc
         } else {
             set gy [expr {$y0 - [rule pc_center]}]
             foreach member $members {
@@ -218,15 +219,14 @@ proc kindred::draw_row {params plan y0} {
                 paint_rect poly $a [expr {$gy + $half_bar}] $b $y0
             }
             set xc [gate_bar $fx0 $fx1 $gy]
-            # tie the dummy gate to the outer region it shares
-            set outer [expr {$end eq "left" ? 0 : [llength $regions] - 1}]
-            lassign [lindex [dict get $geometry regions] $outer] rx0 rx1
             set c [expr {[rule contact] / 2}]
-            set rc [expr {($rx0 + $rx1) / 2}]
-            set lx0 [expr {min($rc - $c, $xc)}]
-            set lx1 [expr {max($rc + $c, $xc)}]
-            paint_rect li $lx0 [expr {$gy - $c}] $lx1 [expr {$gy + $c}]
-            paint_rect li [expr {$rc - $c}] [expr {$gy - $c}] [expr {$rc + $c}] $yc
+            foreach r [lsearch -all $sides rail] {
+                lassign [lindex [dict get $geometry regions] $r] rx0 rx1
+                set rc [expr {($rx0 + $rx1) / 2}]
+                if {$end eq "left" ? $rc > $xc : $rc < $xc} continue
+                paint_rect li [expr {$rc - $c}] [expr {$gy - $c}] [expr {$rc + $c}] $yc
+            }
+            lappend ties [list $end $xc $gy $net]
         }
     }
 
@@ -290,5 +290,5 @@ proc kindred::draw_row {params plan y0} {
         paint_rect m2 {*}$rect
         dict set bus_rects $net $rect
     }
-    return [dict create width $width buses $bus_rects gates $gates]
+    return [dict create width $width buses $bus_rects gates $gates ties $ties]
 }
