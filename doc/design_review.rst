@@ -124,9 +124,11 @@ First review
      - Dummies are tied to the net of the region they share. The validator
        refuses neighbours that share no net. The cross-quad keeps one pair a
        row.
-     - In part. ``tests/validator.test`` holds the forbidden neighbour case,
-       and LVS covers the two-finger pair ``diff_pair_interdigitated``. LVS
-       of a one-finger pair cell comes with the next issue.
+     - In part. ``tests/validator.test`` holds the forbidden neighbour case.
+       The dummies now sit on the rail (finding S1 below), so they are
+       listed in the schematic, and LVS of ``diff_pair_interdigitated``
+       covers them. LVS of a one-finger pair cell comes with the next
+       issue.
    * - R10
      - By hand, the quad's gm and the gate resistor fall with temperature at
        different rates, so the two delays could part by 1.9 to 2.4 degrees
@@ -159,9 +161,9 @@ First review
      - Serious
      - Contact cuts in a region are proportional to the fingers it feeds.
        The limit stays.
-     - The ``pair_offset`` row on ``diff_pair_interdigitated``. The mirror
-       part is not covered yet and will be covered by the ``mirror_error``
-       row.
+     - The ``pair_offset`` row on ``diff_pair_interdigitated`` (7.9 uV on
+       commit ``ca9236b``). The mirror part is not covered yet and will be
+       covered by the ``mirror_error`` row.
    * - R14
      - The cascode stage's output and reference devices have different
        source and drain nets, so any centroid pattern puts two nets on one
@@ -213,8 +215,8 @@ All six cases hold for the plan. Two of them were already answered in part.
 The resistor cell is extracted with ``"rc"`` under kindred-cells
 architecture, section Primitive characterisation, and the issue that builds
 the ``pair`` bench asks for the offset magnitude. Where the part is not
-built yet, its rule is written into the description of that part, and the
-part stays on ``signoff/pending`` until it lands.
+built yet, its rule is written into the part's row on ``signoff/pending``,
+which stays until the part lands.
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +271,26 @@ part stays on ``signoff/pending`` until it lands.
        itself. The mirror check stays for the device shapes.
      - Not built yet (``kindred:primitive:diff_pair_centroid``,
        ``kindred:check:layout``).
+
+Found in sign-off
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - With every terminal of an end dummy on the net of the region it
+       shares (the plan's fix for R9), the wire-resistance extraction of
+       ``diff_pair_interdigitated`` joined drain and source of one dummy into
+       a single node, which tied one A end source region to the outer
+       region's contacts. The dummy is off, so that path does not exist in
+       silicon. The ``pair`` bench read 58.7 uV against the 50 uV limit.
+     - The dummy gate and the outer region sit on the rail, and the
+       schematic lists the dummy. The bench reads 7.9 uV. The library guide
+       (section End dummies) gives the numbers.
+     - The ``pair_offset`` row and LVS of ``diff_pair_interdigitated``.

@@ -154,6 +154,8 @@ for one example of each.
    * - a ring that cannot tie the body (ntap around an nfet, no ntap around
        a pfet)
      - ``guard: an ntap ring cannot tie the body of nfet_01v8``
+   * - end dummies without a ring to tie them to
+     - ``dummies: end dummies tie to the ring, so guard none needs dummies 0``
    * - a pattern whose device centroids are off its centre
      - ``pattern: device A has its centroid at (-0.5, 0) units from the
        centre, not common-centroid``
@@ -188,23 +190,24 @@ drain.
 In ``ABBA`` with two-finger units every unit is placed source-first, so A is
 ``tail outp tail`` and B is ``tail outn tail``, and the common source falls
 between every pair of units. One dummy at each end adds one region on each
-side. Reading the plan from the cell dict needs no Magic::
+side, on the rail. Reading the plan from the cell dict needs no Magic::
 
    $ tclsh
    % lappend auto_path lib; package require kindred
    % set cell [kindred::validate [kindred::read_cell cells/diff_pair_interdigitated.tcl] \
          [kindred::diff_pair_defaults]]
    % dict get [lindex [dict get $cell plans] 0] regions
-   tail tail outp tail outn tail outn tail outp tail tail
+   vss tail outp tail outn tail outn tail outp tail vss
 
 With the fingers between them (D for a dummy) the row is::
 
-   tail D tail A outp A tail B outn B tail B outn B tail A outp A tail D tail
+   vss D tail A outp A tail B outn B tail B outn B tail A outp A tail D vss
 
 With one-finger units the planner places A drain-first, then B source-first,
 B drain-first and A source-first. The row becomes
 ``outp outp tail outn tail outp outp``, so the two B units share their drain
-``outn`` and the row ends in A's drain.
+``outn`` and the row ends in A's drain, and the dummies add ``vss`` at
+both ends.
 
 
 Contacts
@@ -240,11 +243,11 @@ For the example at W = 2 um the counts are:
      - licon cuts
      - mcon cuts
    * - 0
-     - tail
-     - up
+     - vss
+     - ring
      - 0
      - 3
-     - 2
+     - none
    * - 1
      - tail
      - up
@@ -300,32 +303,58 @@ For the example at W = 2 um the counts are:
      - 3
      - 2
    * - 10
-     - tail
-     - up
+     - vss
+     - ring
      - 0
      - 3
-     - 2
+     - none
 
-Regions 0 and 10 are the outer regions of the dummies.
+Regions 0 and 10 are the outer regions of the dummies. They carry the rail
+and reach the ring on local interconnect, so they have no mcon.
 
 
 End dummies
 -----------
 
-The ``dummies`` fingers at each end of a row, and the extra region outside
-each of them, take the net of the row's end region. The dummy gates of one
-end are joined by a poly bar centred 0.32 um below the row, and a local interconnect strap
-runs from the bar's poly contact to the outer region's strip. Drain, gate
-and source of a dummy are therefore all on the net of the region it shares
-with the row (``tail`` in the example), LVS drops it, and the schematic
-carries no dummies. With one-finger ``ABBA`` units the dummies sit on
-``outp``.
+The ``dummies`` fingers at each end of a row share the row's end region.
+Their gates and every region outside them sit on the rail, the net of the
+``b`` pin (``vss`` in the example). The dummy gates of one end are joined by
+a poly bar centred 0.32 um below the row, and a local interconnect strap
+runs from the bar's poly contact, through the outer regions' strips, to the
+ring. A dummy is therefore an off transistor from the end net to the rail
+(``tail`` to ``vss`` in the example, ``outp`` to ``vss`` for one-finger
+``ABBA`` units), and the schematic lists it (``XD`` in
+``cells/diff_pair_interdigitated.spice``). A second dummy at the same end
+has every terminal on the rail, and LVS drops it.
 
-Note that this departs from kindred-cells architecture, section Drawing,
-which ties the dummy gate to the row's rail. On the first run of
-``signoff run signoff/primitives.toml --only drc,lvs,pex`` the sign-off LVS
-kept a dummy whose gate sat on the rail as a device, so the gate now follows
-the region's net.
+This departs from kindred-cells architecture, section Drawing, in two ways.
+The architecture ties both regions of a dummy to the net of the region it
+shares, so that LVS drops the dummy and the schematic carries none, and its
+validator refuses a dummy that joins two nets. We drew that first. Two
+things were seen on the first sign-off runs of ``diff_pair_interdigitated``
+(``signoff run signoff/primitives.toml``, with the tree as committed just
+before this change):
+
+* With the dummy gate on ``vss`` and both regions on ``tail`` the LVS kept
+  the dummy as a device, so the gate was moved to ``tail`` too. LVS then
+  dropped the dummies.
+* With gate, drain and source all on ``tail``, the wire-resistance
+  extraction joined drain and source of one of the two dummies into a
+  single node. That node tied the end source region of one A finger to the
+  outer region's contacts, a path that does not exist in silicon because
+  the dummy is off. The other dummy was extracted with two nodes. The
+  ``pair`` bench read 58.5 to 58.7 uV over the seven corners, against the
+  50 uV limit of ``pair_offset``. Solving the extracted ``tail`` network
+  with 5 uA into every A and B source node put one A end finger at 265 uV
+  and the other at 434 uV, and the A and B means 49 uV apart, which with
+  the body effect (1 + gmb/gm = 1.19) is the bench's figure.
+
+With the outer regions on the rail nothing joins a source region to another
+one through a dummy, the extraction is symmetric, and the same solve gives
+the A and B means 6.6 uV apart. The bench reads 7.9 uV (below). The dummy
+stays a diffusion dummy on the shared strip, so the end fingers keep the
+same diffusion length beyond their gate as before. Its leakage runs from
+the end net to the rail, at zero or negative gate-source voltage.
 
 
 Routing and ports
@@ -450,3 +479,34 @@ Test cells
 
 The ring cells have no dummies. Their source is on a metal2 bus above the
 row and their drain on one below it, like any other row.
+
+
+Sign-off figures
+----------------
+
+Figures of ``signoff run signoff/primitives.toml`` on commit ``ca9236b``
+(run from a clean clone by ``.ci/run``). The area is the cell's bounding
+box, the wiring capacitance the total that the extraction adds, and the
+pair offset the worst of the seven corners of the ``pair`` bench at 40 uA
+(``pair_offset`` row, limit 50 uV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+     - Pair offset
+   * - ``guard_ring_ptap``
+     - 18.34
+     - 1.11
+     - no row
+   * - ``guard_ring_ntap``
+     - 19.30
+     - 4.64
+     - no row
+   * - ``diff_pair_interdigitated``
+     - 79.04
+     - 8.54 (with 295 wire resistors)
+     - 7.87 to 7.90 uV
