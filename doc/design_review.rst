@@ -171,7 +171,9 @@ First review
      - Serious
      - Units whose facing regions carry different nets go on separate
        diffusion islands, mirrored about the axis.
-     - Not covered yet. LVS of ``mirror_cascode``.
+     - In part. The row planner breaks a row into mirrored islands where a
+       primitive allows it, and ``tests/plan.test`` holds the cases. LVS of
+       ``mirror_cascode`` comes with the mirrors.
    * - R15
      - With capacitance-only extraction the resistor row reads 0.000 %
        whatever the straps are, even with a 900 Ohm local-interconnect strap

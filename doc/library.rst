@@ -203,6 +203,16 @@ With the fingers between them (D for a dummy) the row is::
 
    vss D tail A outp A tail B outn B tail B outn B tail A outp A tail D vss
 
+A primitive may allow diffusion islands (design review R14). Where no
+placement lets two neighbouring units share a region, the planner then
+starts a new island instead of refusing the pattern, and every island gets
+its own end dummies. In a row whose letters read the same both ways the
+right half mirrors the left, so islands and region nets sit symmetrically
+about the axis. ``ABBA`` with separate sources (``A.s sa``, ``B.s sb``)
+becomes three islands, ``vss sa outp sa vss``, ``vss sb outn sb outn sb vss``
+and ``vss sa outp sa vss``. Neither primitive of this release allows
+islands. The planner's cases are in ``tests/plan.test``.
+
 With one-finger units the planner places A drain-first, then B source-first,
 B drain-first and A source-first. The row becomes
 ``outp outp tail outn tail outp outp``, so the two B units share their drain
@@ -320,8 +330,8 @@ The ``dummies`` fingers at each end of a row share the row's end region.
 Their gates and every region outside them sit on the rail, the net of the
 ``b`` pin (``vss`` in the example). The dummy gates of one end are joined by
 a poly bar centred 0.32 um below the row, and a local interconnect strap
-runs from the bar's poly contact, through the outer regions' strips, to the
-ring. A dummy is therefore an off transistor from the end net to the rail
+runs at the bar's height from the ring in to the innermost bar or rail
+region of each half of the row. Every rail region's strip drops to it. A dummy is therefore an off transistor from the end net to the rail
 (``tail`` to ``vss`` in the example, ``outp`` to ``vss`` for one-finger
 ``ABBA`` units), and the schematic lists it (``XD`` in
 ``cells/diff_pair_interdigitated.spice``). A second dummy at the same end

@@ -64,14 +64,23 @@ proc kindred::draw_cell {params} {
         set ring [ring_draw $guard $x0 $y0 $x1 $y1]
     }
 
-    # dummy gates and outer regions tie to the rail, which is the ring
-    set c [expr {[rule contact] / 2}]
-    foreach tie [dict get $row ties] {
-        lassign $tie end xc gy net
-        if {$end eq "left"} {
-            paint_rect li $x0 [expr {$gy - $c}] $xc [expr {$gy + $c}]
-        } else {
-            paint_rect li $xc [expr {$gy - $c}] $x1 [expr {$gy + $c}]
+    # dummy gates and rail regions tie to the ring on li, from each side of
+    # the ring in to the innermost tie point of that half
+    set ties [dict get $row ties]
+    if {$ties ne ""} {
+        set c [expr {[rule contact] / 2}]
+        set axis [expr {[dict get $row width] / 2}]
+        set ty [dict get $row tie_y]
+        set left {}
+        set right {}
+        foreach x $ties {
+            if {$x <= $axis} {lappend left $x} else {lappend right $x}
+        }
+        if {$left ne ""} {
+            paint_rect li $x0 [expr {$ty - $c}] [tcl::mathfunc::max {*}$left] [expr {$ty + $c}]
+        }
+        if {$right ne ""} {
+            paint_rect li [tcl::mathfunc::min {*}$right] [expr {$ty - $c}] $x1 [expr {$ty + $c}]
         }
     }
 

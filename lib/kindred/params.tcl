@@ -158,38 +158,52 @@ proc kindred::check_pins {pins letters} {
     }
 }
 
-# Lay one row of units out as alternating diffusion regions and gate fingers.
-# Returns a dict: regions (net of each region), sides (up for source nets,
-# down for drain nets), fingers (one dict per finger), feeds (active fingers
-# next to each region). An end dummy shares the end region of the row, and
-# its gate and outer region sit on the rail (the body net), so it is an off
-# device from the end net to the rail.
-proc kindred::plan_row {row fingers pins dummies} {
-    set count [llength $row]
-    set order [plan_units $row $fingers $pins 0 {}]
+# Lay one row of units out as diffusion islands of alternating regions and
+# gate fingers. Neighbouring units share the region between them, which must
+# carry one net. Where islands are allowed, units that cannot share start a
+# new island instead.
+# Returns a dict with islands, each a dict: regions (net of each region),
+# sides (up for source nets, down for drain nets, rail for dummy regions),
+# fingers (one dict per finger), feeds (device fingers next to each region).
+# An end dummy shares the island's end region, and its gate and outer region
+# sit on the rail (the body net), so it is an off device from the end net to
+# the rail.
+proc kindred::plan_row {row fingers pins dummies {islands 0}} {
+    set order [plan_units $row $fingers $pins $islands]
     if {$order eq "fail"} {
         fail pattern "units of row [join $row {}] would share a diffusion region\
             without sharing its net"
     }
-    set regions {}
-    set sides {}
-    set gates {}
-    for {set i 0} {$i < $count} {incr i} {
-        set letter [lindex $row $i]
-        set first [lindex $order $i]
-        set units [unit_regions $letter $first $fingers $pins]
+    set rail [net_of $pins [lindex $row 0] b]
+    set plan {}
+    set index 0
+    foreach unit $order {
+        lassign $unit first start end
+        if {$start} {
+            if {$index > 0} {lappend plan [finish_island $regions $sides $gates $dummies $rail]}
+            set regions {}
+            set sides {}
+            set gates {}
+        }
+        set letter [lindex $row $index]
+        set nets [unit_regions $letter $first $fingers $pins]
         set other [expr {$first eq "s" ? "d" : "s"}]
-        set start [expr {$i == 0 ? 0 : 1}]
-        for {set k $start} {$k <= $fingers} {incr k} {
-            lappend regions [lindex $units $k]
+        for {set k [expr {$start ? 0 : 1}]} {$k <= $fingers} {incr k} {
+            lappend regions [lindex $nets $k]
             lappend sides [expr {($k % 2 ? $other : $first) eq "s" ? "up" : "down"}]
         }
         for {set f 0} {$f < $fingers} {incr f} {
-            lappend gates [dict create kind device letter $letter unit $i \
+            lappend gates [dict create kind device letter $letter unit $index \
                 net [net_of $pins $letter g]]
         }
+        incr index
     }
-    set rail [net_of $pins [lindex $row 0] b]
+    lappend plan [finish_island $regions $sides $gates $dummies $rail]
+    return [dict create islands $plan]
+}
+
+# Add the end dummies to an island and count the fingers each region feeds.
+proc kindred::finish_island {regions sides gates dummies rail} {
     for {set k 0} {$k < $dummies} {incr k} {
         set regions [linsert $regions 0 $rail]
         lappend regions $rail
@@ -219,27 +233,58 @@ proc kindred::unit_regions {letter first fingers pins} {
 }
 
 # Choose source-first or drain-first for every unit so that neighbours share
-# only regions of one net. Depth-first, source-first tried before drain-first.
-# Returns the list of choices, or {fail} when no order fits.
-proc kindred::plan_units {row fingers pins index previous} {
-    if {$index == [llength $row]} {
-        return {}
+# only regions of one net. Depth-first: sharing before a new island, and
+# source-first before drain-first. In a row that reads the same both ways
+# the right half mirrors the left, so that islands and regions sit
+# symmetrically about the axis. Returns one {first start} pair a unit, start
+# being 1 where the unit begins an island, or fail when no order fits.
+proc kindred::plan_units {row fingers pins islands {sofar {}}} {
+    set count [llength $row]
+    set index [llength $sofar]
+    if {$index == $count} {
+        return $sofar
     }
     set letter [lindex $row $index]
-    foreach first {s d} {
-        set nets [unit_regions $letter $first $fingers $pins]
-        if {$index > 0 && [lindex $nets 0] ne $previous} continue
-        set rest [plan_units $row $fingers $pins [expr {$index + 1}] [lindex $nets end]]
-        if {$rest ne "fail"} {
-            return [linsert $rest 0 $first]
+    if {$index == 0} {
+        set starts {1}
+    } elseif {$islands} {
+        set starts {0 1}
+    } else {
+        set starts {0}
+    }
+    set firsts {s d}
+    set mirror [expr {$count - 1 - $index}]
+    if {$mirror < $index && [lreverse $row] eq $row} {
+        set first [lindex $sofar $mirror 0]
+        if {$fingers % 2} {
+            set first [expr {$first eq "s" ? "d" : "s"}]
+        }
+        set firsts [list $first]
+        if {$mirror + 1 < $index} {
+            set start [lindex $sofar [expr {$mirror + 1}] 1]
+            if {$start ni $starts} {return fail}
+            set starts [list $start]
+        }
+    }
+    set previous [lindex [lindex $sofar end] 2]
+    foreach start $starts {
+        foreach first $firsts {
+            set nets [unit_regions $letter $first $fingers $pins]
+            if {!$start && [lindex $nets 0] ne $previous} continue
+            set plan [plan_units $row $fingers $pins $islands \
+                [concat $sofar [list [list $first $start [lindex $nets end]]]]]
+            if {$plan ne "fail"} {
+                return $plan
+            }
         }
     }
     return fail
 }
 
 # Merge over defaults and check every key. Returns the merged dict with
-# derived values: wn and ln (nm), rows, letters, plans.
-proc kindred::validate {params defaults {kit ""}} {
+# derived values: wn and ln (nm), rows, letters, plans. A primitive whose
+# rows may break into diffusion islands passes islands 1.
+proc kindred::validate {params defaults {kit ""} {islands 0}} {
     variable keys
     variable devices
     variable kit_name
@@ -334,7 +379,7 @@ proc kindred::validate {params defaults {kit ""}} {
     if {[dict get $info kind] eq "mos"} {
         foreach row $rows {
             lappend plans [plan_row $row [dict get $params fingers] $pins \
-                [dict get $params dummies]]
+                [dict get $params dummies] $islands]
         }
     }
     dict set params wn $wn

@@ -75,18 +75,15 @@ proc kindred::row_geometry {plan ln} {
 }
 
 # Group neighbouring fingers into gate bars: consecutive fingers on one gate
-# net, or the dummies at one end. Bars of two neighbouring units on one net
-# would sit closer than the poly spacing, so they merge.
-proc kindred::finger_groups {plan} {
+# net, dummies included. Bars of two neighbouring units on one net would sit
+# closer than the poly spacing, so they merge.
+proc kindred::finger_groups {fingers} {
     set groups {}
     set current {}
     set key ""
     set index 0
-    foreach finger [dict get $plan fingers] {
+    foreach finger $fingers {
         set this [list [dict get $finger kind] [dict get $finger net]]
-        if {[dict get $finger kind] eq "dummy"} {
-            lappend this [expr {$index < [llength [dict get $plan fingers]] / 2 ? "left" : "right"}]
-        }
         if {$this ne $key && $current ne ""} {
             lappend groups [list $key $current]
             set current {}
@@ -133,53 +130,69 @@ proc kindred::via1_pad {xc yc} {
     paint_rect via1 [expr {$xc - $v}] [expr {$yc - $v}] [expr {$xc + $v}] [expr {$yc + $v}]
 }
 
-# Draw one row with its origin at (0, y0). Returns a dict of what the ring
-# and the ports need: nets with their bus rectangles, gate pads and the
-# dummy-tie ends.
+# Draw one row with its origin at (0, y0), island by island. Returns a dict
+# of what the ring and the ports need: bus rectangles, gate pads and the
+# dummy ties.
 proc kindred::draw_row {params plan y0} {
     set info [dict get $params info]
     set wn [dict get $params wn]
     set ln [dict get $params ln]
-    set geometry [row_geometry $plan $ln]
-    set regions [dict get $plan regions]
-    set sides [dict get $plan sides]
-    set feeds [dict get $plan feeds]
-    set fingers [dict get $plan fingers]
-    set width [dict get $geometry width]
     set top [expr {$y0 + $wn}]
 
-    # diffusion and fingers
-    paint_rect [dict get $info diff] 0 $y0 $width $top
+    # diffusion islands and fingers, flattened left to right
+    set regions {}
+    set sides {}
+    set feeds {}
+    set fingers {}
+    set region_spans {}
+    set finger_spans {}
+    set cursor 0
+    foreach island [dict get $plan islands] {
+        set geometry [row_geometry $island $ln]
+        set width [dict get $geometry width]
+        paint_rect [dict get $info diff] $cursor $y0 [expr {$cursor + $width}] $top
+        foreach span [dict get $geometry regions] {
+            lappend region_spans [list [expr {[lindex $span 0] + $cursor}] [expr {[lindex $span 1] + $cursor}]]
+        }
+        foreach span [dict get $geometry fingers] {
+            lappend finger_spans [list [expr {[lindex $span 0] + $cursor}] [expr {[lindex $span 1] + $cursor}]]
+        }
+        lappend regions {*}[dict get $island regions]
+        lappend sides {*}[dict get $island sides]
+        lappend feeds {*}[dict get $island feeds]
+        lappend fingers {*}[dict get $island fingers]
+        set cursor [expr {$cursor + $width + [rule diff_space]}]
+    }
+    set width [expr {$cursor - [rule diff_space]}]
     set endcap [rule poly_endcap]
-    set index 0
-    foreach finger $fingers span [dict get $geometry fingers] {
+    foreach span $finger_spans {
         lassign $span fx0 fx1
         paint_rect poly $fx0 [expr {$y0 - $endcap}] $fx1 [expr {$top + $endcap}]
         paint_rect [dict get $info gate] $fx0 $y0 $fx1 $top
-        incr index
     }
 
     # region contacts, local interconnect, mcon and metal1 strips
     set full [region_cuts $wn 2]
+    set widest [tcl::mathfunc::max {*}$feeds]
     set yc [on_grid [expr {$y0 + $wn / 2.0}]]
     set strips {}
-    foreach net $regions side $sides feed $feeds span [dict get $geometry regions] {
+    set c [expr {[rule contact] / 2}]
+    foreach net $regions side $sides feed $feeds span $region_spans {
         lassign $span rx0 rx1
         set xc [expr {($rx0 + $rx1) / 2}]
-        set cuts [region_cuts $wn $feed [tcl::mathfunc::max {*}$feeds]]
+        set cuts [region_cuts $wn $feed $widest]
         set ch [expr {(2 * $cuts - 1) * [rule contact]}]
         set cy0 [on_grid [expr {$yc - $ch / 2.0}]]
         set cy1 [expr {$cy0 + $ch}]
-        set c [expr {[rule contact] / 2}]
         paint_rect [dict get $info dcont] [expr {$xc - $c}] $cy0 [expr {$xc + $c}] $cy1
         set e [rule li_cont_enclosure]
         paint_rect li [expr {$xc - $c}] [expr {$cy0 - $e}] [expr {$xc + $c}] [expr {$cy1 + $e}]
+        # rail regions reach the ring through the dummy tie on li
+        if {$side eq "rail"} continue
         set mcuts [mcon_cuts $cuts $full]
         set mh [expr {$mcuts * [rule mcon] + ($mcuts - 1) * [rule mcon_space]}]
         set my0 [on_grid [expr {$yc - $mh / 2.0}]]
         set my1 [expr {$my0 + $mh}]
-        # rail regions reach the ring through the dummy tie on li
-        if {$side eq "rail"} continue
         paint_rect mcon [expr {$xc - $c}] $my0 [expr {$xc + $c}] $my1
         lappend strips [list $net $side $xc $my0 $my1]
     }
@@ -187,7 +200,8 @@ proc kindred::draw_row {params plan y0} {
     # gate nets on top, one level each
     set pc_pitch [expr {2 * ([rule contact] / 2 + [rule pc_poly_enclosure]) + [rule poly_space]}]
     set levels {}
-    foreach group [finger_groups $plan] {
+    set groups [finger_groups $fingers]
+    foreach group $groups {
         lassign $group key members
         lassign $key kind net
         if {$kind eq "device" && $net ni $levels} {lappend levels $net}
@@ -200,34 +214,35 @@ proc kindred::draw_row {params plan y0} {
     }
     set half_bar [expr {[rule contact] / 2 + [rule pc_poly_enclosure]}]
     set ties {}
-    foreach group [finger_groups $plan] {
+    foreach group $groups {
         lassign $group key members
-        lassign $key kind net end
-        set fx0 [lindex [dict get $geometry fingers] [lindex $members 0] 0]
-        set fx1 [lindex [dict get $geometry fingers] [lindex $members end] 1]
+        lassign $key kind net
+        set fx0 [lindex $finger_spans [lindex $members 0] 0]
+        set fx1 [lindex $finger_spans [lindex $members end] 1]
         if {$kind eq "device"} {
             set gy [dict get $gate_y $net]
             foreach member $members {
-                lassign [lindex [dict get $geometry fingers] $member] a b
+                lassign [lindex $finger_spans $member] a b
                 paint_rect poly $a $top $b [expr {$gy + $half_bar}]
             }
-            set xc [gate_bar $fx0 $fx1 $gy]
+            gate_bar $fx0 $fx1 $gy
         } else {
             set gy [expr {$y0 - [rule pc_center]}]
             foreach member $members {
-                lassign [lindex [dict get $geometry fingers] $member] a b
+                lassign [lindex $finger_spans $member] a b
                 paint_rect poly $a [expr {$gy + $half_bar}] $b $y0
             }
-            set xc [gate_bar $fx0 $fx1 $gy]
-            set c [expr {[rule contact] / 2}]
-            foreach r [lsearch -all $sides rail] {
-                lassign [lindex [dict get $geometry regions] $r] rx0 rx1
-                set rc [expr {($rx0 + $rx1) / 2}]
-                if {$end eq "left" ? $rc > $xc : $rc < $xc} continue
-                paint_rect li [expr {$rc - $c}] [expr {$gy - $c}] [expr {$rc + $c}] $yc
-            }
-            lappend ties [list $end $xc $gy $net]
+            lappend ties [gate_bar $fx0 $fx1 $gy]
         }
+    }
+
+    # rail regions drop to the dummy level, where the ring's tie runs
+    set tie_y [expr {$y0 - [rule pc_center]}]
+    foreach side $sides span $region_spans {
+        if {$side ne "rail"} continue
+        set rc [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
+        paint_rect li [expr {$rc - $c}] [expr {$tie_y - $c}] [expr {$rc + $c}] $yc
+        lappend ties $rc
     }
 
     # gate li buses run past both row ends to a metal1 pad at each end
@@ -290,5 +305,5 @@ proc kindred::draw_row {params plan y0} {
         paint_rect m2 {*}$rect
         dict set bus_rects $net $rect
     }
-    return [dict create width $width buses $bus_rects gates $gates ties $ties]
+    return [dict create width $width buses $bus_rects gates $gates ties $ties tie_y $tie_y]
 }

@@ -1,0 +1,87 @@
+# Row planning and contact counts, without Magic
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require kindred
+
+set shared {A.d outp A.g inp B.d outn B.g inn s tail b vss}
+set split {A.d outp A.g inp A.s sa B.d outn B.g inn B.s sb b vss}
+
+proc islands {row fingers pins dummies {allow 0}} {
+    set plan [kindred::plan_row [split $row {}] $fingers $pins $dummies $allow]
+    lmap island [dict get $plan islands] {dict get $island regions}
+}
+
+proc refusal {script} {
+    if {![catch {uplevel 1 $script} message options]} {return ok}
+    return [lindex [dict get $options -errorcode] 1]
+}
+
+test plan-two-finger {ABBA, two fingers a unit: one strip, common source between units} -body {
+    islands ABBA 2 $shared 1
+} -result {{vss tail outp tail outn tail outn tail outp tail vss}}
+
+test plan-two-finger-feeds {end source regions feed one finger, dummy regions none} -body {
+    set plan [kindred::plan_row {A B B A} 2 $shared 1]
+    dict get [lindex [dict get $plan islands] 0] feeds
+} -result {0 1 2 2 2 2 2 2 2 1 0}
+
+test plan-two-finger-sides {sources go up, drains down, dummy regions to the rail} -body {
+    set plan [kindred::plan_row {A B B A} 2 $shared 1]
+    dict get [lindex [dict get $plan islands] 0] sides
+} -result {rail up down up down up down up down up rail}
+
+test plan-one-finger {ABBA, one finger a unit: the row ends in A's drain} -body {
+    islands ABBA 1 $shared 1
+} -result {{vss outp tail outn tail outp vss}}
+
+test plan-two-dummies {two dummies a side put two rail regions at each end} -body {
+    islands ABBA 2 $shared 2
+} -result {{vss vss tail outp tail outn tail outn tail outp tail vss vss}}
+
+test plan-split-refused {separate sources cannot share a strip without islands} -body {
+    refusal {kindred::plan_row {A B B A} 2 $split 1 0}
+} -result pattern
+
+test plan-split-islands {separate sources on islands, mirrored about the axis} -body {
+    islands ABBA 2 $split 1 1
+} -result {{vss sa outp sa vss} {vss sb outn sb outn sb vss} {vss sa outp sa vss}}
+
+test plan-split-islands-one-finger {one-finger units on islands, the right half flipped} -body {
+    islands ABBA 1 $split 1 1
+} -result {{vss sa outp vss} {vss sb outn sb vss} {vss outp sa vss}}
+
+test plan-shared-no-islands {with islands allowed, units that can share still share} -body {
+    islands ABBA 2 $shared 1 1
+} -result {{vss tail outp tail outn tail outn tail outp tail vss}}
+
+# Contact cuts in proportion to the fingers a region feeds
+foreach {case width feeds widest cuts} {
+    inner-2um   2000 2 2 6
+    end-2um     2000 1 2 3
+    dummy-2um   2000 0 2 3
+    inner-1um   1000 2 2 2
+    end-1um     1000 1 2 1
+    lone-2um    2000 1 1 6
+    inner-min    420 2 2 1
+    end-min      420 1 2 1
+} {
+    test cuts-$case "licon cuts at W = $width nm feeding $feeds" -body {
+        kindred::region_cuts $width $feeds $widest
+    } -result $cuts
+}
+
+foreach {case cuts full mcon} {
+    inner 6 6 4
+    end   3 6 2
+    one   1 1 1
+} {
+    test mcon-$case "mcon cuts over $cuts of $full licon cuts" -body {
+        kindred::mcon_cuts $cuts $full
+    } -result $mcon
+}
+
+cleanupTests
