@@ -54,7 +54,9 @@ proc pair_bench::start_all {} {
         gate_off    pair_gate_off.spice         $body \
         cut_short   pair_source_a_10ohm.spice   $cut_body \
         leak_past   pair_tail_leak_past.spice   $body \
-        leak_inside pair_tail_leak_inside.spice $body]
+        leak_inside pair_tail_leak_inside.spice $body \
+        gain_past   pair_gain_past.spice        $body \
+        gain_inside pair_gain_inside.spice      $body]
     foreach {name schematic text} $runs {
         set schematic [file join $cases $schematic]
         if {![file readable $schematic]} {
@@ -168,6 +170,17 @@ test pair_bench-2.5 {tail current lost just past 0.1 % gives no figure} -body {
 
 test pair_bench-2.6 {tail current lost just inside 0.1 % still measures} -body {
     expr {[pair_bench::offset leak_inside] < 0.01}
+} -result 1
+
+# The pair's own slope is about 315 uA/V at tt, and the bench wants at least
+# 0.1 times the 40 uA tail a volt, so 1.20 % of the input is 5 % under that
+# and 1.35 % is 6 % over it.
+test pair_bench-2.7 {a slope just under 4 uA/V gives no figure} -body {
+    pair_bench::refusal gain_past {no gain}
+} -result {1 0 1 1}
+
+test pair_bench-2.8 {a slope just over 4 uA/V still measures} -body {
+    expr {[pair_bench::offset gain_inside] < 0.01}
 } -result 1
 
 # Harness
