@@ -130,9 +130,9 @@ First review
        covers them. LVS of a one-finger pair cell comes with the next
        issue.
    * - R10
-     - By hand, the quad's gm and the gate resistor fall with temperature at
-       different rates, so the two delays could part by 1.9 to 2.4 degrees
-       over -10 to 85 C. The planning schematic gave at most 0.37 degree per
+     - The quad's gm and the gate resistor fall with temperature at
+       different rates, so an estimate without simulation put the two delays
+       1.9 to 2.4 degrees apart over -10 to 85 C. The planning schematic gave at most 0.37 degree per
        process.
      - Moderate, not reproduced
      - The sizing script estimates both temperature terms, and the ``drift``

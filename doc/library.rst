@@ -435,7 +435,7 @@ Building
 ``build/gds/NAME.gds``, with one Magic run per cell. A cell is rebuilt when
 its dict, any file of ``lib/kindred`` or ``tools/build.tcl`` changes. The
 output of each run goes to ``build/NAME.build.log``, and make prints its
-last line (``kindred: wrote NAME``). One cell is built by hand with::
+last line (``kindred: wrote NAME``). One cell is built alone with::
 
    KINDRED_CELL=cells/diff_pair_interdigitated.tcl KINDRED_OUT=build \
        magic -dnull -noconsole \
