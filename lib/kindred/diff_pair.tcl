@@ -27,7 +27,5 @@ proc kindred::diff_pair_draw {params} {
 }
 
 proc kindred::diff_pair {params} {
-    set params [validate $params [diff_pair_defaults]]
-    set params [diff_pair_check $params]
-    return [diff_pair_draw $params]
+    return [make_cell diff_pair $params]
 }

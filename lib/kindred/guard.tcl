@@ -42,6 +42,14 @@ proc kindred::ring_draw {kind x0 y0 x1 y1} {
     return [dict create outer [list $ox0 $oy0 $ox1 $oy1] label [lindex $sides 0]]
 }
 
+# Public entry of every primitive: defaults, checks, then drawing. Nothing
+# is drawn when a check fails.
+proc kindred::make_cell {primitive params} {
+    set params [validate $params [${primitive}_defaults]]
+    set params [${primitive}_check $params]
+    return [${primitive}_draw $params]
+}
+
 # Draw a validated cell: its rows, the ring and the ports.
 proc kindred::draw_cell {params} {
     variable extent

@@ -25,7 +25,5 @@ proc kindred::guard_ring_draw {params} {
 }
 
 proc kindred::guard_ring {params} {
-    set params [validate $params [guard_ring_defaults]]
-    set params [guard_ring_check $params]
-    return [guard_ring_draw $params]
+    return [make_cell guard_ring $params]
 }
