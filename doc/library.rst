@@ -164,6 +164,10 @@ for one example of each.
    * - a ``pins`` or ``groups`` entry for a letter the pattern does not use,
        an unknown terminal, a bad net name, a terminal left without a net
      - ``pins: C.d names device C, which the pattern does not use``
+   * - a net that is a source in one unit and a drain in another of the same
+       row (it would need a bus above and one below the row)
+     - ``pins: net mid is a source of one unit and a drain of another in row
+       ABBA, which one row cannot route``
    * - neighbouring units that would share a region without sharing its net
      - ``pattern: units of row ABBA would share a diffusion region without
        sharing its net`` (A and B with separate sources)

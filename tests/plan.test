@@ -58,6 +58,10 @@ test plan-shared-no-islands {with islands allowed, units that can share still sh
     islands ABBA 2 $shared 1 1
 } -result {{vss tail outp tail outn tail outn tail outp tail vss}}
 
+test plan-net-both-sides {a net that is A's drain and B's source is refused} -body {
+    refusal {kindred::plan_row {A B B A} 2 {A.d mid A.g inp A.s tail B.d outn B.g inn B.s mid b vss} 1 1}
+} -result pins
+
 # Contact cuts in proportion to the fingers a region feeds
 foreach {case width feeds widest cuts} {
     inner-2um   2000 2 2 6

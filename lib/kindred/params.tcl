@@ -199,6 +199,19 @@ proc kindred::plan_row {row fingers pins dummies {islands 0}} {
         incr index
     }
     lappend plan [finish_island $regions $sides $gates $dummies $rail]
+
+    # one bus a net: a net may leave the row upwards or downwards, not both
+    set direction {}
+    foreach island $plan {
+        foreach net [dict get $island regions] side [dict get $island sides] {
+            if {$side eq "rail"} continue
+            if {[dict exists $direction $net] && [dict get $direction $net] ne $side} {
+                fail pins "net $net is a source of one unit and a drain of another in row\
+                    [join $row {}], which one row cannot route"
+            }
+            dict set direction $net $side
+        }
+    }
     return [dict create islands $plan]
 }
 
