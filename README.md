@@ -14,7 +14,7 @@ The cells drawn so far are the two guard-ring test cells and the interdigitated 
 | `signoff` | the project's sign-off: DRC on the kit's Magic and KLayout decks, LVS, extraction, the specification rows on the extracted netlists, and the lock on the specification |
 | tclsh 8.6 with tcltest, GNU make | the build and the own tests |
 
-`signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason.
+`signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason. `make` and CI accept `SIGNOFF OPEN` as well as `SIGNOFF PASS`, and CI prints the pending list. The primitives stay open until the mirror, cross-quad and resistor-array cells have their benches, because their rows are part of the locked specification.
 
 ## Commands
 
