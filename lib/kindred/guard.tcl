@@ -45,7 +45,10 @@ proc kindred::ring_draw {kind x0 y0 x1 y1} {
 # Public entry of every primitive: defaults, checks, then drawing. Nothing
 # is drawn when a check fails.
 proc kindred::make_cell {primitive params} {
-    set params [validate $params [${primitive}_defaults]]
+    # the loaded technology, when run in Magic; ::tech fails there with an
+    # empty message, so the magic namespace is named
+    set kit [expr {[llength [info commands ::magic::tech]] ? [magic::tech name] : ""}]
+    set params [validate $params [${primitive}_defaults] $kit]
     set params [${primitive}_check $params]
     return [${primitive}_draw $params]
 }

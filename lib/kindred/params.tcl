@@ -315,9 +315,10 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
             fail $key "missing"
         }
     }
-    if {$kit eq ""} {set kit [dict get $params kit]}
-    if {[dict get $params kit] ne $kit_name || $kit ne $kit_name} {
-        fail kit "kit '[dict get $params kit]' is not $kit_name"
+    foreach given [list [dict get $params kit] $kit] {
+        if {$given ne "" && $given ne $kit_name} {
+            fail kit "kit '$given' is not $kit_name"
+        }
     }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $params name]]} {
         fail name "'[dict get $params name]' is not a cell name"
