@@ -98,6 +98,10 @@ test validator-off-grid {a width off the 5 nm grid} -body {
     changed {w 2.002}
 } -result w
 
+test validator-empty-kit {an empty kit is refused like any other} -body {
+    changed {kit {}}
+} -result kit
+
 test validator-nokit-argument {the kit passed to validate must be sky130A} -body {
     verdict {kindred::validate $::base [kindred::diff_pair_defaults] nokit}
 } -result kit

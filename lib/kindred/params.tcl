@@ -249,8 +249,9 @@ proc kindred::unit_regions {letter first fingers pins} {
 # only regions of one net. Depth-first: sharing before a new island, and
 # source-first before drain-first. In a row that reads the same both ways
 # the right half mirrors the left, so that islands and regions sit
-# symmetrically about the axis. Returns one {first start} pair a unit, start
-# being 1 where the unit begins an island, or fail when no order fits.
+# symmetrically about the axis. Returns one {first start end} triple a
+# unit, start being 1 where the unit begins an island and end the net of its
+# last region, or fail when no order fits.
 proc kindred::plan_units {row fingers pins islands {sofar {}}} {
     set count [llength $row]
     set index [llength $sofar]
@@ -315,10 +316,11 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
             fail $key "missing"
         }
     }
-    foreach given [list [dict get $params kit] $kit] {
-        if {$given ne "" && $given ne $kit_name} {
-            fail kit "kit '$given' is not $kit_name"
-        }
+    if {[dict get $params kit] ne $kit_name} {
+        fail kit "kit '[dict get $params kit]' is not $kit_name"
+    }
+    if {$kit ne "" && $kit ne $kit_name} {
+        fail kit "the loaded kit '$kit' is not $kit_name"
     }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $params name]]} {
         fail name "'[dict get $params name]' is not a cell name"
