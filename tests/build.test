@@ -55,4 +55,12 @@ test build-garbled {a dict file with an unbalanced brace} -body {
     build [file join $cases garbled_brace.tcl] file
 } -result {1 1 {}}
 
+test build-mirror-ratio {a mirror dict whose ratio the pattern cannot hold} -body {
+    build [file join $cases mirror_ratio.tcl] multiplier
+} -result {1 1 {}}
+
+test build-mirror-garbled {a mirror dict file with an unbalanced brace} -body {
+    build [file join $cases mirror_garbled.tcl] file
+} -result {1 1 {}}
+
 cleanupTests

@@ -20,8 +20,14 @@ namespace eval pair_bench {
         op
         {print @m.xdut1.xa.msky130_fd_pr__nfet_01v8[id] @m.xdut1.xa.msky130_fd_pr__nfet_01v8[gm] @m.xdut1.xa.msky130_fd_pr__nfet_01v8[gmbs]}
         {print @m.xdut1.xb.msky130_fd_pr__nfet_01v8[id] @m.xdut1.xb.msky130_fd_pr__nfet_01v8[gm] @m.xdut1.xb.msky130_fd_pr__nfet_01v8[gmbs]}
+        {print @m.xdut3.xa.msky130_fd_pr__pfet_01v8[id] @m.xdut3.xa.msky130_fd_pr__pfet_01v8[gm] @m.xdut3.xa.msky130_fd_pr__pfet_01v8[gmbs]}
+        {print @m.xdut3.xb.msky130_fd_pr__pfet_01v8[id] @m.xdut3.xb.msky130_fd_pr__pfet_01v8[gm] @m.xdut3.xb.msky130_fd_pr__pfet_01v8[gmbs]}
         .endc
     } \n]
+
+    # the bench's DUTs in instance order, and the device type of each
+    variable duts {diff_pair_interdigitated diff_pair_single_finger diff_pair_centroid}
+    variable devices {nfet_01v8 nfet_01v8 pfet_01v8}
 }
 
 proc pair_bench::start_all {} {
@@ -31,6 +37,7 @@ proc pair_bench::start_all {} {
     variable op_control
     variable work
     variable jobs
+    variable duts
 
     set work [exec mktemp -d]
     set body [spice::body $bench]
@@ -42,27 +49,35 @@ proc pair_bench::start_all {} {
         error "the bench no longer sets search_steps=4"
     }
 
-    set symmetric [file join $root cells diff_pair_interdigitated.spice]
+    # each run puts its case in the place of one DUT's schematic
     set runs [list \
-        source_a    pair_source_a_10ohm.spice   $body \
-        source_b    pair_source_b_10ohm.spice   $body \
-        op_a        pair_source_a_10ohm.spice   $op_body \
-        op_b        pair_source_b_10ohm.spice   $op_body \
-        symmetric   $symmetric                  $body \
-        wrong_name  pair_wrong_name.spice       $body \
-        unparsed    pair_unparsed.spice         $body \
-        gate_off    pair_gate_off.spice         $body \
-        cut_short   pair_source_a_10ohm.spice   $cut_body \
-        leak_past   pair_tail_leak_past.spice   $body \
-        leak_inside pair_tail_leak_inside.spice $body \
-        gain_past   pair_gain_past.spice        $body \
-        gain_inside pair_gain_inside.spice      $body]
-    foreach {name schematic text} $runs {
-        set schematic [file join $cases $schematic]
-        if {![file readable $schematic]} {
-            error "missing case $schematic"
+        source_a    1 pair_source_a_10ohm.spice         $body \
+        source_b    1 pair_source_b_10ohm.spice         $body \
+        op_a        1 pair_source_a_10ohm.spice         $op_body \
+        op_b        1 pair_source_b_10ohm.spice         $op_body \
+        psource_a   3 pair_centroid_source_a_10ohm.spice $body \
+        psource_b   3 pair_centroid_source_b_10ohm.spice $body \
+        op_pa       3 pair_centroid_source_a_10ohm.spice $op_body \
+        op_pb       3 pair_centroid_source_b_10ohm.spice $op_body \
+        symmetric   0 {}                                $body \
+        wrong_name  1 pair_wrong_name.spice             $body \
+        unparsed    1 pair_unparsed.spice               $body \
+        gate_off    1 pair_gate_off.spice               $body \
+        cut_short   1 pair_source_a_10ohm.spice         $cut_body \
+        leak_past   1 pair_tail_leak_past.spice         $body \
+        leak_inside 1 pair_tail_leak_inside.spice       $body \
+        gain_past   1 pair_gain_past.spice              $body \
+        gain_inside 1 pair_gain_inside.spice            $body]
+    foreach {name dut case text} $runs {
+        set schematics [lmap cell $duts {file join $root cells $cell.spice}]
+        if {$dut > 0} {
+            set schematic [file join $cases $case]
+            if {![file readable $schematic]} {
+                error "missing case $schematic"
+            }
+            lset schematics [expr {$dut - 1}] $schematic
         }
-        set deck [spice::deck "pair bench method, $name" $schematic $text]
+        set deck [spice::deck "pair bench method, $name" $schematics $text]
         dict set jobs $name [spice::start [file join $work $name] $deck]
     }
 }
@@ -80,15 +95,18 @@ proc pair_bench::result {name} {
     return [dict get $results $name]
 }
 
-proc pair_bench::offset {name} {
-    return [spice::figure [result $name] offset_uv]
+# Offset of one DUT, from a run that printed one for every DUT
+proc pair_bench::offset {name {dut 1}} {
+    variable duts
+    return [lindex [spice::figures [result $name] offset_uv [llength $duts]] [expr {$dut - 1}]]
 }
 
 # Drain current times the source resistance times (1 + gmb/gm), in uV
-proc pair_bench::hand_offset {side} {
+proc pair_bench::hand_offset {run side {dut 1}} {
     variable source_ohm
-    set result [result op_$side]
-    set device @m.xdut1.x$side.msky130_fd_pr__nfet_01v8
+    variable devices
+    set result [result $run]
+    set device @m.xdut$dut.x$side.msky130_fd_pr__[lindex $devices [expr {$dut - 1}]]
     foreach quantity {id gm gmbs} {
         set value($quantity) [spice::figure $result "$device\[$quantity\]"]
     }
@@ -109,7 +127,7 @@ proc pair_bench::refusal {name reason} {
     return [list \
         [expr {[dict get $result status] != 0}] \
         [llength [spice::values $log offset_uv]] \
-        [catch {spice::figure $result offset_uv}] \
+        [catch {spice::figures $result offset_uv 3}] \
         [regexp -nocase $reason $log]]
 }
 
@@ -131,11 +149,11 @@ if {[catch {pair_bench::start_all} message]} {
 # Known imbalance
 
 test pair_bench-1.1 {10 Ohm in A's source comes back as the hand value} -body {
-    pair_bench::within [pair_bench::offset source_a] [pair_bench::hand_offset a] 0.10
+    pair_bench::within [pair_bench::offset source_a] [pair_bench::hand_offset op_a a] 0.10
 } -result ok
 
 test pair_bench-1.2 {10 Ohm in B's source comes back as the hand value} -body {
-    pair_bench::within [pair_bench::offset source_b] [pair_bench::hand_offset b] 0.10
+    pair_bench::within [pair_bench::offset source_b] [pair_bench::hand_offset op_b b] 0.10
 } -result ok
 
 test pair_bench-1.3 {both orders print the same positive magnitude} -body {
@@ -144,6 +162,23 @@ test pair_bench-1.3 {both orders print the same positive magnitude} -body {
 
 test pair_bench-1.4 {the symmetric schematic prints far under 1 uV} -body {
     expr {[pair_bench::offset symmetric] < 0.01}
+} -result 1
+
+test pair_bench-1.5 {pfet pair: 10 Ohm in A's source comes back as the hand value} -body {
+    pair_bench::within [pair_bench::offset psource_a 3] [pair_bench::hand_offset op_pa a 3] 0.10
+} -result ok
+
+test pair_bench-1.6 {pfet pair: 10 Ohm in B's source comes back as the hand value} -body {
+    pair_bench::within [pair_bench::offset psource_b 3] [pair_bench::hand_offset op_pb b 3] 0.10
+} -result ok
+
+test pair_bench-1.7 {pfet pair: the symmetric schematic prints far under 1 uV} -body {
+    expr {[pair_bench::offset symmetric 3] < 0.01}
+} -result 1
+
+# The one-finger pair's dummies leak from outp only, about 0.01 uV at 27 C.
+test pair_bench-1.8 {one-finger pair: the schematic prints under 0.1 uV} -body {
+    expr {[pair_bench::offset symmetric 2] < 0.1}
 } -result 1
 
 # Broken DUT or search

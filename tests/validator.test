@@ -138,6 +138,92 @@ test validator-no-ring-no-dummies {guard none with dummies 0 is accepted} -body 
     changed {guard none dummies 0}
 } -result ok
 
+# Patterns in several rows
+test validator-rotation {AB over BA is common-centroid and drawn by rotation} -body {
+    dict get [kindred::validate [dict merge $::base {pattern {AB BA}}] \
+        [kindred::diff_pair_defaults]] symmetry
+} -result rotation
+
+test validator-two-row-mirror {ABBA over BAAB reads the same both ways and is mirrored} -body {
+    dict get [kindred::validate [dict merge $::base {pattern {ABBA BAAB} multiplier 4}] \
+        [kindred::diff_pair_defaults]] symmetry
+} -result mirror
+
+test validator-two-row-centroid {AB over AB puts A and B half a unit off the axis} -body {
+    changed {pattern {AB AB}}
+} -result pattern
+
+test validator-two-row-shared {AA over BB centres each device, but not on one point} -body {
+    changed {pattern {AA BB}}
+} -result pattern
+
+test validator-no-symmetry {AB BA BA AB is common-centroid, but neither mirror nor rotation maps it} -body {
+    changed {pattern {AB BA BA AB} multiplier 4}
+} -result pattern
+
+test validator-shared-order {the shared-centroid check reads both orders} -body {
+    list [verdict {kindred::check_shared_centroid {centroids {A {0 0} B {0 1}}} {A B}}] \
+        [verdict {kindred::check_shared_centroid {centroids {A {0 1} B {0 0}}} {A B}}]
+} -result {pattern pattern}
+
+# Unit counts a device
+foreach {case multiplier result} [list \
+    dict             {A 2 B 2}              ok \
+    dict-min         {A 0 B 2}              multiplier \
+    dict-max         {A 33 B 33}            multiplier \
+    dict-at-max      {A 32 B 32}            ok \
+    dict-missing     {A 2}                  multiplier \
+    dict-unused      {A 2 B 2 C 2}          multiplier \
+    dict-odd         {A 2 B}                multiplier \
+    dict-word        {A two B 2}            multiplier \
+    dict-unequal     {A 2 B 3}              multiplier \
+] {
+    set pattern [expr {$case eq "dict-max" || $case eq "dict-at-max" ? $wide : "ABBA"}]
+    test validator-multiplier-$case "multiplier $multiplier" \
+        -body [list changed [list multiplier $multiplier pattern $pattern]] -result $result
+}
+
+# Mirrors
+set simple [kindred::read_cell [file join $root cells mirror_simple.tcl]]
+set cascode [kindred::read_cell [file join $root cells mirror_cascode.tcl]]
+
+proc mirror {base changes} {
+    set params [dict merge $base $changes]
+    verdict {kindred::mirror_check [kindred::validate $params [kindred::mirror_defaults] "" 1]}
+}
+
+test validator-mirror-simple {the 1:2 mirror cell is accepted} -body {
+    mirror $simple {}
+} -result ok
+
+test validator-mirror-cascode {the cascoded mirror cell is accepted} -body {
+    mirror $cascode {}
+} -result ok
+
+foreach {case base changes key} [list \
+    ratio-pattern   $simple  {multiplier {R 2 O 2}}                                multiplier \
+    ratio-centroid  $simple  {multiplier {R 1 O 3} pattern OROO}                   pattern \
+    ratio-one       $simple  {multiplier 2 pattern ORRO}                           ok \
+    letters         $simple  {pattern {ABBA} multiplier 2 pins {A.d a B.d b g a s src b vss} groups {}} pattern \
+    resistor        $simple  {device res_xhigh_po w 0.69 l 1}                      device \
+    primitive       $simple  {primitive diff_pair}                                 primitive \
+    no-diode        $simple  {pins {R.d ref O.d out g bias s src b vss}}           pins \
+    one-drain       $simple  {pins {d ref g ref s src b vss}}                      pins \
+    two-gates       $simple  {pins {R.d ref R.g ref O.d out O.g gate s src b vss}} pins \
+    two-sources     $simple  {pins {R.d ref O.d out g ref R.s src O.s src2 b vss}} pins \
+    rows            $cascode {pattern {KCCK ORRO KCCK} multiplier {C 4 K 4 R 2 O 2}} pattern \
+    upside-down     $cascode {pattern {ORRO KCCK}}                                 pattern \
+    cascode-units   $cascode {pattern {KCCK OROORO} multiplier {C 2 K 2 R 2 O 4}}  multiplier \
+    cascode-off     $cascode {pattern {KKCC ORRO}}                                 pattern \
+    bias-is-gate    $cascode {pins {R.d nr O.d no R.g ref O.g ref C.d ref C.g ref C.s nr K.d out K.g ref K.s no s src b vdd}} pins \
+    two-biases      $cascode {pins {R.d nr O.d no R.g ref O.g ref C.d ref C.g bias C.s nr K.d out K.g bias2 K.s no s src b vdd}} pins \
+    not-stacked     $cascode {pins {R.d nr O.d no R.g ref O.g ref C.d ref C.g bias C.s no K.d out K.g bias K.s nr s src b vdd}} pins \
+    input           $cascode {pins {R.d nr O.d no R.g ref O.g ref C.d in C.g bias C.s nr K.d out K.g bias K.s no s src b vdd}} pins \
+] {
+    test validator-mirror-$case "mirror with $changes" \
+        -body [list mirror $base $changes] -result $key
+}
+
 # Dict files
 test validator-file-missing {a cell dict that does not exist} -body {
     verdict {kindred::read_cell [file join $::cases no_such_cell.tcl]}

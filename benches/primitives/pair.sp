@@ -4,11 +4,15 @@
 .param search_steps=4
 .param nfet_drain={0.6*vdd}
 .param nfet_gate={0.6*vdd}
+.param pfet_drain={0.1*vdd}
+.param pfet_gate={0.25*vdd}
 
 .csparam tail_ua={tail_ua}
 .csparam search_steps={search_steps}
 
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10
+
+vsupply supply 0 {vdd}
 
 * diff_pair_interdigitated
 xdut1 drainp1 drainn1 gatep1 gaten1 tail1 0 diff_pair_interdigitated
@@ -18,6 +22,28 @@ vcm1 cm1 0 {nfet_gate}
 vgatep1 gatep1 cm1 dc 0
 vgaten1 gaten1 cm1 dc 0
 itail1 tail1 0 {tail_ua*1e-6}
+.csparam sense1=1
+
+* diff_pair_single_finger
+xdut2 drainp2 drainn2 gatep2 gaten2 tail2 0 diff_pair_single_finger
+vdrainp2 drainp2 0 {nfet_drain}
+vdrainn2 drainn2 0 {nfet_drain}
+vcm2 cm2 0 {nfet_gate}
+vgatep2 gatep2 cm2 dc 0
+vgaten2 gaten2 cm2 dc 0
+itail2 tail2 0 {tail_ua*1e-6}
+.csparam sense2=1
+
+* diff_pair_centroid, pfet: the tail current flows in from the supply and
+* out of the drains
+xdut3 drainp3 drainn3 gatep3 gaten3 tail3 supply diff_pair_centroid
+vdrainp3 drainp3 0 {pfet_drain}
+vdrainn3 drainn3 0 {pfet_drain}
+vcm3 cm3 0 {pfet_gate}
+vgatep3 gatep3 cm3 dc 0
+vgaten3 gaten3 cm3 dc 0
+itail3 supply tail3 {tail_ua*1e-6}
+.csparam sense3=-1
 
 .control
 set num_threads=1
@@ -32,8 +58,9 @@ let span_floor = 1e-8
 let resolution = 1e-7
 let loops = search_steps + 2
 
-* DUT numbers, one per instance block above
-foreach dut 1
+* DUT numbers, one per instance block above. sense is 1 where the tail
+* current flows into the drains (nfet) and -1 where it flows out (pfet).
+foreach dut 1 2 3
   let x = 0
   let f = 0
   let total = 0
@@ -54,7 +81,7 @@ foreach dut 1
       quit 1
     end
     let {$search}.f = i(vdrainn$dut) - i(vdrainp$dut)
-    let {$search}.total = -(i(vdrainp$dut) + i(vdrainn$dut))
+    let {$search}.total = -(i(vdrainp$dut) + i(vdrainn$dut)) * sense$dut
     destroy $run
     setplot $search
 

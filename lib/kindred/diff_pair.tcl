@@ -1,4 +1,4 @@
-# Differential pair, interdigitated in one row
+# Differential pair: interdigitated in one row, or common-centroid in several
 
 proc kindred::diff_pair_defaults {} {
     return {kit sky130A device nfet_01v8 w 1.0 l 0.5 fingers 2 multiplier 2
@@ -16,9 +16,7 @@ proc kindred::diff_pair_check {params} {
     if {[dict get $params letters] ne {A B}} {
         fail pattern "a pair uses exactly the devices A and B, not [dict get $params letters]"
     }
-    if {[llength [dict get $params rows]] != 1} {
-        fail pattern "only one-row patterns are drawn so far"
-    }
+    check_shared_centroid $params {A B}
     return $params
 }
 

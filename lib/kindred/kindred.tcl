@@ -4,7 +4,7 @@ namespace eval kindred {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules params row guard diff_pair guard_ring} {
+foreach part {rules params row wire guard cell diff_pair mirror guard_ring} {
     source [file join $kindred::home $part.tcl]
 }
 

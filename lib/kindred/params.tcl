@@ -16,6 +16,10 @@ namespace eval kindred {
             widths {350 690 1410 2850 5730} lmin 500 lmax 100000} \
     ]
     variable terminals {d g s b}
+
+    # primitives whose rows may break into diffusion islands
+    variable islands
+    array set islands {}
 }
 
 proc kindred::fail {key message} {
@@ -92,30 +96,103 @@ proc kindred::pattern_rows {pattern} {
     return $rows
 }
 
-# Every device's unit centroid must lie on the pattern's centre.
+# Every device's unit centroid must lie on the pattern's axis, and half way
+# between the first and the last row the device uses. With one row or
+# devices spread over every row that is the pattern's centre. Primitives
+# add which devices must share a centroid. Returns each letter with its
+# centroid in units from the axis and rows from the top.
 proc kindred::check_centroid {rows} {
-    set count [llength $rows]
     set sums [dict create]
-    for {set y 0} {$y < $count} {incr y} {
-        set row [lindex $rows $y]
+    set bands [dict create]
+    set y 0
+    foreach row $rows {
         set width [llength $row]
         for {set x 0} {$x < $width} {incr x} {
             set letter [lindex $row $x]
             set dx [expr {$x - ($width - 1) / 2.0}]
-            set dy [expr {$y - ($count - 1) / 2.0}]
-            if {![dict exists $sums $letter]} {dict set sums $letter {0 0 0}}
+            if {![dict exists $sums $letter]} {
+                dict set sums $letter {0 0 0}
+                dict set bands $letter [list $y $y]
+            }
             lassign [dict get $sums $letter] sx sy n
-            dict set sums $letter [list [expr {$sx + $dx}] [expr {$sy + $dy}] [incr n]]
+            dict set sums $letter [list [expr {$sx + $dx}] [expr {$sy + $y}] [incr n]]
+            dict set bands $letter [list [lindex [dict get $bands $letter] 0] $y]
+        }
+        incr y
+    }
+    set centroids {}
+    foreach letter [lsort [dict keys $sums]] {
+        lassign [dict get $sums $letter] sx sy n
+        lassign [dict get $bands $letter] top bottom
+        set cx [expr {$sx / $n}]
+        set cy [expr {double($sy) / $n}]
+        if {abs($cx) > 1e-9 || abs($cy - ($top + $bottom) / 2.0) > 1e-9} {
+            fail pattern "device $letter has its centroid at ([format %g $cx],\
+                [format %g [expr {$cy - ($top + $bottom) / 2.0}]]) units from the centre\
+                of its rows, not common-centroid"
+        }
+        dict set centroids $letter [list $cx $cy]
+    }
+    return $centroids
+}
+
+# Devices that must share one centroid, such as the two of a pair.
+proc kindred::check_shared_centroid {params letters} {
+    set centroids [dict get $params centroids]
+    set first [lindex $letters 0]
+    foreach letter [lrange $letters 1 end] {
+        if {[dict get $centroids $letter] ne [dict get $centroids $first]} {
+            fail pattern "devices $first and $letter do not share a centroid\
+                ([dict get $centroids $first] against [dict get $centroids $letter],\
+                units from the axis and rows from the top)"
         }
     }
-    dict for {letter sum} $sums {
-        lassign $sum sx sy n
-        if {abs($sx / $n) > 1e-9 || abs($sy / $n) > 1e-9} {
-            fail pattern "device $letter has its centroid at ([format %g [expr {$sx / $n}]],\
-                [format %g [expr {$sy / $n}]]) units from the centre, not common-centroid"
+}
+
+# The symmetry that maps every device onto itself: the left-right mirror
+# where every row reads the same both ways, else a 180 degree rotation
+# where the rows from the bottom are the rows from the top reversed.
+proc kindred::pattern_symmetry {rows} {
+    set mirror 1
+    foreach row $rows {
+        if {[lreverse $row] ne $row} {set mirror 0}
+    }
+    if {$mirror} {return mirror}
+    set count [llength $rows]
+    set rotation [expr {$count % 2 == 0}]
+    for {set k 0} {$k < $count / 2} {incr k} {
+        if {[lreverse [lindex $rows $k]] ne [lindex $rows end-$k]} {set rotation 0}
+    }
+    if {$rotation} {return rotation}
+    fail pattern "neither the left-right mirror nor a 180 degree rotation maps every\
+        device of [join [lmap row $rows {join $row {}}] { }] onto itself"
+}
+
+# Units each device must have: one count for every device, or a dict of
+# device letter to count.
+proc kindred::unit_counts {params letters} {
+    set multiplier [dict get $params multiplier]
+    if {[string is integer -strict $multiplier]} {
+        check_integer $params multiplier 1 32
+        set counts {}
+        foreach letter $letters {dict set counts $letter $multiplier}
+        return $counts
+    }
+    if {[catch {dict size $multiplier}]} {
+        fail multiplier "'$multiplier' is neither an integer nor a dict of device to units"
+    }
+    dict for {letter count} $multiplier {
+        if {$letter ni $letters} {
+            fail multiplier "names device $letter, which the pattern does not use"
+        }
+        check_integer [dict create multiplier $count] multiplier 1 32
+    }
+    foreach letter $letters {
+        if {![dict exists $multiplier $letter]} {
+            fail multiplier "no unit count for device $letter"
         }
     }
-    return [lsort [dict keys $sums]]
+    return $multiplier
 }
 
 # Net of one terminal of one device letter.
@@ -345,7 +422,6 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
             to [expr {[dict get $info lmax] / 1000.0}] um for $device"
     }
     check_integer $params fingers 1 64
-    check_integer $params multiplier 1 32
     check_integer $params dummies 0 4
     set guard [dict get $params guard]
     if {$guard ni {ptap ntap none}} {
@@ -364,17 +440,20 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
         }
     }
     set rows [pattern_rows [dict get $params pattern]]
-    set letters [check_centroid $rows]
+    set centroids [check_centroid $rows]
+    set letters [dict keys $centroids]
+    set counts [unit_counts $params $letters]
     foreach letter $letters {
         set units 0
         foreach row $rows {
             incr units [llength [lsearch -all $row $letter]]
         }
-        if {$units != [dict get $params multiplier]} {
+        if {$units != [dict get $counts $letter]} {
             fail multiplier "device $letter has $units units in the pattern,\
-                not [dict get $params multiplier]"
+                not [dict get $counts $letter]"
         }
     }
+    set symmetry [pattern_symmetry $rows]
     set pins [dict get $params pins]
     check_pins $pins $letters
     set groups [dict get $params groups]
@@ -402,6 +481,9 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
     dict set params ln $ln
     dict set params rows $rows
     dict set params letters $letters
+    dict set params counts $counts
+    dict set params centroids $centroids
+    dict set params symmetry $symmetry
     dict set params plans $plans
     dict set params info $info
     return $params

@@ -3,18 +3,43 @@
 
 namespace eval kindred {
     variable extent {}
+    # x' = sx * x + tx, y' = sy * y + ty, applied to everything painted
+    variable xform {1 1 0 0}
+    # a dry run only measures the extent
+    variable dry 0
+}
+
+# A rectangle through the current transform, lower-left corner first.
+proc kindred::xf_rect {x0 y0 x1 y1} {
+    variable xform
+    lassign $xform sx sy tx ty
+    set a [expr {$sx * $x0 + $tx}]
+    set b [expr {$sx * $x1 + $tx}]
+    set c [expr {$sy * $y0 + $ty}]
+    set d [expr {$sy * $y1 + $ty}]
+    return [list [expr {min($a, $b)}] [expr {min($c, $d)}] [expr {max($a, $b)}] [expr {max($c, $d)}]]
+}
+
+proc kindred::xf_point {x y} {
+    variable xform
+    lassign $xform sx sy tx ty
+    return [list [expr {$sx * $x + $tx}] [expr {$sy * $y + $ty}]]
 }
 
 # Paint one rectangle and grow the drawn extent.
 proc kindred::paint_rect {layer x0 y0 x1 y1} {
     variable extent
+    variable dry
+    lassign [xf_rect $x0 $y0 $x1 $y1] x0 y0 x1 y1
     foreach v {x0 y0 x1 y1} {
         if {[set $v] % [rule grid]} {
             error "kindred: $layer edge [set $v] nm is off the grid"
         }
     }
-    box values [expr {$x0 / 5}]i [expr {$y0 / 5}]i [expr {$x1 / 5}]i [expr {$y1 / 5}]i
-    paint $layer
+    if {!$dry} {
+        box values [expr {$x0 / 5}]i [expr {$y0 / 5}]i [expr {$x1 / 5}]i [expr {$y1 / 5}]i
+        paint $layer
+    }
     if {$extent eq ""} {
         set extent [list $x0 $y0 $x1 $y1]
     } else {
@@ -305,5 +330,17 @@ proc kindred::draw_row {params plan y0} {
         paint_rect m2 {*}$rect
         dict set bus_rects $net $rect
     }
-    return [dict create width $width buses $bus_rects gates $gates ties $ties tie_y $tie_y]
+
+    # everything returned is in cell coordinates, after the transform
+    set placed_buses {}
+    dict for {net rect} $bus_rects {
+        dict set placed_buses $net [xf_rect {*}$rect]
+    }
+    set placed_gates {}
+    dict for {net pads} $gates {
+        set pads [lmap pad $pads {xf_rect {*}$pad}]
+        dict set placed_gates $net [lsort -integer -index 0 $pads]
+    }
+    set points [lmap x $ties {xf_point $x $tie_y}]
+    return [dict create width $width buses $placed_buses gates $placed_gates ties $points]
 }

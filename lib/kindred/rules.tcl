@@ -41,9 +41,13 @@ namespace eval kindred {
         nwell_width        840 \
         bus_width          320 \
         bus_pitch          600 \
+        row_gap            400 \
+        column_clearance   300 \
+        column_pitch       460 \
     ]
     # bus_width holds a via1 with m1 and m2 end enclosure (via.5a, met2.5).
     # ring_clearance keeps the implants of ring and row apart.
+    # column_pitch keeps the metal2 landings of neighbouring columns apart.
 }
 
 proc kindred::rule {name} {

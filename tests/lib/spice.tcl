@@ -46,14 +46,14 @@ proc spice::replace_control {body control} {
     return $result
 }
 
-proc spice::deck {title schematic body {corner tt} {vdd 1.8}} {
-    return [join [list \
-        "* $title" \
-        [library $corner] \
-        ".temp 27" \
-        ".param vdd=$vdd" \
-        [read_text $schematic] \
-        $body] \n]
+# A deck with the schematics of every cell that the bench instantiates
+proc spice::deck {title schematics body {corner tt} {vdd 1.8}} {
+    set parts [list "* $title" [library $corner] ".temp 27" ".param vdd=$vdd"]
+    foreach schematic $schematics {
+        lappend parts [read_text $schematic]
+    }
+    lappend parts $body
+    return [join $parts \n]
 }
 
 # Starts ngspice on a deck in its own folder and returns a job for finish.
@@ -117,16 +117,21 @@ proc spice::values {log name} {
     return $values
 }
 
-# The one figure of a clean run, else an error that quotes the log's errors
-proc spice::figure {result name} {
+# The figures of a clean run, exactly count of them, else an error that
+# quotes the log's errors
+proc spice::figures {result name count} {
     set log [dict get $result log]
-    set errors [lsearch -all -inline -nocase -regexp [split $log \n] {error}]
+    set errors [lsearch -all -inline -nocase -regexp [split $log \n] {\merrors?\M}]
     if {[dict get $result status] != 0 || [llength $errors] > 0} {
         error "ngspice failed (status [dict get $result status]): [join $errors {; }]"
     }
     set values [values $log $name]
-    if {[llength $values] != 1} {
-        error "expected one $name, found [llength $values]"
+    if {[llength $values] != $count} {
+        error "expected $count of $name, found [llength $values]"
     }
-    return [lindex $values 0]
+    return $values
+}
+
+proc spice::figure {result name} {
+    return [lindex [figures $result $name 1] 0]
 }

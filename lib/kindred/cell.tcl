@@ -1,0 +1,203 @@
+# Cell driver: public entry, stacked rows, straps between rows, ring, ports
+
+# Public entry of every primitive: defaults, checks, then drawing. Nothing
+# is drawn when a check fails.
+proc kindred::make_cell {primitive params} {
+    variable islands
+    # the loaded technology, when run in Magic; ::tech fails there with an
+    # empty message, so the magic namespace is named
+    set kit [expr {[llength [info commands ::magic::tech]] ? [magic::tech name] : ""}]
+    set allowed [expr {[info exists islands($primitive)] && $islands($primitive)}]
+    set params [validate $params [${primitive}_defaults] $kit $allowed]
+    set params [${primitive}_check $params]
+    return [${primitive}_draw $params]
+}
+
+# Draw every row of the pattern, top row first, each centred on the cell's
+# axis with the widest row at x = 0. Under rotation symmetry the lower half
+# of the rows is the upper half turned by 180 degrees about the cell's
+# centre, so that every shape lands on a shape of its own net. Returns twice
+# the axis (in nm, so that a half step stays exact) and the drawn rows.
+proc kindred::place_rows {params} {
+    variable xform
+    variable dry
+    variable extent
+    set plans [dict get $params plans]
+    set rotated [expr {[dict get $params symmetry] eq "rotation"}]
+    set drawn [expr {$rotated ? [llength $plans] / 2 : [llength $plans]}]
+    set plans [lrange $plans 0 [expr {$drawn - 1}]]
+
+    # measure each row alone
+    set boxes {}
+    set widths {}
+    set dry 1
+    try {
+        foreach plan $plans {
+            set extent {}
+            set xform {1 1 0 0}
+            lappend widths [dict get [draw_row $params $plan 0] width]
+            lappend boxes $extent
+        }
+    } finally {
+        set dry 0
+        set xform {1 1 0 0}
+    }
+    set extent {}
+    set widest [tcl::mathfunc::max {*}$widths]
+
+    set rows {}
+    set offsets {}
+    set bottom {}
+    foreach plan $plans box $boxes width $widths {
+        lassign $box bx0 by0 bx1 by1
+        set tx [expr {($widest - $width) / 2}]
+        set ty [expr {$bottom eq "" ? 0 : $bottom - [rule row_gap] - $by1}]
+        set xform [list 1 1 $tx $ty]
+        lappend rows [draw_row $params $plan 0]
+        lappend offsets [list $tx $ty]
+        set bottom [expr {$ty + $by0}]
+    }
+    if {$rotated} {
+        set centre2 [expr {2 * $bottom - [rule row_gap]}]
+        for {set k [expr {$drawn - 1}]} {$k >= 0} {incr k -1} {
+            lassign [lindex $offsets $k] tx ty
+            set xform [list -1 -1 [expr {$widest - $tx}] [expr {$centre2 - $ty}]]
+            lappend rows [draw_row $params [lindex $plans $k] 0]
+        }
+    }
+    set xform {1 1 0 0}
+    return [list $widest $rows]
+}
+
+# Every bus and gate of the drawn rows, by net in order of appearance:
+# {bus RECT} or {gate {LEFT_PAD RIGHT_PAD}}.
+proc kindred::row_terminals {rows} {
+    set terminals {}
+    foreach row $rows {
+        dict for {net rect} [dict get $row buses] {
+            dict lappend terminals $net [list bus $rect]
+        }
+        dict for {net pads} [dict get $row gates] {
+            dict lappend terminals $net [list gate $pads]
+        }
+    }
+    return $terminals
+}
+
+# Run every terminal of one net out to x_left and x_right, each at its own
+# height. Returns the heights reached.
+proc kindred::run_terminals {terminals x_left x_right} {
+    set heights {}
+    foreach terminal $terminals {
+        lassign $terminal kind shape
+        if {$kind eq "bus"} {
+            lappend heights [run_out $shape $x_left]
+            run_out $shape $x_right
+        } else {
+            lassign $shape left right
+            lappend heights [run_out [lift_pad $left] $x_left]
+            run_out [lift_pad $right] $x_right
+        }
+    }
+    return $heights
+}
+
+# Draw a validated cell: its rows, the straps that join a net's buses and
+# gates across rows, the ring, the dummy ties and the ports.
+proc kindred::draw_cell {params} {
+    variable extent
+    set name [dict get $params name]
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        error "kindred: cell $name exists already"
+    }
+    load $name -silent
+    set extent {}
+    lassign [place_rows $params] axis2 rows
+    set terminals [row_terminals $rows]
+    set guard [dict get $params guard]
+    set rail [net_of [dict get $params pins] [lindex [dict get $params letters] 0] b]
+
+    # a net with more than one terminal gets a pair of metal1 columns, one
+    # each side of the rows; the rail goes to the ring instead
+    lassign $extent ex0 ey0 ex1 ey1
+    set edge [expr {min($ex0, $axis2 - $ex1)}]
+    set first [expr {$edge - [rule column_clearance] - [rule via1] / 2}]
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set index 0
+    dict for {net list} $terminals {
+        if {$net eq $rail && $guard ne "none"} continue
+        if {[llength $list] < 2} continue
+        set x_left [expr {$first - $index * [rule column_pitch]}]
+        set heights [run_terminals $list $x_left [expr {$axis2 - $x_left}]]
+        set y0 [expr {[tcl::mathfunc::min {*}$heights] - $landing}]
+        set y1 [expr {[tcl::mathfunc::max {*}$heights] + $landing}]
+        column $x_left $y0 $y1
+        column [expr {$axis2 - $x_left}] $y0 $y1
+        incr index
+    }
+
+    # ring around everything drawn so far
+    set clear [rule ring_clearance]
+    lassign $extent ex0 ey0 ex1 ey1
+    set x0 [expr {$ex0 - $clear}]
+    set y0 [expr {$ey0 - $clear}]
+    set x1 [expr {$ex1 + $clear}]
+    set y1 [expr {$ey1 + $clear}]
+    set ring {}
+    if {$guard ne "none"} {
+        set ring [ring_draw $guard $x0 $y0 $x1 $y1]
+        if {[dict exists $terminals $rail]} {
+            set half [expr {[dict get $ring width] / 2}]
+            run_terminals [dict get $terminals $rail] [expr {$x0 - $half}] [expr {$x1 + $half}]
+        }
+    }
+
+    # dummy gates and rail regions tie to the ring on li, from each side of
+    # the ring in to the innermost tie point of that half of the row
+    set c [expr {[rule contact] / 2}]
+    foreach row $rows {
+        set left {}
+        set right {}
+        foreach point [dict get $row ties] {
+            lassign $point x y
+            if {2 * $x <= $axis2} {
+                dict lappend left $y $x
+            } else {
+                dict lappend right $y $x
+            }
+        }
+        dict for {y xs} $left {
+            paint_rect li $x0 [expr {$y - $c}] [tcl::mathfunc::max {*}$xs] [expr {$y + $c}]
+        }
+        dict for {y xs} $right {
+            paint_rect li [tcl::mathfunc::min {*}$xs] [expr {$y - $c}] $x1 [expr {$y + $c}]
+        }
+    }
+
+    # ports: one label a net, on its first bus or its first left gate pad
+    set labelled {}
+    foreach row $rows {
+        dict for {net rect} [dict get $row buses] {
+            if {$net in $labelled || ($net eq $rail && $ring ne "")} continue
+            port_label $net m2 {*}$rect
+            lappend labelled $net
+        }
+        dict for {net pads} [dict get $row gates] {
+            if {$net in $labelled || ($net eq $rail && $ring ne "")} continue
+            port_label $net m1 {*}[lindex $pads 0]
+            lappend labelled $net
+        }
+    }
+    if {$ring ne ""} {
+        port_label $rail m1 {*}[dict get $ring label]
+    }
+    select top cell
+    return $name
+}
+
+proc kindred::write_views {cell out} {
+    load $cell -silent
+    gds write [file normalize [file join $out gds $cell.gds]]
+    # save renames the cell after its path, so it comes last
+    save [file normalize [file join $out mag $cell]]
+}

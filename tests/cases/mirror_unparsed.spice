@@ -1,0 +1,4 @@
+* mirror cell cut off mid-line, without its .ends
+.subckt mirror_simple ref out src vss
+XR ref ref src vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
+XO out ref src vss sky130_fd_pr__nfet_01v8 w=2 l=
