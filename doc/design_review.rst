@@ -8,20 +8,22 @@ mode changes, budgets) and reported failing cases. Each finding was checked,
 by a schematic run where one could settle it, and the plan was fixed. No
 requirement was eased. Findings R13 to R18 cover the primitive
 characterisation rows, which were added after the first round and read
-against the rest of the plan by one reviewer. A second review (issue 7 of
-the tracker) found six more cases by reading the plan, and nothing was
-simulated for it. The findings are given in full in Design review of the
+against the rest of the plan by one reviewer. A second review, Cases from a
+second review of the plan, found six more cases by reading the plan, and
+nothing was simulated for it. The findings are given in full in Design review of the
 architecture, and this document tracks what the project does about each one.
 
-In this first release the project holds the ``kindred`` package (parameter
-validation, rule table, row drawer, guard rings and one-row pairs), three
-cells signed off by ``signoff run signoff/primitives.toml``, the ``pair``
-bench with its method test, and the validator and build tests. The cells are
-``guard_ring_ptap``, ``guard_ring_ntap`` and ``diff_pair_interdigitated``.
-The pair cell is nfet_01v8 at 2/0.5 in ``ABBA`` with two-finger units, one
-end dummy on each side and a ptap ring, and it is extracted with
-``parasitics = "rc"``. A case marked "not covered yet" names the test or row
-that will cover it.
+In this release the project holds the ``kindred`` package (parameter
+validation, rule table, row drawer, stacked rows, guard rings, pairs in one
+or two rows, simple and cascoded mirrors), seven cells signed off by
+``signoff run signoff/primitives.toml``, the ``pair`` and ``mirror`` benches
+with their method tests, and the validator and build tests. The cells are
+``guard_ring_ptap``, ``guard_ring_ntap``, ``diff_pair_interdigitated``,
+``diff_pair_single_finger``, ``diff_pair_centroid``, ``mirror_simple`` and
+``mirror_cascode``, all described in the library guide. The pairs and
+mirrors are extracted with ``parasitics = "rc"``. Where a run is named below
+as commit ``964ab54``, it is ``.ci/run`` on a clean clone of that commit. A
+case marked "not covered yet" names the test or row that will cover it.
 
 First review
 ------------
@@ -126,9 +128,11 @@ First review
        row.
      - In part. ``tests/validator.test`` holds the forbidden neighbour case.
        The dummies now sit on the rail (finding S1 below), so they are
-       listed in the schematic, and LVS of ``diff_pair_interdigitated``
-       covers them. LVS of a one-finger pair cell comes with the next
-       issue.
+       listed in the schematic. LVS of ``diff_pair_interdigitated`` (dummies
+       from ``tail`` to ``vss``) and of ``diff_pair_single_finger``
+       (one-finger units, dummies from ``outp`` to ``vss``) covers them, both
+       matched on commit ``964ab54``. The cross-quad part comes with the
+       cross-quad.
    * - R10
      - The quad's gm and the gate resistor fall with temperature at
        different rates, so an estimate without simulation put the two delays
@@ -162,8 +166,9 @@ First review
      - Contact cuts in a region are proportional to the fingers it feeds.
        The limit stays.
      - The ``pair_offset`` row on ``diff_pair_interdigitated`` (7.9 uV on
-       commit ``ca9236b``). The mirror part is not covered yet and will be
-       covered by the ``mirror_error`` row.
+       commit ``ca9236b`` and on ``964ab54``), and the ``mirror_error`` row
+       on ``mirror_simple``, a 1:2 mirror of two-finger units (0.015 to
+       0.019 % on commit ``964ab54``).
    * - R14
      - The cascode stage's output and reference devices have different
        source and drain nets, so any centroid pattern puts two nets on one
@@ -171,9 +176,10 @@ First review
      - Serious
      - Units whose facing regions carry different nets go on separate
        diffusion islands, mirrored about the axis.
-     - In part. The row planner breaks a row into mirrored islands where a
-       primitive allows it, and ``tests/plan.test`` holds the cases. LVS of
-       ``mirror_cascode`` comes with the mirrors.
+     - The row planner breaks a row into mirrored islands where a primitive
+       allows it, and ``tests/plan.test`` holds the cases. The cascode row of
+       ``mirror_cascode`` stands on three islands, and its LVS matched 7
+       devices and 7 ports on commit ``964ab54``.
    * - R15
      - With capacitance-only extraction the resistor row reads 0.000 %
        whatever the straps are, even with a 900 Ohm local-interconnect strap
@@ -190,8 +196,9 @@ First review
      - Moderate
      - The hand value takes (1 + gmb/gm) from the operating point.
      - ``tests/pair_bench.test``, with 10 Ohm in A's source and in B's
-       source. The mirror, quad and resistor method tests come with their
-       benches.
+       source of the nfet and of the pfet pair, and
+       ``tests/mirror_bench.test``, with 10 Ohm under R and under O of both
+       mirrors. The quad and resistor method tests come with their benches.
    * - R17
      - ``signoff`` flags a figure far below a lone maximum as a possible
        missing unit prefix, and an exactly symmetric cell can print a solver
@@ -240,10 +247,10 @@ which stays until the part lands.
      - All four matching figures are magnitudes, the largest where a cell
        has several, and every bench method is tested with the imbalance on
        either side.
-     - Fixed for the ``pair`` bench, which prints the magnitude and whose
-       method test ``tests/pair_bench.test`` puts the imbalance on either
-       side. Not built yet for the ``mirror``, ``quad`` and ``resistor``
-       benches.
+     - Fixed for the ``pair`` and ``mirror`` benches, which print the
+       magnitude and whose method tests ``tests/pair_bench.test`` and
+       ``tests/mirror_bench.test`` put the imbalance on either side. Not
+       built yet for the ``quad`` and ``resistor`` benches.
    * - 3
      - Nothing runs the layout check on the real layouts, so only the
        planted faults would ever exercise it.
@@ -271,8 +278,10 @@ which stays until the part lands.
      - For patterns whose mirror swaps devices, wiring is checked by a 180
        degree rotation about the group's centre with every net landing on
        itself. The mirror check stays for the device shapes.
-     - Not built yet (``kindred:primitive:diff_pair_centroid``,
-       ``kindred:check:layout``).
+     - In part. ``diff_pair_centroid`` (``AB BA``) is drawn with its lower
+       row as the upper row turned by 180 degrees about the cell's centre,
+       so that every net lands on itself under the rotation. The check is
+       not built yet (``kindred:check:layout``).
 
 Found in sign-off
 -----------------
@@ -296,3 +305,16 @@ Found in sign-off
        schematic lists the dummy. The bench reads 7.9 uV. The library guide
        (section End dummies) gives the numbers.
      - The ``pair_offset`` row and LVS of ``diff_pair_interdigitated``.
+   * - S2
+     - Where the row's end region is itself on the rail (a mirror whose
+       sources sit on ``vss``), both regions of an end dummy carry one net,
+       and the extraction ties them. The end finger then reaches the rail
+       through the outer region's contacts as well, a path that does not
+       exist in silicon. In a trial before commit ``964ab54`` the ``mirror``
+       bench read 0.035 to 0.043 % for ``mirror_simple`` and 0.070 to
+       0.083 % for ``mirror_cascode``, against the 0.1 % limit.
+     - The mirror cells bring their sources out on a port of their own,
+       ``src``, so that each end dummy runs from ``src`` to the rail. The
+       bench reads 0.015 to 0.019 % and 0.003 %. The library guide (section
+       End dummies) gives the numbers.
+     - The ``mirror_error`` row and LVS of both mirror cells.

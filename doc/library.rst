@@ -7,9 +7,11 @@ merges it over the primitive's defaults, validates it and plans each row of
 transistors as one shared diffusion strip. It then draws the row, its
 contacts and wiring, a guard ring and the ports. The SPICE file beside the
 dict is the schematic that LVS holds the layout to. In this release the
-package draws one-row differential pairs (``kindred::diff_pair``) and the
-ring test cells (``kindred::guard_ring``). This document follows the
-``diff_pair_interdigitated`` cell from its dict to its layout.
+package draws differential pairs in one row or in several
+(``kindred::diff_pair``), simple and cascoded current mirrors
+(``kindred::mirror``) and the ring test cells (``kindred::guard_ring``).
+This document follows the ``diff_pair_interdigitated`` cell from its dict to
+its layout, then shows how rows are stacked and what each primitive adds.
 
 The dict for that cell is::
 
@@ -48,7 +50,7 @@ Cell dict
      - a letter, then letters, digits or ``_``
    * - ``primitive``
      - the proc that draws the cell
-     - ``diff_pair`` or ``guard_ring``
+     - ``diff_pair``, ``mirror`` or ``guard_ring``
    * - ``device``
      - device of every finger
      - ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``res_xhigh_po``
@@ -63,12 +65,14 @@ Cell dict
      - 1 to 64
    * - ``multiplier``
      - units of each device in the pattern
-     - 1 to 32
+     - 1 to 32 for every device, or a dict of device letter to its own
+       count (``{R 2 O 4}``)
    * - ``dummies``
      - dummy fingers at each end of every row
      - 0 to 4
    * - ``pattern``
-     - rows of device letters, one letter a unit, left to right
+     - rows of device letters, one letter a unit, left to right, the top
+       row first
      - upper-case letters, common-centroid
    * - ``guard``
      - tap ring around the cell
@@ -84,44 +88,54 @@ A key in ``pins`` such as ``s tail`` applies to every device, and a key with
 a letter (``A.d outp``) overrides it for that device. Every terminal of every
 letter in the pattern must end up with a net. The device table also holds
 ``res_xhigh_po`` (widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, length 0.5 to
-100 um), but neither primitive of this release accepts a resistor.
+100 um), but no primitive of this release accepts a resistor.
 
 The defaults are merged under the cell's own keys. ``name``, ``primitive``
 and ``pins`` have no default.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 19 27 27 27
 
    * - Key
      - ``diff_pair``
+     - ``mirror``
      - ``guard_ring``
    * - ``kit``
      - ``sky130A``
      - ``sky130A``
+     - ``sky130A``
    * - ``device``
+     - ``nfet_01v8``
      - ``nfet_01v8``
      - none
    * - ``w``, ``l``
      - 1.0, 0.5
+     - 1.0, 1.0
      - none
    * - ``fingers``
+     - 2
      - 2
      - 1
    * - ``multiplier``
      - 2
+     - 2
      - 1
    * - ``dummies``
+     - 1
      - 1
      - 0
    * - ``pattern``
      - ``{ABBA}``
+     - ``{ORRO}``
      - ``{A}``
    * - ``guard``
+     - ``ptap``
      - ``ptap``
      - none
    * - ``groups``
      - ``{pair {A B}}``
+     - ``{mirror {R O}}``
      - ``{}``
 
 Validation
@@ -156,14 +170,36 @@ for one example of each.
      - ``guard: an ntap ring cannot tie the body of nfet_01v8``
    * - end dummies without a ring to tie them to
      - ``dummies: end dummies tie to the ring, so guard none needs dummies 0``
-   * - a pattern whose device centroids are off its centre
+   * - a device whose centroid is off the pattern's axis, or off the middle
+       of the rows it uses
      - ``pattern: device A has its centroid at (-0.5, 0) units from the
-       centre, not common-centroid``
-   * - a device with more or fewer units than ``multiplier``
-     - ``multiplier: device A has 2 units in the pattern, not 3``
+       centre of its rows, not common-centroid``
+   * - a pattern that neither the left-right mirror nor a 180 degree
+       rotation maps onto itself, device by device, or that a rotation maps
+       onto itself only about a middle row (section Stacked rows)
+     - ``pattern: neither the left-right mirror nor a 180 degree rotation
+       maps every device of AB BA BA AB onto itself``
+   * - under the mirror, a row of an odd count of units whose units have an
+       odd count of fingers, because its middle unit starts in a source and
+       ends in a drain (a lone unit in a lone row, as in the ring test
+       cells, is allowed)
+     - ``pattern: row ORO has an odd count of units, each of an odd count of
+       fingers (1), so its middle unit cannot mirror onto itself``
+   * - rows whose widths differ by an odd count of 5 nm steps, which cannot
+       be centred on one axis on the grid
+     - ``pattern: row AB is an odd number of grid steps narrower than the
+       widest row, so the two cannot share one axis``
+   * - a device with more or fewer units than ``multiplier`` gives it, a
+       ``multiplier`` dict that leaves a device out, names one the pattern
+       does not use or gives one twice
+     - ``multiplier: device O has 4 units in the pattern, not 2``
    * - a ``pins`` or ``groups`` entry for a letter the pattern does not use,
        an unknown terminal, a bad net name, a terminal left without a net
      - ``pins: C.d names device C, which the pattern does not use``
+   * - devices on more than one body net, because the ring and every dummy
+       carry one
+     - ``pins: every device needs the one body net that the ring and the
+       dummies carry, not sub and vss``
    * - a net that is a source in one unit and a drain in another of the same
        row (it would need a bus above and one below the row)
      - ``pins: net mid is a source of one unit and a drain of another in row
@@ -172,10 +208,12 @@ for one example of each.
      - ``pattern: units of row ABBA would share a diffusion region without
        sharing its net`` (A and B with separate sources)
 
-Each primitive adds its own checks after the common ones. ``diff_pair``
-needs a transistor, exactly the letters A and B and a one-row pattern.
-``guard_ring`` needs a transistor, one row and a ring other than ``none``.
-Both refuse a dict whose ``primitive`` names the other one.
+Each primitive adds its own checks after the common ones, and each refuses
+a dict whose ``primitive`` names another one. ``diff_pair`` needs a
+transistor, exactly the letters A and B and as many units of one as of the
+other, and A and B must share one centroid, so that ``AA BB`` is refused
+although each device is centred in its own row. ``guard_ring`` needs a transistor, one row and a ring other
+than ``none``. The mirror's checks are in its own section below.
 
 
 Row planning
@@ -214,14 +252,15 @@ its own end dummies. In a row whose letters read the same both ways the
 right half mirrors the left, so islands and region nets sit symmetrically
 about the axis. ``ABBA`` with separate sources (``A.s sa``, ``B.s sb``)
 becomes three islands, ``vss sa outp sa vss``, ``vss sb outn sb outn sb vss``
-and ``vss sa outp sa vss``. Neither primitive of this release allows
-islands. The planner's cases are in ``tests/plan.test``.
+and ``vss sa outp sa vss``. Of the primitives of this release only the
+mirror allows islands, for its cascode row. The planner's cases are in
+``tests/plan.test``.
 
 With one-finger units the planner places A drain-first, then B source-first,
-B drain-first and A source-first. The row becomes
-``outp outp tail outn tail outp outp``, so the two B units share their drain
-``outn`` and the row ends in A's drain, and the dummies add ``vss`` at
-both ends.
+B drain-first and A source-first. The regions are ``outp tail outn tail
+outp``, so the two B units share their drain ``outn`` and the row ends in
+A's drain. The dummies add ``vss`` at both ends, and each of them runs from
+``outp`` to ``vss`` (cell ``diff_pair_single_finger``).
 
 
 Contacts
@@ -326,6 +365,12 @@ For the example at W = 2 um the counts are:
 Regions 0 and 10 are the outer regions of the dummies. They carry the rail
 and reach the ring on local interconnect, so they have no mcon.
 
+Above the mcon every strip has one via1 to its bus. An end strip carries
+half the current of an inner one through the same via, so its drop is
+smaller by about 25 uV at 5 uA a finger. That is what remains in the
+extracted mirror ``mirror_simple`` (0.017 % against 0.1 %), whose row has O
+units at both ends.
+
 
 End dummies
 -----------
@@ -370,6 +415,22 @@ stays a diffusion dummy on the shared strip, so the end fingers keep the
 same diffusion length beyond their gate as before. Its leakage runs from
 the end net to the rail, at zero or negative gate-source voltage.
 
+Where the end region is itself on the rail, as in a mirror whose sources
+sit on ``vss``, both regions of the dummy carry one net. Magic then
+extracts the dummy with its two regions tied, and the resistance
+extraction gives the end finger a second path to the rail through the
+outer region's contacts. In a trial before this release, with
+``mirror_simple``'s sources on ``vss``, the ``mirror`` bench read 0.035 to
+0.043 % for it, and 0.070 to 0.083 % for ``mirror_cascode`` with its
+sources on ``vdd``
+(p-diffusion contacts are three times as resistive). With the sources on a
+port of their own (``src``) the dummy runs from ``src`` to the rail, and the
+bench reads 0.015 to 0.019 % and 0.003 %. The mirror cells therefore bring
+their sources out on ``src``, which the next level ties to the rail. A row
+whose sources do sit on the rail is still drawn, and its source bus is run
+out to both sides of the ring on metal2 with a via1 onto the ring. DRC and
+LVS of that form were clean in the trial, but no signed-off cell uses it.
+
 
 Routing and ports
 -----------------
@@ -411,14 +472,68 @@ example ``tail`` has the one track above the gate buses, and ``outp`` and
      - the lower side of the ring, named by the ``b`` pin of the first
        device
 
-A cell with ``guard none`` has no body port.
+A cell with ``guard none`` has no body port. It has no tap either, so on
+its own it fails the kit's latch-up rule (LU.2, n-diffusion within 15 um of
+a p-tap) in Magic's full DRC, and it is only for a level that brings its
+own taps. Every net is labelled once,
+on its first bus from the top or else on the left pad of its first gate bus.
+
+
+Stacked rows
+------------
+
+The rows of a pattern are listed from the top. Each row is planned and
+drawn as above, and the rows are stacked at one pitch, the smallest that
+keeps 0.4 um between the outermost shapes of every two neighbouring rows.
+Rows differ in height (a row with two gate nets and three buses is taller
+than one with one of each), and a single pitch keeps the diffusion of the
+rows evenly spaced, so that a centroid counted in rows is a centroid in
+nanometres. Every row is centred on one vertical axis, the cell's axis,
+and the widest row starts at x = 0.
+
+The symmetry is chosen from the pattern, as the layout check will judge it.
+Where every row reads the same both ways (``ABBA``, ``ORRO``, ``KCCK ORRO``)
+the left-right mirror about the axis maps every device onto itself, and
+every row is drawn upright. Where instead each row from the bottom is the
+matching row from the top read backwards (``AB BA``, ``AABB BBAA``), only a
+180 degree rotation about the cell's centre maps every device onto itself.
+The upper half of the rows is then drawn upright and the lower half is the
+upper half turned by 180 degrees, so that every shape of A lands on a shape
+of A. In ``AB BA`` the lower row has its gate buses and its ``tail`` bus
+below it and its drain buses above, which puts the four drain buses
+between the two rows. A pattern that neither maps onto itself is refused,
+and so is a rotation pattern with an odd count of rows, whose middle row
+would have to turn onto itself although it is drawn upright.
+
+A gate bar's poly contact sits at the centre of the fingers it joins. With
+a gate length of an odd count of 5 nm steps that centre can fall on a half
+step, and the contact then moves half a step towards the row's axis, so
+that the bars of the two halves stay mirror images.
+
+A net whose buses or gate buses appear more than once (in two rows, or as
+gate and drain of one row) is joined by a pair of metal1 columns, one each
+side of the rows and mirror images of each other. Each of the net's buses
+is run out on metal2 to both columns and lands there on a via1. Each gate
+pad gets a via1 and a metal2 run to the column on its own side. The first
+column lies 0.3 um outside the outermost pad and each further net one
+column pitch (0.46 um) further out, in the order the nets first appear from
+the top. The metal2 runs cross the columns of other nets without a via.
+Two nets never run out at the same height, because their buses sit on
+separate tracks. The rail is the exception, because the ring already goes
+round every row. Its buses are run out to the ring's sides instead, as
+described in End dummies.
+
+In ``diff_pair_centroid`` five nets need columns (``tail``, ``outp``,
+``outn``, ``inp`` and ``inn``), which widen the cell by five columns on each
+side. In ``mirror_simple`` the one pair of columns is the diode connection,
+from the gate bus ``ref`` down to the drain bus ``ref``.
 
 
 Guard rings
 -----------
 
-The ring encloses everything drawn for the row with 0.4 um of clearance, so
-that the implants of ring and row stay apart. It is a closed ring 0.41 um
+The ring encloses everything drawn for the rows with 0.4 um of clearance,
+so that the implants of ring and rows stay apart. It is a closed ring 0.41 um
 wide (a 0.17 um contact with 0.12 um of tap enclosure on each side), with
 tap diffusion, local interconnect and metal1 over all four sides. The
 contact and mcon strips of the lower and upper sides run the full length of
@@ -428,8 +543,129 @@ their spacing to those of the lower and upper sides.
 
 A ``ptap`` ring ties the substrate of nfet rows. An ``ntap`` ring is drawn
 with an n-well that covers the ring and everything inside it and reaches
-0.18 um beyond the ring's outer edge, so the pfet row sits in the well that
+0.18 um beyond the ring's outer edge, so the pfet rows sit in the well that
 the ring ties.
+
+
+Mirrors
+-------
+
+``kindred::mirror`` draws a reference device R and an output device O. The
+ratio is O's unit count over R's, given in ``multiplier``, so a 1:2 mirror
+in ``OROORO`` has ``multiplier {R 2 O 4}``. R is the diode. Its gate and
+drain share one net, and the cell draws that connection itself with the
+pair of columns described in Stacked rows. O shares R's gate net and source
+net and has a drain of its own.
+
+A cascoded mirror adds a row of C over R and K over O. The pattern has the
+cascode row first, so ``{KCCK ORRO}`` reads as it is drawn. C and K take
+their gates from a bias net of their own, and C stands on R's drain and K
+on O's. The reference input is C's drain, which also drives the mirror
+gates. This is the low-voltage cascode, in which the bias sets R's and O's
+drain voltage and the cascodes hold the two equal, so the ratio does not
+depend on where the output sits. In the cascode row C and K have no net in
+common, so the planner breaks it into three islands, ``K``, ``CC`` and
+``K``, mirrored about the axis (Design review of the architecture, R14),
+each with its own end dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Refused by ``mirror``
+     - Example message
+   * - letters other than R and O, or R, O, C and K
+     - ``pattern: a mirror uses R and O, with C and K for a cascode, not A B``
+   * - a cascoded pattern other than one row of C and K over one row of R
+       and O
+     - ``pattern: a cascoded mirror is one row of C and K over one row of R
+       and O``
+   * - R and O, or C and K, on different centroids
+     - ``pattern: devices R and O do not share a centroid ...``
+   * - cascodes with other unit counts than the devices under them
+     - ``multiplier: the cascodes need the units of the devices under them
+       ...``
+   * - R and O on different gate or source nets, or on one drain net
+     - ``pins: R and O need one gate net, not ref and gate``
+   * - a simple mirror whose R is not a diode
+     - ``pins: the reference R is a diode, so R.d and R.g need one net, not
+       ref and bias``
+   * - cascodes not standing on the mirror drains, C and K on different
+       gate nets or on the mirror's gate net, or C's drain not on the
+       mirror's gate net
+     - ``pins: the cascodes stand on the mirror drains: C.s no over R.d nr,
+       K.s nr over O.d no``
+
+The sources of both mirror cells sit on a port of their own, ``src``, and
+not on the rail, for the reason given in End dummies.
+
+
+Benches
+-------
+
+The ``pair`` bench holds both drains of each pair cell at one voltage,
+feeds the tail with the row's current and searches the gate voltage
+difference that equalises the drain currents. It prints the magnitude as
+``offset_uv``, once for each pair cell. The nfet pairs have drains and gates
+at 0.6 of the supply. The pfet pair has its gates at 0.25 and its drains at
+0.1 of the supply, its tail is fed from the supply, and the bench's check
+that the whole tail current reaches the drains takes the current's
+direction from the DUT's polarity.
+
+The ``mirror`` bench feeds each mirror cell the row's reference current and
+holds the output at the diode's voltage with a voltage-controlled source,
+so that R and O see the same drain voltage. It prints ``ratio_error_pct``,
+the magnitude of the output current over the drawn ratio times the
+reference, less one, in percent, once for each mirror cell. For the
+cascoded mirror the reference current is drawn out of the reference input,
+and the cascode bias follows that input 0.45 V down. On the schematic
+that leaves 0.37 V across R and O at every corner, 0.08 V over their
+saturation voltage at ss, 85 C, and the bias stays 43 mV above ground at ss,
+-10 C.
+
+Each method is tested on schematics with 10 Ohm in one source, on either
+side, against a hand value with the body effect. For the mirrors the hand
+value is (gm + gmbs + gds) Rs of O with the resistor under O. With the
+resistor under R the gate rises by Id Rs (gm + gmbs + gds) / (gm + gds) of
+R, and O, whose drain is held at the gate, gains (gm + gds) / Id of O times
+that. On the tree of commit ``964ab54`` the method test's runs read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case (tt, 27 C, schematic)
+     - Bench
+     - Hand value
+     - Unit
+   * - ``pair``, 10 Ohm under A of the nfet pair
+     - 240.0
+     - 238.0
+     - uV
+   * - ``pair``, 10 Ohm under A of the pfet pair
+     - 246.2
+     - 244.4
+     - uV
+   * - ``mirror_simple``, 10 Ohm under O
+     - 0.6129
+     - 0.6133
+     - %
+   * - ``mirror_simple``, 10 Ohm under R
+     - 0.3092
+     - 0.3094
+     - %
+   * - ``mirror_cascode``, 10 Ohm under O
+     - 0.1709
+     - 0.1746
+     - %
+   * - ``mirror_cascode``, 10 Ohm under R
+     - 0.1713
+     - 0.1749
+     - %
+
+The same resistor under B gives the same figures as under A. The cases are
+in ``tests/pair_bench.test`` and ``tests/mirror_bench.test``, each within
+10 % of its hand value.
 
 
 Building
@@ -454,73 +690,121 @@ status 1, and make then prints the whole log and stops.
 Test cells
 ----------
 
+Every test cell below is signed off by ``signoff run
+signoff/primitives.toml``. The figures are from that run in ``.ci/run`` on a
+clean clone of commit ``964ab54``. The area is the cell's bounding box, and
+the wiring capacitance is the total that the extraction adds. The pairs and
+mirrors are extracted with wire resistance (``parasitics = "rc"``), and the
+count of wire resistors is given beside their capacitance. Each row figure
+is the range over the seven corners.
+
+Differential pairs, ``pair_offset`` at 40 uA (limit 50 uV):
+
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 11 9 12 9 11 12
+   :widths: 24 10 11 8 14 10 12 11
 
    * - Cell
      - Device
      - W / L (um)
      - Fingers a unit
-     - Units a device
      - Pattern
-     - Ring
-     - Ports
-   * - ``guard_ring_ptap``
-     - nfet_01v8
-     - 1.0 / 0.15
-     - 1
-     - 1
-     - ``A``
-     - ptap on ``vss``
-     - d g s vss
-   * - ``guard_ring_ntap``
-     - pfet_01v8
-     - 1.0 / 0.15
-     - 1
-     - 1
-     - ``A``
-     - ntap on ``vdd``, in the n-well
-     - d g s vdd
+     - Area (um2)
+     - Wiring (fF)
+     - Offset (uV)
    * - ``diff_pair_interdigitated``
      - nfet_01v8
      - 2.0 / 0.5
      - 2
+     - ``ABBA``
+     - 79.04
+     - 8.54 (295)
+     - 7.87 to 7.90
+   * - ``diff_pair_single_finger``
+     - nfet_01v8
+     - 2.0 / 0.5
+     - 1
+     - ``ABBA``
+     - 56.70
+     - 4.81 (133)
+     - 0.39 to 0.52
+   * - ``diff_pair_centroid``
+     - pfet_01v8
+     - 2.0 / 0.5
      - 2
-     - ``ABBA``, one dummy each end
-     - ptap on ``vss``
-     - outp outn inp inn tail vss
+     - ``AB BA``
+     - 166.01
+     - 45.48 (281)
+     - 0.018 to 0.023
 
-The ring cells have no dummies. Their source is on a metal2 bus above the
-row and their drain on one below it, like any other row.
+All three pairs have two units a device, one end dummy at each end of every
+row and the ports outp outn inp inn tail and the body. The nfet pairs sit in
+a ptap ring on ``vss``, and the pfet pair in an ntap ring on ``vdd`` in the
+ring's n-well. The one-finger pair's dummies run from ``outp`` to ``vss``,
+so at hot corners their leakage shows as a few tenths of a microvolt.
 
-
-Sign-off figures
-----------------
-
-Figures of ``signoff run signoff/primitives.toml`` on commit ``ca9236b``
-(run from a clean clone by ``.ci/run``). The area is the cell's bounding
-box, the wiring capacitance the total that the extraction adds, and the
-pair offset the worst of the seven corners of the ``pair`` bench at 40 uA
-(``pair_offset`` row, limit 50 uV).
+Mirrors, ``mirror_error`` at 20 uA (limit 0.1 %):
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 18 30
+   :widths: 18 10 10 8 16 12 10 16
 
    * - Cell
+     - Device
+     - W / L (um)
+     - Ratio
+     - Pattern
      - Area (um2)
      - Wiring (fF)
-     - Pair offset
+     - Ratio error (%)
+   * - ``mirror_simple``
+     - nfet_01v8
+     - 2.0 / 1.0
+     - 1:2
+     - ``OROORO``
+     - 147.06
+     - 15.58 (317)
+     - 0.015 to 0.019
+   * - ``mirror_cascode``
+     - pfet_01v8
+     - 2.0 / 1.0
+     - 1:1
+     - ``KCCK ORRO``
+     - 314.76
+     - 77.00 (791)
+     - 0.0028 to 0.0029
+
+Both mirrors have two-finger units and one end dummy at each end of every
+row or island. ``mirror_simple`` has the ports ref out src vss and a ptap
+ring on ``vss``. ``mirror_cascode`` has the ports ref out bias nr no src vdd
+and an ntap ring on ``vdd``. Its internal nodes ``nr`` and ``no`` come out
+as ports because every bus carries its net's label.
+
+Ring test cells, no row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 20 14 14
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Ring
+     - Area (um2)
+     - Wiring (fF)
    * - ``guard_ring_ptap``
+     - nfet_01v8
+     - 1.0 / 0.15
+     - ptap on ``vss``
      - 18.34
      - 1.11
-     - no row
    * - ``guard_ring_ntap``
+     - pfet_01v8
+     - 1.0 / 0.15
+     - ntap on ``vdd``, in the n-well
      - 19.30
      - 4.64
-     - no row
-   * - ``diff_pair_interdigitated``
-     - 79.04
-     - 8.54 (with 295 wire resistors)
-     - 7.87 to 7.90 uV
+
+The ring cells hold one one-finger device without dummies. Their source is
+on a metal2 bus above the row and their drain on one below it, and their
+ports are d g s and the body.

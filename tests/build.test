@@ -59,8 +59,20 @@ test build-mirror-ratio {a mirror dict whose ratio the pattern cannot hold} -bod
     build [file join $cases mirror_ratio.tcl] multiplier
 } -result {1 1 {}}
 
-test build-mirror-garbled {a mirror dict file with an unbalanced brace} -body {
-    build [file join $cases mirror_garbled.tcl] file
+test build-mirror-garbled {a mirror dict whose multiplier has lost a count} -body {
+    build [file join $cases mirror_garbled.tcl] multiplier
+} -result {1 1 {}}
+
+test build-mirror-missing {a mirror dict without its pins} -body {
+    build [file join $cases mirror_missing.tcl] pins
+} -result {1 1 {}}
+
+test build-pair-middle-unit {a lone one-finger unit in a mirrored row} -body {
+    build [file join $cases pair_three_rows_one_finger.tcl] pattern
+} -result {1 1 {}}
+
+test build-pair-row-widths {rotated rows an odd count of grid steps apart in width} -body {
+    build [file join $cases pair_rows_odd_width.tcl] pattern
 } -result {1 1 {}}
 
 cleanupTests

@@ -24,6 +24,14 @@ proc verdict {script} {
     return [list $code $message]
 }
 
+# The message of a refusal, or ok
+proc message {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return ok
+    }
+    return $message
+}
+
 proc changed {changes {primitive diff_pair}} {
     set params [dict merge $::base $changes]
     verdict {
@@ -166,21 +174,70 @@ test validator-shared-order {the shared-centroid check reads both orders} -body 
         [verdict {kindred::check_shared_centroid {centroids {A {0 1} B {0 0}}} {A B}}]
 } -result {pattern pattern}
 
+test validator-rotation-odd-rows {AB BAAB BA turns only about an upright middle row} -body {
+    message {kindred::validate [dict merge $::base {pattern {AB BAAB BA} multiplier 4}] \
+        [kindred::diff_pair_defaults]}
+} -match glob -result {pattern: * even count of rows}
+
+# A mirrored row of an odd count of units needs units of an even count of
+# fingers, or its middle unit cannot map onto itself.
+foreach {case changes result} {
+    centre-one-finger   {pattern {B AA B} fingers 1}  pattern
+    centre-two-fingers  {pattern {B AA B} fingers 2}  ok
+    centre-three        {pattern {B AA B} fingers 3}  pattern
+} {
+    test validator-$case "$changes" -body [list changed $changes] -result $result
+}
+
+# Rows of a rotated pattern may differ in width. With l an odd count of
+# grid steps and one-finger units, AB is an odd count of steps narrower than
+# AAB and cannot be centred on the grid; at l 0.15 it can.
+foreach {case l result} {
+    width-parity     0.155 pattern
+    width-parity-ok  0.15  ok
+} {
+    test validator-$case "AAB ABB AB BA BBA BAA, one finger, l $l" -body [list \
+        changed [list pattern {AAB ABB AB BA BBA BAA} multiplier 8 fingers 1 l $l]] \
+        -result $result
+}
+
+test validator-width-parity-message {the width refusal names the narrow row} -body {
+    message {kindred::validate [dict merge $::base {pattern {AAB ABB AB BA BBA BAA}
+        multiplier 8 fingers 1 l 0.155}] [kindred::diff_pair_defaults]}
+} -match glob -result {pattern: row AB is an odd number of grid steps narrower*}
+
+test validator-one-body {a second body net is refused} -body {
+    changed {pins {A.d outp A.g inp B.d outn B.g inn s tail A.b vss B.b sub}}
+} -result pins
+
+test validator-pair-unequal {a pair of two B units for every A unit} -body {
+    changed {pattern BABBAB multiplier {A 2 B 4}}
+} -result multiplier
+
 # Unit counts a device
 foreach {case multiplier result} [list \
     dict             {A 2 B 2}              ok \
-    dict-min         {A 0 B 2}              multiplier \
-    dict-max         {A 33 B 33}            multiplier \
-    dict-at-max      {A 32 B 32}            ok \
     dict-missing     {A 2}                  multiplier \
     dict-unused      {A 2 B 2 C 2}          multiplier \
     dict-odd         {A 2 B}                multiplier \
-    dict-word        {A two B 2}            multiplier \
+    dict-twice       {A 9 A 2 B 2}          multiplier \
     dict-unequal     {A 2 B 3}              multiplier \
 ] {
-    set pattern [expr {$case eq "dict-max" || $case eq "dict-at-max" ? $wide : "ABBA"}]
     test validator-multiplier-$case "multiplier $multiplier" \
-        -body [list changed [list multiplier $multiplier pattern $pattern]] -result $result
+        -body [list changed [list multiplier $multiplier]] -result $result
+}
+
+# A count out of range is refused for its range, before the pattern is
+# counted, so the message is checked
+foreach {case multiplier pattern result} [list \
+    dict-min     {A 0 B 2}     ABBA  {multiplier: 0 is outside 1 to 32} \
+    dict-max     {A 33 B 33}   $wide {multiplier: 33 is outside 1 to 32} \
+    dict-at-max  {A 32 B 32}   $wide ok \
+    dict-word    {A two B 2}   ABBA  {multiplier: 'two' is not an integer} \
+] {
+    test validator-multiplier-$case "multiplier $multiplier" -body [list message [list \
+        kindred::validate [dict merge $::base [list multiplier $multiplier pattern $pattern]] \
+        [kindred::diff_pair_defaults]]] -result $result
 }
 
 # Mirrors
@@ -204,6 +261,8 @@ foreach {case base changes key} [list \
     ratio-pattern   $simple  {multiplier {R 2 O 2}}                                multiplier \
     ratio-centroid  $simple  {multiplier {R 1 O 3} pattern OROO}                   pattern \
     ratio-one       $simple  {multiplier 2 pattern ORRO}                           ok \
+    centre-unit     $simple  {multiplier {R 1 O 2} pattern ORO fingers 1}          pattern \
+    centre-two      $simple  {multiplier {R 1 O 2} pattern ORO fingers 2}          ok \
     letters         $simple  {pattern {ABBA} multiplier 2 pins {A.d a B.d b g a s src b vss} groups {}} pattern \
     resistor        $simple  {device res_xhigh_po w 0.69 l 1}                      device \
     primitive       $simple  {primitive diff_pair}                                 primitive \

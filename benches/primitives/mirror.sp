@@ -19,7 +19,7 @@ vout1 hold1 out1 0
 
 * mirror_cascode, 1:1. The reference current is drawn out of the cascode's
 * input. The cascode bias follows that input down by cascode_drop, which
-* leaves about 0.35 V across the mirror devices at every corner.
+* leaves about 0.37 V across the mirror devices at every corner.
 xdut2 ref2 out2 bias2 nr2 no2 supply supply mirror_cascode
 iref2 ref2 0 {reference_ua*1e-6}
 ebias2 bias2 drop2 ref2 0 1

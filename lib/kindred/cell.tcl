@@ -16,8 +16,10 @@ proc kindred::make_cell {primitive params} {
 # Draw every row of the pattern, top row first, each centred on the cell's
 # axis with the widest row at x = 0. Under rotation symmetry the lower half
 # of the rows is the upper half turned by 180 degrees about the cell's
-# centre, so that every shape lands on a shape of its own net. Returns twice
-# the axis (in nm, so that a half step stays exact) and the drawn rows.
+# centre, so that every shape lands on a shape of its own net. The rows
+# stand at one pitch, so that a centroid counted in rows is a centroid in
+# nm. Returns twice the axis (in nm, so that a half step stays exact) and
+# the drawn rows.
 proc kindred::place_rows {params} {
     variable xform
     variable dry
@@ -45,20 +47,31 @@ proc kindred::place_rows {params} {
     set extent {}
     set widest [tcl::mathfunc::max {*}$widths]
 
+    # the pitch that keeps the row gap everywhere; across the middle of a
+    # rotated pattern the last upright row faces its own turned image
+    set gap [rule row_gap]
+    set pitch 0
+    for {set k 1} {$k < $drawn} {incr k} {
+        set pitch [expr {max($pitch, [lindex $boxes $k 3] - [lindex $boxes $k-1 1] + $gap)}]
+    }
+    set wn [dict get $params wn]
+    if {$rotated} {
+        set pitch [expr {max($pitch, $wn - 2 * [lindex $boxes end 1] + $gap)}]
+    }
+
     set rows {}
     set offsets {}
-    set bottom {}
-    foreach plan $plans box $boxes width $widths {
-        lassign $box bx0 by0 bx1 by1
+    set k 0
+    foreach plan $plans width $widths {
         set tx [expr {($widest - $width) / 2}]
-        set ty [expr {$bottom eq "" ? 0 : $bottom - [rule row_gap] - $by1}]
+        set ty [expr {-$k * $pitch}]
         set xform [list 1 1 $tx $ty]
         lappend rows [draw_row $params $plan 0]
         lappend offsets [list $tx $ty]
-        set bottom [expr {$ty + $by0}]
+        incr k
     }
     if {$rotated} {
-        set centre2 [expr {2 * $bottom - [rule row_gap]}]
+        set centre2 [expr {2 * $ty + $wn - $pitch}]
         for {set k [expr {$drawn - 1}]} {$k >= 0} {incr k -1} {
             lassign [lindex $offsets $k] tx ty
             set xform [list -1 -1 [expr {$widest - $tx}] [expr {$centre2 - $ty}]]

@@ -16,6 +16,11 @@ proc kindred::diff_pair_check {params} {
     if {[dict get $params letters] ne {A B}} {
         fail pattern "a pair uses exactly the devices A and B, not [dict get $params letters]"
     }
+    set counts [dict get $params counts]
+    if {[dict get $counts A] != [dict get $counts B]} {
+        fail multiplier "a pair needs as many units of A as of B, not\
+            [dict get $counts A] and [dict get $counts B]"
+    }
     check_shared_centroid $params {A B}
     return $params
 }

@@ -159,13 +159,56 @@ proc kindred::pattern_symmetry {rows} {
     }
     if {$mirror} {return mirror}
     set count [llength $rows]
-    set rotation [expr {$count % 2 == 0}]
-    for {set k 0} {$k < $count / 2} {incr k} {
+    set rotation 1
+    for {set k 0} {$k <= $count / 2} {incr k} {
         if {[lreverse [lindex $rows $k]] ne [lindex $rows end-$k]} {set rotation 0}
+    }
+    set text [join [lmap row $rows {join $row {}}] { }]
+    if {$rotation && $count % 2} {
+        fail pattern "$text turns onto itself only about its middle row, which is\
+            drawn upright and cannot, so a rotated pattern needs an even count of rows"
     }
     if {$rotation} {return rotation}
     fail pattern "neither the left-right mirror nor a 180 degree rotation maps every\
-        device of [join [lmap row $rows {join $row {}}] { }] onto itself"
+        device of $text onto itself"
+}
+
+# Under the mirror, the middle unit of a row with an odd count of units
+# must map onto itself, which a unit of an odd count of fingers cannot,
+# because it starts in a source and ends in a drain. A lone unit in a lone
+# row (a ring test cell) has nothing to match.
+proc kindred::check_centre_units {rows fingers} {
+    if {$fingers % 2 == 0 || ([llength $rows] == 1 && [llength [lindex $rows 0]] == 1)} {
+        return
+    }
+    foreach row $rows {
+        if {[llength $row] % 2} {
+            fail pattern "row [join $row {}] has an odd count of units, each of an odd\
+                count of fingers ($fingers), so its middle unit cannot mirror onto itself"
+        }
+    }
+}
+
+# Rows centred on one axis on the grid need widths of one parity.
+proc kindred::check_row_widths {rows plans ln} {
+    set widths [lmap plan $plans {plan_width $plan $ln}]
+    set widest [tcl::mathfunc::max {*}$widths]
+    foreach width $widths row $rows {
+        if {($widest - $width) % (2 * [rule grid])} {
+            fail pattern "row [join $row {}] is an odd number of grid steps narrower\
+                than the widest row, so the two cannot share one axis"
+        }
+    }
+}
+
+# Diffusion width of a planned row in nm
+proc kindred::plan_width {plan ln} {
+    set width 0
+    foreach island [dict get $plan islands] {
+        set count [llength [dict get $island fingers]]
+        incr width [expr {($count + 1) * [rule region_width] + $count * $ln + [rule diff_space]}]
+    }
+    return [expr {$width - [rule diff_space]}]
 }
 
 # Units each device must have: one count for every device, or a dict of
@@ -178,8 +221,11 @@ proc kindred::unit_counts {params letters} {
         foreach letter $letters {dict set counts $letter $multiplier}
         return $counts
     }
-    if {[catch {dict size $multiplier}]} {
+    if {[catch {dict size $multiplier} size]} {
         fail multiplier "'$multiplier' is neither an integer nor a dict of device to units"
+    }
+    if {2 * $size != [llength $multiplier]} {
+        fail multiplier "'$multiplier' gives a device twice"
     }
     dict for {letter count} $multiplier {
         if {$letter ni $letters} {
@@ -454,8 +500,16 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
         }
     }
     set symmetry [pattern_symmetry $rows]
+    if {$symmetry eq "mirror"} {
+        check_centre_units $rows [dict get $params fingers]
+    }
     set pins [dict get $params pins]
     check_pins $pins $letters
+    set bodies [lsort -unique [lmap letter $letters {net_of $pins $letter b}]]
+    if {[llength $bodies] > 1} {
+        fail pins "every device needs the one body net that the ring and the dummies\
+            carry, not [join $bodies { and }]"
+    }
     set groups [dict get $params groups]
     if {[catch {dict size $groups}]} {
         fail groups "'$groups' is not a dict"
@@ -476,6 +530,7 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
             lappend plans [plan_row $row [dict get $params fingers] $pins \
                 [dict get $params dummies] $islands]
         }
+        check_row_widths $rows $plans $ln
     }
     dict set params wn $wn
     dict set params ln $ln

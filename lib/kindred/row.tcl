@@ -121,11 +121,21 @@ proc kindred::finger_groups {fingers} {
     return $groups
 }
 
-# Poly bar with a poly contact at its centre, centred at height yc.
-proc kindred::gate_bar {fx0 fx1 yc} {
+# Poly bar with a poly contact at its centre, centred at height yc. A
+# centre on a half step moves towards the row's axis (at width / 2), so
+# that mirrored bars stay mirror images.
+proc kindred::gate_bar {fx0 fx1 yc width} {
     set half_pad [expr {[rule contact] / 2 + [rule pc_poly_side]}]
     set half_bar [expr {[rule contact] / 2 + [rule pc_poly_enclosure]}]
-    set xc [on_grid [expr {($fx0 + $fx1) / 2.0}]]
+    set twice [expr {$fx0 + $fx1}]
+    set step [rule grid]
+    if {$twice % (2 * $step) == 0} {
+        set xc [expr {$twice / 2}]
+    } elseif {$twice < $width} {
+        set xc [expr {($twice + $step) / 2}]
+    } else {
+        set xc [expr {($twice - $step) / 2}]
+    }
     set x0 [expr {min($fx0, $xc - $half_pad)}]
     set x1 [expr {max($fx1, $xc + $half_pad)}]
     paint_rect poly $x0 [expr {$yc - $half_bar}] $x1 [expr {$yc + $half_bar}]
@@ -250,14 +260,14 @@ proc kindred::draw_row {params plan y0} {
                 lassign [lindex $finger_spans $member] a b
                 paint_rect poly $a $top $b [expr {$gy + $half_bar}]
             }
-            gate_bar $fx0 $fx1 $gy
+            gate_bar $fx0 $fx1 $gy $width
         } else {
             set gy [expr {$y0 - [rule pc_center]}]
             foreach member $members {
                 lassign [lindex $finger_spans $member] a b
                 paint_rect poly $a [expr {$gy + $half_bar}] $b $y0
             }
-            lappend ties [gate_bar $fx0 $fx1 $gy]
+            lappend ties [gate_bar $fx0 $fx1 $gy $width]
         }
     }
 
@@ -324,8 +334,8 @@ proc kindred::draw_row {params plan y0} {
         set ty [lindex [dict get $tracks $net] 0]
         set x0 [expr {min([tcl::mathfunc::min {*}$xs], $width / 2 - $landing) - $landing}]
         set x1 [expr {max([tcl::mathfunc::max {*}$xs], $width / 2 + $landing) + $landing}]
-        set x0 [on_grid $x0]
-        set x1 [on_grid $x1]
+        set x0 [expr {int(floor(double($x0) / [rule grid])) * [rule grid]}]
+        set x1 [expr {int(ceil(double($x1) / [rule grid])) * [rule grid]}]
         set rect [list $x0 [expr {$ty - $landing}] $x1 [expr {$ty + $landing}]]
         paint_rect m2 {*}$rect
         dict set bus_rects $net $rect

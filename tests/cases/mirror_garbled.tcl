@@ -1,11 +1,11 @@
-# the multiplier dict has lost its closing brace
+# the multiplier dict has lost the unit count of O
 name       mirror_garbled
 primitive  mirror
 device     nfet_01v8
 w          2.0
 l          1.0
 fingers    2
-multiplier {R 2 O 4
+multiplier {R 2 O}
 dummies    1
 pattern    {OROORO}
 guard      ptap
