@@ -15,14 +15,16 @@ architecture, and this document tracks what the project does about each one.
 
 In this release the project holds the ``kindred`` package (parameter
 validation, rule table, row drawer, stacked rows, guard rings, pairs in one
-or two rows, simple and cascoded mirrors), seven cells signed off by
-``signoff run signoff/primitives.toml``, the ``pair`` and ``mirror`` benches
+or two rows, simple and cascoded mirrors), seven cells that pass every
+check of ``signoff run signoff/primitives.toml`` (whose verdict stays
+``SIGNOFF OPEN`` until the cross-quad and resistor rows have their cells),
+the ``pair`` and ``mirror`` benches
 with their method tests, and the validator and build tests. The cells are
 ``guard_ring_ptap``, ``guard_ring_ntap``, ``diff_pair_interdigitated``,
 ``diff_pair_single_finger``, ``diff_pair_centroid``, ``mirror_simple`` and
 ``mirror_cascode``, all described in the library guide. The pairs and
 mirrors are extracted with ``parasitics = "rc"``. Where a run is named below
-as commit ``964ab54``, it is ``.ci/run`` on a clean clone of that commit. A
+as commit ``8d3c833``, it is ``.ci/run`` on a clean clone of that commit. A
 case marked "not covered yet" names the test or row that will cover it.
 
 First review
@@ -131,7 +133,7 @@ First review
        listed in the schematic. LVS of ``diff_pair_interdigitated`` (dummies
        from ``tail`` to ``vss``) and of ``diff_pair_single_finger``
        (one-finger units, dummies from ``outp`` to ``vss``) covers them, both
-       matched on commit ``964ab54``. The cross-quad part comes with the
+       matched on commit ``8d3c833``. The cross-quad part comes with the
        cross-quad.
    * - R10
      - The quad's gm and the gate resistor fall with temperature at
@@ -166,9 +168,9 @@ First review
      - Contact cuts in a region are proportional to the fingers it feeds.
        The limit stays.
      - The ``pair_offset`` row on ``diff_pair_interdigitated`` (7.9 uV on
-       commit ``ca9236b`` and on ``964ab54``), and the ``mirror_error`` row
+       commit ``ca9236b`` and on ``8d3c833``), and the ``mirror_error`` row
        on ``mirror_simple``, a 1:2 mirror of two-finger units (0.015 to
-       0.019 % on commit ``964ab54``).
+       0.019 % on commit ``8d3c833``).
    * - R14
      - The cascode stage's output and reference devices have different
        source and drain nets, so any centroid pattern puts two nets on one
@@ -179,7 +181,7 @@ First review
      - The row planner breaks a row into mirrored islands where a primitive
        allows it, and ``tests/plan.test`` holds the cases. The cascode row of
        ``mirror_cascode`` stands on three islands, and its LVS matched 7
-       devices and 7 ports on commit ``964ab54``.
+       devices and 7 ports on commit ``8d3c833``.
    * - R15
      - With capacitance-only extraction the resistor row reads 0.000 %
        whatever the straps are, even with a 900 Ohm local-interconnect strap

@@ -422,10 +422,9 @@ extraction gives the end finger a second path to the rail through the
 outer region's contacts. In a trial before this release, with
 ``mirror_simple``'s sources on ``vss``, the ``mirror`` bench read 0.035 to
 0.043 % for it, and 0.070 to 0.083 % for ``mirror_cascode`` with its
-sources on ``vdd``
-(p-diffusion contacts are three times as resistive). With the sources on a
-port of their own (``src``) the dummy runs from ``src`` to the rail, and the
-bench reads 0.015 to 0.019 % and 0.003 %. The mirror cells therefore bring
+sources on ``vdd`` (p-diffusion contacts are three times as resistive).
+With the sources on a port of their own (``src``) the dummy runs from
+``src`` to the rail, and the bench reads 0.015 to 0.019 % and 0.003 %. The mirror cells therefore bring
 their sources out on ``src``, which the next level ties to the rail. A row
 whose sources do sit on the rail is still drawn, and its source bus is run
 out to both sides of the ring on metal2 with a via1 onto the ring. DRC and
@@ -475,8 +474,8 @@ example ``tail`` has the one track above the gate buses, and ``outp`` and
 A cell with ``guard none`` has no body port. It has no tap either, so on
 its own it fails the kit's latch-up rule (LU.2, n-diffusion within 15 um of
 a p-tap) in Magic's full DRC, and it is only for a level that brings its
-own taps. Every net is labelled once,
-on its first bus from the top or else on the left pad of its first gate bus.
+own taps. Every net is labelled once, on its first bus from the top or else
+on the left pad of its first gate bus.
 
 
 Stacked rows
@@ -615,8 +614,8 @@ direction from the DUT's polarity.
 The ``mirror`` bench feeds each mirror cell the row's reference current and
 holds the output at the diode's voltage with a voltage-controlled source,
 so that R and O see the same drain voltage. It prints ``ratio_error_pct``,
-the magnitude of the output current over the drawn ratio times the
-reference, less one, in percent, once for each mirror cell. For the
+the magnitude of Iout / (ratio x Iref) - 1 in percent, once for each mirror
+cell. For the
 cascoded mirror the reference current is drawn out of the reference input,
 and the cascode bias follows that input 0.45 V down. On the schematic
 that leaves 0.37 V across R and O at every corner, 0.08 V over their
@@ -690,9 +689,11 @@ status 1, and make then prints the whole log and stops.
 Test cells
 ----------
 
-Every test cell below is signed off by ``signoff run
-signoff/primitives.toml``. The figures are from that run in ``.ci/run`` on a
-clean clone of commit ``964ab54``. The area is the cell's bounding box, and
+Every test cell below passes DRC, LVS, extraction and its row in
+``signoff run signoff/primitives.toml``. The verdict of that run is still
+``SIGNOFF OPEN``, because the ``quad_offset`` and ``resistor_error`` rows
+have no cell yet. The figures are from that run in ``.ci/run`` on a clean
+clone of commit ``8d3c833``. The area is the cell's bounding box, and
 the wiring capacitance is the total that the extraction adds. The pairs and
 mirrors are extracted with wire resistance (``parasitics = "rc"``), and the
 count of wire resistors is given beside their capacitance. Each row figure
