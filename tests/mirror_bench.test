@@ -59,31 +59,11 @@ proc mirror_bench::start_all {} {
         wrong_name  1 mirror_wrong_name.spice             $body \
         unparsed    1 mirror_unparsed.spice               $body \
         open        1 mirror_output_open.spice            $body]
-    foreach {name dut case text} $runs {
-        set schematics [lmap cell $duts {file join $root cells $cell.spice}]
-        if {$dut > 0} {
-            set schematic [file join $cases $case]
-            if {![file readable $schematic]} {
-                error "missing case $schematic"
-            }
-            lset schematics [expr {$dut - 1}] $schematic
-        }
-        set deck [spice::deck "mirror bench method, $name" $schematics $text]
-        dict set jobs $name [spice::start [file join $work $name] $deck]
-    }
+    set jobs [spice::start_cases "mirror bench method" $root $cases $duts $work $runs]
 }
 
 proc mirror_bench::result {name} {
-    variable setup_error
-    variable jobs
-    variable results
-    if {[info exists setup_error]} {
-        error "setup failed: $setup_error"
-    }
-    if {![dict exists $results $name]} {
-        dict set results $name [spice::finish [dict get $jobs $name]]
-    }
-    return [dict get $results $name]
+    return [spice::cached ::mirror_bench $name]
 }
 
 # Ratio error of one DUT, from a run that printed one for every DUT
@@ -121,13 +101,6 @@ proc mirror_bench::hand_error {run dut side} {
     return [expr {100.0 * ([dict get $o gm] + [dict get $o gds]) / abs([dict get $o id]) * $rise}]
 }
 
-proc mirror_bench::within {measured expected tolerance} {
-    if {abs($measured / $expected - 1.0) <= $tolerance} {
-        return ok
-    }
-    return "measured $measured, expected $expected"
-}
-
 # Exit status, figures printed, harness verdict and the deck's own reason
 proc mirror_bench::refusal {name reason} {
     set result [result $name]
@@ -139,17 +112,6 @@ proc mirror_bench::refusal {name reason} {
         [regexp -nocase $reason $log]]
 }
 
-proc mirror_bench::finish_all {} {
-    variable jobs
-    variable work
-    foreach name [dict keys $jobs] {
-        catch {result $name}
-    }
-    if {[info exists work]} {
-        file delete -force $work
-    }
-}
-
 if {[catch {mirror_bench::start_all} message]} {
     set mirror_bench::setup_error $message
 }
@@ -157,19 +119,19 @@ if {[catch {mirror_bench::start_all} message]} {
 # Known imbalance
 
 test mirror_bench-1.1 {simple mirror: 10 Ohm under O comes back as the hand value} -body {
-    mirror_bench::within [mirror_bench::error_pct source_o 1] [mirror_bench::hand_error op_o 1 o] 0.10
+    spice::within [mirror_bench::error_pct source_o 1] [mirror_bench::hand_error op_o 1 o] 0.10
 } -result ok
 
 test mirror_bench-1.2 {simple mirror: 10 Ohm under R comes back as the hand value} -body {
-    mirror_bench::within [mirror_bench::error_pct source_r 1] [mirror_bench::hand_error op_r 1 r] 0.10
+    spice::within [mirror_bench::error_pct source_r 1] [mirror_bench::hand_error op_r 1 r] 0.10
 } -result ok
 
 test mirror_bench-1.3 {cascode mirror: 10 Ohm under O comes back as the hand value} -body {
-    mirror_bench::within [mirror_bench::error_pct csource_o 2] [mirror_bench::hand_error op_co 2 o] 0.10
+    spice::within [mirror_bench::error_pct csource_o 2] [mirror_bench::hand_error op_co 2 o] 0.10
 } -result ok
 
 test mirror_bench-1.4 {cascode mirror: 10 Ohm under R comes back as the hand value} -body {
-    mirror_bench::within [mirror_bench::error_pct csource_r 2] [mirror_bench::hand_error op_cr 2 r] 0.10
+    spice::within [mirror_bench::error_pct csource_r 2] [mirror_bench::hand_error op_cr 2 r] 0.10
 } -result ok
 
 # The two sides move the output in opposite directions. The simple mirror's
@@ -180,7 +142,7 @@ test mirror_bench-1.5 {both sides print a positive magnitude, O's about twice R'
 } -result 1
 
 test mirror_bench-1.6 {cascode mirror: both sides print about the same magnitude} -body {
-    mirror_bench::within [mirror_bench::error_pct csource_o 2] [mirror_bench::error_pct csource_r 2] 0.10
+    spice::within [mirror_bench::error_pct csource_o 2] [mirror_bench::error_pct csource_r 2] 0.10
 } -result ok
 
 test mirror_bench-1.7 {the symmetric schematics print far under 0.001 %} -body {
@@ -217,5 +179,5 @@ test mirror_bench-3.3 {a line of errors still voids the figure} -body {
     catch {spice::figure {status 0 log "2 errors found\nratio_error_pct = 0.1"} ratio_error_pct}
 } -result 1
 
-mirror_bench::finish_all
+spice::finish_cases ::mirror_bench
 cleanupTests

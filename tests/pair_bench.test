@@ -68,31 +68,11 @@ proc pair_bench::start_all {} {
         leak_inside 1 pair_tail_leak_inside.spice       $body \
         gain_past   1 pair_gain_past.spice              $body \
         gain_inside 1 pair_gain_inside.spice            $body]
-    foreach {name dut case text} $runs {
-        set schematics [lmap cell $duts {file join $root cells $cell.spice}]
-        if {$dut > 0} {
-            set schematic [file join $cases $case]
-            if {![file readable $schematic]} {
-                error "missing case $schematic"
-            }
-            lset schematics [expr {$dut - 1}] $schematic
-        }
-        set deck [spice::deck "pair bench method, $name" $schematics $text]
-        dict set jobs $name [spice::start [file join $work $name] $deck]
-    }
+    set jobs [spice::start_cases "pair bench method" $root $cases $duts $work $runs]
 }
 
 proc pair_bench::result {name} {
-    variable setup_error
-    variable jobs
-    variable results
-    if {[info exists setup_error]} {
-        error "setup failed: $setup_error"
-    }
-    if {![dict exists $results $name]} {
-        dict set results $name [spice::finish [dict get $jobs $name]]
-    }
-    return [dict get $results $name]
+    return [spice::cached ::pair_bench $name]
 }
 
 # Offset of one DUT, from a run that printed one for every DUT
@@ -113,13 +93,6 @@ proc pair_bench::hand_offset {run side {dut 1}} {
     return [expr {abs($value(id)) * $source_ohm * (1.0 + $value(gmbs) / $value(gm)) * 1e6}]
 }
 
-proc pair_bench::within {measured expected tolerance} {
-    if {abs($measured / $expected - 1.0) <= $tolerance} {
-        return ok
-    }
-    return "measured $measured, expected $expected"
-}
-
 # Exit status, figures printed, harness verdict and the deck's own reason
 proc pair_bench::refusal {name reason} {
     set result [result $name]
@@ -131,17 +104,6 @@ proc pair_bench::refusal {name reason} {
         [regexp -nocase $reason $log]]
 }
 
-proc pair_bench::finish_all {} {
-    variable jobs
-    variable work
-    foreach name [dict keys $jobs] {
-        catch {result $name}
-    }
-    if {[info exists work]} {
-        file delete -force $work
-    }
-}
-
 if {[catch {pair_bench::start_all} message]} {
     set pair_bench::setup_error $message
 }
@@ -149,15 +111,15 @@ if {[catch {pair_bench::start_all} message]} {
 # Known imbalance
 
 test pair_bench-1.1 {10 Ohm in A's source comes back as the hand value} -body {
-    pair_bench::within [pair_bench::offset source_a] [pair_bench::hand_offset op_a a] 0.10
+    spice::within [pair_bench::offset source_a] [pair_bench::hand_offset op_a a] 0.10
 } -result ok
 
 test pair_bench-1.2 {10 Ohm in B's source comes back as the hand value} -body {
-    pair_bench::within [pair_bench::offset source_b] [pair_bench::hand_offset op_b b] 0.10
+    spice::within [pair_bench::offset source_b] [pair_bench::hand_offset op_b b] 0.10
 } -result ok
 
 test pair_bench-1.3 {both orders print the same positive magnitude} -body {
-    pair_bench::within [pair_bench::offset source_b] [pair_bench::offset source_a] 0.01
+    spice::within [pair_bench::offset source_b] [pair_bench::offset source_a] 0.01
 } -result ok
 
 test pair_bench-1.4 {the symmetric schematic prints far under 1 uV} -body {
@@ -165,11 +127,11 @@ test pair_bench-1.4 {the symmetric schematic prints far under 1 uV} -body {
 } -result 1
 
 test pair_bench-1.5 {pfet pair: 10 Ohm in A's source comes back as the hand value} -body {
-    pair_bench::within [pair_bench::offset psource_a 3] [pair_bench::hand_offset op_pa a 3] 0.10
+    spice::within [pair_bench::offset psource_a 3] [pair_bench::hand_offset op_pa a 3] 0.10
 } -result ok
 
 test pair_bench-1.6 {pfet pair: 10 Ohm in B's source comes back as the hand value} -body {
-    pair_bench::within [pair_bench::offset psource_b 3] [pair_bench::hand_offset op_pb b 3] 0.10
+    spice::within [pair_bench::offset psource_b 3] [pair_bench::hand_offset op_pb b 3] 0.10
 } -result ok
 
 test pair_bench-1.7 {pfet pair: the symmetric schematic prints far under 1 uV} -body {
@@ -240,5 +202,5 @@ test pair_bench-3.5 {a clean figure is read} -body {
     spice::figure {status 0 log "offset_uv = 2.400074e+02"} offset_uv
 } -result 2.400074e+02
 
-pair_bench::finish_all
+spice::finish_cases ::pair_bench
 cleanupTests

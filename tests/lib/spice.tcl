@@ -135,3 +135,55 @@ proc spice::figures {result name count} {
 proc spice::figure {result name} {
     return [lindex [figures $result $name 1] 0]
 }
+
+# Bench method tests. Each run puts a case schematic in place of one DUT's
+# schematic (dut counts from 1, 0 keeps every cell's own) and starts at
+# once. Returns the jobs by run name.
+proc spice::start_cases {title root cases duts work runs} {
+    set jobs [dict create]
+    foreach {name dut case text} $runs {
+        set schematics [lmap cell $duts {file join $root cells $cell.spice}]
+        if {$dut > 0} {
+            set schematic [file join $cases $case]
+            if {![file readable $schematic]} {
+                error "missing case $schematic"
+            }
+            lset schematics [expr {$dut - 1}] $schematic
+        }
+        set deck [deck "$title, $name" $schematics $text]
+        dict set jobs $name [start [file join $work $name] $deck]
+    }
+    return $jobs
+}
+
+# Result of one run of a test namespace, waited for once. The namespace is
+# named in full (::pair_bench) and holds jobs, results and, when starting
+# failed, setup_error.
+proc spice::cached {space name} {
+    namespace upvar $space jobs jobs results results
+    if {[namespace eval $space {info exists setup_error}]} {
+        error "setup failed: [namespace eval $space {set setup_error}]"
+    }
+    if {![dict exists $results $name]} {
+        dict set results $name [finish [dict get $jobs $name]]
+    }
+    return [dict get $results $name]
+}
+
+# Waits for every run of a test namespace and removes its work folder
+proc spice::finish_cases {space} {
+    namespace upvar $space jobs jobs work work
+    foreach name [dict keys $jobs] {
+        catch {cached $space $name}
+    }
+    if {[info exists work]} {
+        file delete -force $work
+    }
+}
+
+proc spice::within {measured expected tolerance} {
+    if {abs($measured / $expected - 1.0) <= $tolerance} {
+        return ok
+    }
+    return "measured $measured, expected $expected"
+}
