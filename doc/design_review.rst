@@ -10,22 +10,25 @@ requirement was eased. Findings R13 to R18 cover the primitive
 characterisation rows, which were added after the first round and read
 against the rest of the plan by one reviewer. A second review, Cases from a
 second review of the plan, found six more cases by reading the plan, and
-nothing was simulated for it. The findings are given in full in Design review of the
-architecture, and this document tracks what the project does about each one.
+nothing was simulated for it. After the first primitives landed, one
+reviewer read the block plan and reported findings B1 to B7. The findings
+are given in full in Design review of the architecture, and this document
+tracks what the project does about each one.
 
 In this release the project holds the ``kindred`` package (parameter
 validation, rule table, row drawer, stacked rows, guard rings, pairs in one
-or two rows, simple and cascoded mirrors), seven cells that pass every
-check of ``signoff run signoff/primitives.toml`` (whose verdict stays
-``SIGNOFF OPEN`` until the cross-quad and resistor rows have their cells),
-the ``pair`` and ``mirror`` benches
-with their method tests, and the validator and build tests. The cells are
-``guard_ring_ptap``, ``guard_ring_ntap``, ``diff_pair_interdigitated``,
-``diff_pair_single_finger``, ``diff_pair_centroid``, ``mirror_simple`` and
-``mirror_cascode``, all described in the library guide. The pairs and
-mirrors are extracted with ``parasitics = "rc"``. Where a run is named below
-as commit ``8d3c833``, it is ``.ci/run`` on a clean clone of that commit. A
-case marked "not covered yet" names the test or row that will cover it.
+or two rows, simple and cascoded mirrors, the cross-quad and resistor
+arrays), nine cells for which ``signoff run signoff/primitives.toml`` ends
+with ``SIGNOFF PASS``, the ``pair``, ``mirror``, ``quad`` and ``resistor``
+benches with their method tests, and the validator and build tests. The
+cells are ``guard_ring_ptap``, ``guard_ring_ntap``,
+``diff_pair_interdigitated``, ``diff_pair_single_finger``,
+``diff_pair_centroid``, ``mirror_simple``, ``mirror_cascode``,
+``cross_quad`` and ``resistor_array``, all described in the library guide.
+Every cell but the ring cells is extracted with ``parasitics = "rc"``.
+Where a run is named below as commit ``8d3c833`` or ``CLONE``, it is
+``.ci/run`` on a clean clone of that commit. A case marked "not covered
+yet" names the test or row that will cover it.
 
 First review
 ------------
@@ -128,13 +131,16 @@ First review
      - Dummies are tied to the net of the region they share. The validator
        refuses neighbours that share no net. The cross-quad keeps one pair a
        row.
-     - In part. ``tests/validator.test`` holds the forbidden neighbour case.
-       The dummies now sit on the rail (finding S1 below), so they are
-       listed in the schematic. LVS of ``diff_pair_interdigitated`` (dummies
-       from ``tail`` to ``vss``) and of ``diff_pair_single_finger``
-       (one-finger units, dummies from ``outp`` to ``vss``) covers them, both
-       matched on commit ``8d3c833``. The cross-quad part comes with the
-       cross-quad.
+     - ``tests/validator.test`` holds the forbidden neighbours: A and B
+       with separate sources in one row, and for the cross-quad ``ACCA``
+       and ``DBBD`` rows, which only the one-pair-a-row rule refuses
+       (``tests/build.test`` refuses the first in Magic as well). The
+       dummies now sit on the rail (finding S1 below), so they are listed
+       in the schematic. LVS of ``diff_pair_interdigitated`` (dummies from
+       ``tail`` to ``vss``), of ``diff_pair_single_finger`` (one-finger
+       units, dummies from ``outp`` to ``vss``) and of ``cross_quad``
+       (dummies from ``sa`` and ``sb`` to ``vss``) covers them, matched on
+       commit ``CLONE``.
    * - R10
      - The quad's gm and the gate resistor fall with temperature at
        different rates, so an estimate without simulation put the two delays
@@ -189,8 +195,12 @@ First review
      - Serious
      - The resistor test cell is extracted with wire resistance, with one
        transistor added if Magic's resistance extraction fails without one.
-     - Not covered yet. The ``resistor_error`` row and a planted strap in
-       the resistor bench-method test.
+     - ``resistor_array`` is extracted with wire resistance, which Magic
+       did without an added transistor (131 wire resistors). Its
+       ``resistor_error`` row reads 0.0092 to 0.0125 % on commit
+       ``CLONE``, which the difference of its extracted straps
+       accounts for. ``tests/resistor_bench.test`` plants a 10 Ohm strap on
+       either resistor and gets the hand value back.
    * - R16
      - With 10 Ohm in one source and the body on ``vss``, the true offset is
        21 to 25 % above current times resistance, so a correct bench fails a
@@ -200,16 +210,17 @@ First review
      - ``tests/pair_bench.test``, with 10 Ohm in A's source and in B's
        source of the nfet and of the pfet pair, and
        ``tests/mirror_bench.test``, with 10 Ohm under R and under O of both
-       mirrors. The quad and resistor method tests come with their benches.
+       mirrors, and ``tests/quad_bench.test``, with 10 Ohm under each of
+       the quad's four devices. The resistor test has no body effect to
+       include.
    * - R17
      - ``signoff`` flags a figure far below a lone maximum as a possible
        missing unit prefix, and an exactly symmetric cell can print a solver
        residue in that band.
      - Moderate
      - ``as_printed = ["offset_uv"]`` on the pair and quad benches.
-     - The ``as_printed`` entry of the ``pair`` bench and the
-       ``pair_offset`` row. The quad part comes with the ``quad`` bench and
-       the ``quad_offset`` row.
+     - The ``as_printed`` entries of the ``pair`` and ``quad`` benches,
+       and the ``pair_offset`` and ``quad_offset`` rows.
    * - R18
      - With the drains joined and the gates crossed as in the block, the
        quad's differential drain current does not depend on the input, so
@@ -217,7 +228,10 @@ First review
      - Moderate
      - The quad test cell brings out one drain pin per device and one
        source pin per pair.
-     - Not covered yet. The ``quad_offset`` row.
+     - ``cross_quad`` has the ports da db dc dd inp inn sa sb, and the
+       ``quad_offset`` row reads 4.76 to 4.83 uV for its two pairs on
+       commit ``CLONE``. The primitive still accepts the Gilbert wiring
+       (``tests/validator.test``, case ``gilbert``).
 
 Second review
 -------------
@@ -249,10 +263,8 @@ which stays until the part lands.
      - All four matching figures are magnitudes, the largest where a cell
        has several, and every bench method is tested with the imbalance on
        either side.
-     - Fixed for the ``pair`` and ``mirror`` benches, which print the
-       magnitude and whose method tests ``tests/pair_bench.test`` and
-       ``tests/mirror_bench.test`` put the imbalance on either side. Not
-       built yet for the ``quad`` and ``resistor`` benches.
+     - Fixed for all four benches, which print the magnitude and whose
+       method tests put the imbalance on either side.
    * - 3
      - Nothing runs the layout check on the real layouts, so only the
        planted faults would ever exercise it.
@@ -265,7 +277,8 @@ which stays until the part lands.
        capacitance only would also catch the resistor cell.
      - Every resistor cell is extracted with ``"rc"``, with one transistor
        added if Magic's resistance extraction fails.
-     - Not built yet (``kindred:primitive:resistor_array``).
+     - Fixed. ``resistor_array`` is listed with ``"rc"`` and extracts 131
+       wire resistors without a transistor.
    * - 5
      - If the ``cin`` bench drives one input alone, the quad's source node
        follows it by about half, so only about half of Cgs is counted.
@@ -284,6 +297,63 @@ which stays until the part lands.
        row as the upper row turned by 180 degrees about the cell's centre,
        so that every net lands on itself under the rotation. The check is
        not built yet (``kindred:check:layout``).
+
+Review of the block plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Finding
+     - Failing case
+     - Fix in the plan
+     - State
+   * - B1
+     - Each input-2 pin drives two quad gates, and with antiphase drive the
+       common-source node stays still, so the full gate-source capacitance
+       counts. The trial measured 52.3 fF at a 16/0.25 quad.
+     - The sizing script budgets each input at ff, which caps the quad
+       area.
+     - Not covered yet. The ``cin`` bench's method test, the sizing
+       script's prediction and the ``input_capacitance`` row.
+   * - B2
+     - The patched copy without the lower pair's ring passes DRC, LVS and
+       every bench, and only ``make check-layout`` catches it.
+     - The two layout-check faults run ``make check-layout`` through
+       ``[[fault]] command``.
+     - Not covered yet (``kindred:fault:*_removed_ring`` and
+       ``kindred:fault:*_dropped_dummy``).
+   * - B3
+     - A 180 degree rotation maps A onto B in ``ABBA DCCD CDDC BAAB`` and
+       fails every correct cross-quad.
+     - The symmetry is chosen from the pattern.
+     - In part. The validator picks the mirror for the cross-quad and the
+       rotation for ``AB BA``, and ``cross_quad`` is drawn mirrored. The
+       check is not built yet (``kindred:check:layout``).
+   * - B4
+     - Units of one resistor in series put its free ends on mirror-image
+       terminals, so no wiring can pass the per-net mirror rule.
+     - The units of one resistor are in parallel.
+     - In part. ``kindred::resistor_array`` joins every unit of a letter in
+       parallel and has no series form. The layout-check line is not built
+       yet (``kindred:check:layout``).
+   * - B5
+     - A signed capacitance or drift of the wrong sign passes a one-sided
+       row.
+     - The capacitance is taken from the current into the port, drift and
+       supply shift are spans, and each method is tested in both orders.
+     - Not covered yet (``kindred:block:gilbert_pd``).
+   * - B6
+     - The ``phase`` bench runs 7 transients, not 5, and the extracted
+       block carries every finger.
+     - The counts are corrected and one extracted transient is timed first.
+     - Not covered yet (``kindred:block:gilbert_pd``).
+   * - B7
+     - A group outline of an odd width has its centre on a half step, so
+       straps between groups cannot mirror about both centres.
+     - The drawer pads every ring to an even width.
+     - Not built yet. The block layout comes with ``kindred:block:gilbert_pd``.
 
 Found in sign-off
 -----------------
@@ -320,3 +390,14 @@ Found in sign-off
        bench reads 0.015 to 0.019 % and 0.003 %. The library guide (section
        End dummies) gives the numbers.
      - The ``mirror_error`` row and LVS of both mirror cells.
+   * - S3
+     - ``signoff`` writes a row's condition (``tail_ua = 40.0``) as a
+       ``.param`` ahead of the deck, and the decks gave the same name a
+       default further down. ngspice keeps the last definition, so a row
+       whose ``at`` differed from the deck's default would have run at the
+       default without a warning. The rows and the defaults agreed, so no
+       figure was wrong.
+     - The decks give no default for a condition that a row sets, and a
+       deck run without it stops on an undefined parameter. The method
+       tests pass the row's value from the locked limits file.
+     - ``tests/bench_params.test``, for all four benches.

@@ -9,7 +9,9 @@ contacts and wiring, a guard ring and the ports. The SPICE file beside the
 dict is the schematic that LVS holds the layout to. In this release the
 package draws differential pairs in one row or in several
 (``kindred::diff_pair``), simple and cascoded current mirrors
-(``kindred::mirror``) and the ring test cells (``kindred::guard_ring``).
+(``kindred::mirror``), cross-quads (``kindred::cross_quad``), arrays of
+matched resistors (``kindred::resistor_array``) and the ring test cells
+(``kindred::guard_ring``).
 This document follows the ``diff_pair_interdigitated`` cell from its dict to
 its layout, then shows how rows are stacked and what each primitive adds.
 
@@ -50,7 +52,8 @@ Cell dict
      - a letter, then letters, digits or ``_``
    * - ``primitive``
      - the proc that draws the cell
-     - ``diff_pair``, ``mirror`` or ``guard_ring``
+     - ``diff_pair``, ``mirror``, ``cross_quad``, ``resistor_array`` or
+       ``guard_ring``
    * - ``device``
      - device of every finger
      - ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``res_xhigh_po``
@@ -58,11 +61,14 @@ Cell dict
      - process kit
      - ``sky130A``
    * - ``w``, ``l``
-     - finger width and length in um
-     - transistors 0.42 to 100 um wide and 0.15 to 20 um long
+     - finger width and length in um, or a resistor unit's width and
+       model length
+     - transistors 0.42 to 100 um wide and 0.15 to 20 um long,
+       res_xhigh_po 0.35, 0.69, 1.41, 2.85 or 5.73 um wide and 0.51 to
+       100 um long
    * - ``fingers``
      - gate fingers in one unit
-     - 1 to 64
+     - 1 to 64, and 1 for a resistor
    * - ``multiplier``
      - units of each device in the pattern
      - 1 to 32 for every device, or a dict of device letter to its own
@@ -78,7 +84,8 @@ Cell dict
      - tap ring around the cell
      - ``ptap``, ``ntap`` or ``none``
    * - ``pins``
-     - net of each terminal (``d``, ``g``, ``s``, ``b``)
+     - net of each terminal (``d``, ``g``, ``s``, ``b`` for a transistor,
+       ``r0``, ``r1``, ``b`` for a resistor)
      - bare terminal for every device, ``A.d`` for one device
    * - ``groups``
      - matched groups for the layout check, each a list of device letters
@@ -86,56 +93,75 @@ Cell dict
 
 A key in ``pins`` such as ``s tail`` applies to every device, and a key with
 a letter (``A.d outp``) overrides it for that device. Every terminal of every
-letter in the pattern must end up with a net. The device table also holds
-``res_xhigh_po`` (widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, length 0.5 to
-100 um), but no primitive of this release accepts a resistor.
+letter in the pattern must end up with a net. The resistor's lengths and
+terminals are explained in Resistor arrays.
 
 The defaults are merged under the cell's own keys. ``name``, ``primitive``
 and ``pins`` have no default.
 
 .. list-table::
    :header-rows: 1
-   :widths: 19 27 27 27
+   :widths: 14 15 15 20 20 16
 
    * - Key
      - ``diff_pair``
      - ``mirror``
+     - ``cross_quad``
+     - ``resistor_array``
      - ``guard_ring``
    * - ``kit``
+     - ``sky130A``
+     - ``sky130A``
      - ``sky130A``
      - ``sky130A``
      - ``sky130A``
    * - ``device``
      - ``nfet_01v8``
      - ``nfet_01v8``
+     - ``nfet_01v8_lvt``
+     - ``res_xhigh_po``
      - none
    * - ``w``, ``l``
      - 1.0, 0.5
      - 1.0, 1.0
+     - 1.0, 0.25
+     - 1.41, 6.4
      - none
    * - ``fingers``
      - 2
      - 2
+     - 2
+     - 1
      - 1
    * - ``multiplier``
      - 2
      - 2
+     - 4
+     - 2
      - 1
    * - ``dummies``
+     - 1
+     - 1
      - 1
      - 1
      - 0
    * - ``pattern``
      - ``{ABBA}``
      - ``{ORRO}``
+     - ``{ABBA DCCD CDDC BAAB}``
+     - ``{ABBA}``
      - ``{A}``
    * - ``guard``
+     - ``ptap``
+     - ``ptap``
      - ``ptap``
      - ``ptap``
      - none
    * - ``groups``
      - ``{pair {A B}}``
      - ``{mirror {R O}}``
+     - ``{quad {A B C D}}``
+     - ``{resistors {A B}}``
      - ``{}``
 
 Validation
@@ -159,14 +185,17 @@ for one example of each.
      - ``file: cell dict cells/x.tcl not found``
    * - kit other than sky130A
      - ``kit: kit 'nokit' is not sky130A``
-   * - bad cell name, unknown device
-     - ``device: 'x' is not one of nfet_01v8 ...``
-   * - width or length not a number, off the grid or out of range
-     - ``w: 1.003 um is off the 5 nm grid``
+   * - bad cell name, unknown device, a device of the wrong kind for the
+       primitive
+     - ``device: mirror draws a transistor, not res_xhigh_po``
+   * - width or length not a number, off the grid or out of range, a
+       resistor width the kit lacks
+     - ``w: 1.4 um is not a width of res_xhigh_po (0.35 0.69 1.41 2.85
+       5.73 um)``
    * - ``fingers``, ``multiplier`` or ``dummies`` not an integer in range
      - ``fingers: '2.5' is not an integer``
-   * - a ring that cannot tie the body (ntap around an nfet, no ntap around
-       a pfet)
+   * - a ring that cannot tie the body (ntap around an nfet or a resistor,
+       no ntap around a pfet)
      - ``guard: an ntap ring cannot tie the body of nfet_01v8``
    * - end dummies without a ring to tie them to
      - ``dummies: end dummies tie to the ring, so guard none needs dummies 0``
@@ -179,10 +208,10 @@ for one example of each.
        onto itself only about a middle row (section Stacked rows)
      - ``pattern: neither the left-right mirror nor a 180 degree rotation
        maps every device of AB BA BA AB onto itself``
-   * - under the mirror, a row of an odd count of units whose units have an
-       odd count of fingers, because its middle unit starts in a source and
-       ends in a drain (a lone unit in a lone row, as in the ring test
-       cells, is allowed)
+   * - under the mirror, a transistor row of an odd count of units whose
+       units have an odd count of fingers, because its middle unit starts
+       in a source and ends in a drain (a lone unit in a lone row, as in the
+       ring test cells, is allowed)
      - ``pattern: row ORO has an odd count of units, each of an odd count of
        fingers (1), so its middle unit cannot mirror onto itself``
    * - rows whose widths differ by an odd count of 5 nm steps, which cannot
@@ -201,7 +230,8 @@ for one example of each.
      - ``pins: every device needs the one body net that the ring and the
        dummies carry, not sub and vss``
    * - a net that is a source in one unit and a drain in another of the same
-       row (it would need a bus above and one below the row)
+       row, or a top and a bottom resistor end (it would need a bus above
+       and one below the row)
      - ``pins: net mid is a source of one unit and a drain of another in row
        ABBA, which one row cannot route``
    * - neighbouring units that would share a region without sharing its net
@@ -212,8 +242,10 @@ Each primitive adds its own checks after the common ones, and each refuses
 a dict whose ``primitive`` names another one. ``diff_pair`` needs a
 transistor, exactly the letters A and B and as many units of one as of the
 other, and A and B must share one centroid, so that ``AA BB`` is refused
-although each device is centred in its own row. ``guard_ring`` needs a transistor, one row and a ring other
-than ``none``. The mirror's checks are in its own section below.
+although each device is centred in its own row. ``guard_ring`` needs a
+transistor, one row and a ring other than ``none``. The checks of the
+mirror, the cross-quad and the resistor array are in their own sections
+below.
 
 
 Row planning
@@ -599,6 +631,134 @@ The sources of both mirror cells sit on a port of their own, ``src``, and
 not on the rail, for the reason given in End dummies.
 
 
+Cross-quad
+----------
+
+``kindred::cross_quad`` draws the upper quad of a Gilbert cell: two matched
+pairs, A and B on one common source and C and D on the other. A and D take
+one gate net and B and C the other, so each input drives one device of
+each pair. The test cell's dict is::
+
+   name       cross_quad
+   primitive  cross_quad
+   device     nfet_01v8_lvt
+   w          1.0
+   l          0.25
+   fingers    2
+   multiplier 4
+   dummies    1
+   pattern    {ABBA DCCD CDDC BAAB}
+   guard      ptap
+   pins       {A.d da B.d db C.d dc D.d dd A.g inp D.g inp B.g inn C.g inn
+               A.s sa B.s sa C.s sb D.s sb b vss}
+   groups     {quad {A B C D}}
+
+Each row holds one pair. Every row reads the same both ways, so the cell is
+mirrored about its axis (not rotated, which would map A onto B), and each
+device has units in two rows the same distance above and below the centre,
+so all four devices share the group's centre. Each row is an ordinary
+transistor row, with the pair's common source between the units and the
+end dummies on it, and the nets that appear in several rows are joined by
+pairs of metal1 columns as described in Stacked rows. With one drain pin a
+device, as in the test cell, that makes eight column pairs.
+
+A unit of one pair beside a unit of the other would share a diffusion
+region across the two common sources (Design review of the architecture,
+R9). With separate sources the region rule already refuses it, but with
+one-finger units and the drains joined as in the Gilbert cell, A and C can
+share their common drain, so the cross-quad refuses any row that puts a
+unit of one pair beside one of the other. The drains may be joined, A with
+C and B with D, which is how the Gilbert cell forms its outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Refused by ``cross_quad``
+     - Example message
+   * - letters other than A, B, C and D, or devices of unequal unit counts
+     - ``multiplier: a cross-quad needs as many units of every device, not
+       A 4 B 4 C 2 D 4``
+   * - a row with a unit of each pair side by side
+     - ``pattern: row ACCA puts A beside C, a unit of one pair beside a
+       unit of the other``
+   * - devices on different centroids (``ABBA BAAB DCCD CDDC``)
+     - ``pattern: devices A and C do not share a centroid ...``
+   * - gates not crossed (A with D, B with C)
+     - ``pins: A and D need one gate net and B and C another, not ...``
+   * - sources not shared within each pair, or shared across the pairs
+     - ``pins: A and B need one source net and C and D another, not ...``
+   * - a pair on one drain net, or A joined with D or B with C
+     - ``pins: drains may join only A with C and B with D, not ...``
+
+
+Resistor arrays
+---------------
+
+``kindred::resistor_array`` draws res_xhigh_po units side by side, each a
+vertical strip of resistor body between two contact heads. Every unit of
+one device letter is in parallel with the others, so ``ABBA`` with
+``multiplier 2`` gives two resistors of two units each, at half a unit's
+resistance. Series units could not be mirror-symmetric net by net, because
+the free ends of a resistor would sit on mirror-image terminals (finding
+B4 of the review of the block plan). The terminals are ``r0`` at the upper
+head and ``r1`` at the lower one, as the kit's model names them, and ``b``
+is the substrate. The test cell's dict is::
+
+   name       resistor_array
+   primitive  resistor_array
+   device     res_xhigh_po
+   w          1.41
+   l          6.4
+   fingers    1
+   multiplier 2
+   dummies    1
+   pattern    {ABBA}
+   guard      ptap
+   pins       {A.r0 a0 A.r1 a1 B.r0 b0 B.r1 b1 b vss}
+   groups     {resistors {A B}}
+
+``w`` is one of the kit's fixed widths and ``l`` is the model's length. The
+body is drawn 0.16 um shorter than ``l``, and Magic's extraction adds the
+0.16 um back, so the extracted device carries the dict's ``l``. Magic holds
+the drawn body to the 0.35 um minimum width in both directions (P+ poly.1a),
+so ``l`` starts at 0.51 um and not at the kit's 0.5 um. A unit is one strip,
+so ``fingers`` must be 1.
+
+Each head is 2.16 um long, which holds one 2 um contact slot with its
+enclosure (licon.1c), and carries an array of mcon cuts under a metal1 pad.
+The units stand 0.48 um apart, the spacing the kit's own generator uses.
+A metal1 strap runs from every pad to its net's metal2 bus, upwards from
+the ``r0`` heads and downwards from the ``r1`` heads, and the buses are
+placed and spanned as in a transistor row. A net may therefore not be a
+top end in one unit and a bottom end in another of the same row, which
+also refuses a unit with both ends on one net. The end dummies are units
+with both heads tied to the ring on local interconnect. The ring stands
+0.48 um from the outermost strip, the spacing from a precision resistor to
+diffusion (poly.9). Rows stack and turn as transistor rows do, so ``AB BA``
+is drawn with its lower row turned by 180 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Refused by ``resistor_array``
+     - Example message
+   * - a transistor, or a resistor given to a transistor primitive
+     - ``device: mirror draws a transistor, not res_xhigh_po``
+   * - ``fingers`` other than 1
+     - ``fingers: a resistor unit is one strip, so fingers must be 1, not 2``
+   * - fewer than two resistors, or resistors on different centroids
+     - ``pattern: a resistor array matches two or more resistors, not A``
+   * - an ntap ring
+     - ``guard: res_xhigh_po sits on the substrate, which an ntap ring
+       cannot tie``
+   * - a top and a bottom end on one net in one row (a shorted unit, or two
+       resistors in series)
+     - ``pins: net mid is a top (r0) end and a bottom (r1) end in row ABBA,
+       which one row cannot route``
+
+
 Benches
 -------
 
@@ -622,12 +782,47 @@ that leaves 0.37 V across R and O at every corner, 0.08 V over their
 saturation voltage at ss, 85 C, and the bias stays 43 mV above ground at ss,
 -10 C.
 
+The ``quad`` bench measures each pair of each cross-quad cell as the
+``pair`` bench measures a pair, and prints pair a's ``offset_uv`` first,
+then pair b's. It places the cell once for each pair. In each copy both
+pairs carry the row's tail current and all four drains are held at 0.6 of
+the supply, so the cell runs as it does in use while one pair is searched.
+Gates and drains sit at 0.6 of the supply as for the nfet pairs, which
+keeps the nfet_01v8_lvt devices more than 0.5 V above their saturation
+voltage at every corner.
+
+The ``resistor`` bench forces the row's test current into the high pin of
+each resistor and returns it through a 0 V source at the low pin, which
+reads the current back. It prints ``ratio_error_pct``, the magnitude of
+(R_A / R_B) / drawn ratio - 1 in percent, once for each resistor cell. A
+current that is more than 0.1 % off the test current, which means that
+some of it leaks out of the cell, or a resistance that is not positive
+stops the bench with an error.
+
+Every bench checks that its operating point converged, by the fresh plot
+that ``op`` leaves and by ngspice's ``sim_status``, because a failed
+``op`` can still leave a plot of empty vectors behind. The condition that
+each row sets (``tail_ua``, ``reference_ua``, ``test_ua``) has no default
+in the deck. ``signoff`` writes its own ``.param`` for it ahead of the
+deck, and ngspice keeps the last definition of a parameter, so a default in
+the deck would quietly win over the row. A deck run without the condition
+stops on an undefined parameter. The method tests read each bench's
+condition from the locked limits file and pass it the same way
+(``tests/bench_params.test`` checks both).
+
 Each method is tested on schematics with 10 Ohm in one source, on either
 side, against a hand value with the body effect. For the mirrors the hand
 value is (gm + gmbs + gds) Rs of O with the resistor under O. With the
 resistor under R the gate rises by Id Rs (gm + gmbs + gds) / (gm + gds) of
 R, and O, whose drain is held at the gate, gains (gm + gds) / Id of O times
-that. On the tree of commit ``964ab54`` the method test's runs read:
+that. The resistor bench is tested with a 10 Ohm strap in series with A and
+with B. Its hand value is the strap over a resistor's nominal resistance,
+computed from the kit's model card at tt (2000 Ohm per square,
+weff = w - 0.056 um, leff = l - 0.0592 um and 188.2 Ohm um / (weff + 1.41 um)
+at each head), which gives 4751.1 Ohm for two units in parallel against
+4751.0 Ohm in an operating-point run. On the tree of commit ``964ab54``
+the pair and mirror runs read, and on the tree of commit ``COMMIT`` the
+quad and resistor runs:
 
 .. list-table::
    :header-rows: 1
@@ -661,10 +856,26 @@ that. On the tree of commit ``964ab54`` the method test's runs read:
      - 0.1713
      - 0.1749
      - %
+   * - ``cross_quad``, 10 Ohm under A, B, C or D
+     - 230.22
+     - 226.03
+     - uV
+   * - ``resistor_array``, 10 Ohm strap on A
+     - 0.21048
+     - 0.21048
+     - %
+   * - ``resistor_array``, 10 Ohm strap on B
+     - 0.21004
+     - 0.21048
+     - %
 
-The same resistor under B gives the same figures as under A. The cases are
-in ``tests/pair_bench.test`` and ``tests/mirror_bench.test``, each within
-10 % of its hand value.
+The same resistor under B gives the same figures as under A. In the quad
+the other pair reads below 1e-6 uV in the same run, so each figure belongs
+to its own pair. With the strap on B the bench reads 10 / (R + 10), a
+little under the hand value, and a 20 Ohm strap reads twice the 10 Ohm
+figure. The cases are in ``tests/pair_bench.test``,
+``tests/mirror_bench.test``, ``tests/quad_bench.test`` and
+``tests/resistor_bench.test``, each within 10 % of its hand value.
 
 
 Building
@@ -690,14 +901,13 @@ Test cells
 ----------
 
 Every test cell below passes DRC, LVS, extraction and its row in
-``signoff run signoff/primitives.toml``. The verdict of that run is still
-``SIGNOFF OPEN``, because the ``quad_offset`` and ``resistor_error`` rows
-have no cell yet. The figures are from that run in ``.ci/run`` on a clean
-clone of commit ``8d3c833``. The area is the cell's bounding box, and
-the wiring capacitance is the total that the extraction adds. The pairs and
-mirrors are extracted with wire resistance (``parasitics = "rc"``), and the
-count of wire resistors is given beside their capacitance. Each row figure
-is the range over the seven corners.
+``signoff run signoff/primitives.toml``, and the verdict of that run is
+``SIGNOFF PASS``. The figures are from that run in ``.ci/run`` on a clean
+clone of commit ``CLONE``. The area is the cell's bounding box, and
+the wiring capacitance is the total that the extraction adds. Every cell
+but the two ring cells is extracted with wire resistance
+(``parasitics = "rc"``), and the count of wire resistors is given beside
+its capacitance. Each row figure is the range over the seven corners.
 
 Differential pairs, ``pair_offset`` at 40 uA (limit 50 uV):
 
@@ -780,6 +990,65 @@ row or island. ``mirror_simple`` has the ports ref out src vss and a ptap
 ring on ``vss``. ``mirror_cascode`` has the ports ref out bias nr no src vdd
 and an ntap ring on ``vdd``. Its internal nodes ``nr`` and ``no`` come out
 as ports because every bus carries its net's label.
+
+Cross-quad, ``quad_offset`` at 40 uA in each pair (limit 50 uV):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 8 22 10 10 10
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Fingers a unit
+     - Pattern
+     - Area (um2)
+     - Wiring (fF)
+     - Offset (uV)
+   * - ``cross_quad``
+     - nfet_01v8_lvt
+     - 1.0 / 0.25
+     - 2
+     - ``ABBA DCCD CDDC BAAB``
+     - 323.88
+     - 56.13 (685)
+     - pair a 4.76 to 4.81, pair b 4.79 to 4.83
+
+Each device of ``cross_quad`` has four two-finger units, 8 um of width in
+all, the smallest quad of the planning trial. The ports are da db dc dd
+inp inn sa sb and ``vss``, with a ptap ring. Both pairs read about 4.8 uV
+at every corner. We have not traced where in the extracted wiring that
+comes from.
+
+Resistor arrays, ``resistor_error`` at 10 uA (limit 0.1 %):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 10 10 12 10 12
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Units a resistor
+     - Pattern
+     - Area (um2)
+     - Wiring (fF)
+     - Ratio error (%)
+   * - ``resistor_array``
+     - res_xhigh_po
+     - 1.41 / 6.4
+     - 2
+     - ``ABBA``
+     - 197.35
+     - 7.37 (131)
+     - 0.0092 to 0.0125
+
+Each resistor of ``resistor_array`` is about 4.75 kOhm at tt, near the
+planning trial's loads. The ports are a0 a1 b0 b1 and ``vss``, with a ptap
+ring, and no transistor was needed for the resistance extraction. The
+extracted straps come to 12.16 Ohm for A and 11.66 Ohm for B, because A's
+units sit at the ends of the buses. That difference of 0.50 Ohm over
+4763 Ohm is the 0.0106 % the bench reads at tt.
 
 Ring test cells, no row:
 

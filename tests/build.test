@@ -75,4 +75,20 @@ test build-pair-row-widths {rotated rows an odd count of grid steps apart in wid
     build [file join $cases pair_rows_odd_width.tcl] pattern
 } -result {1 1 {}}
 
+test build-quad-missing {a cross-quad dict without its pins} -body {
+    build [file join $cases quad_missing.tcl] pins
+} -result {1 1 {}}
+
+test build-quad-neighbour {a cross-quad row with a unit of each pair} -body {
+    build [file join $cases quad_neighbour.tcl] pattern
+} -result {1 1 {}}
+
+test build-resistor-garbled {a resistor dict whose pins have lost a net} -body {
+    build [file join $cases resistor_garbled.tcl] pins
+} -result {1 1 {}}
+
+test build-resistor-width {a resistor width the kit lacks} -body {
+    build [file join $cases resistor_width.tcl] w
+} -result {1 1 {}}
+
 cleanupTests

@@ -58,8 +58,10 @@ proc mirror_bench::start_all {} {
         symmetric   0 {}                                  $body \
         wrong_name  1 mirror_wrong_name.spice             $body \
         unparsed    1 mirror_unparsed.spice               $body \
-        open        1 mirror_output_open.spice            $body]
-    set jobs [spice::start_cases "mirror bench method" $root $cases $duts $work $runs]
+        open        1 mirror_output_open.spice            $body \
+        no_op       1 mirror_no_op.spice                  $body]
+    set jobs [spice::start_cases "mirror bench method" $root $cases $duts $work $runs \
+        [spice::row_params $root mirror]]
 }
 
 proc mirror_bench::result {name} {
@@ -163,6 +165,10 @@ test mirror_bench-2.2 {a schematic that does not parse gives no figure} -body {
 test mirror_bench-2.3 {an output that carries no current reads 100 %} -body {
     format %.3f [mirror_bench::error_pct open 1]
 } -result 100.000
+
+test mirror_bench-2.4 {a cell with no operating point gives no figure} -body {
+    mirror_bench::refusal no_op {mirrors have no operating point}
+} -result {1 0 1 1}
 
 # Harness: the figure's name holds the word error, which a log line must
 # not be taken for

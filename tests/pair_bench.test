@@ -67,8 +67,10 @@ proc pair_bench::start_all {} {
         leak_past   1 pair_tail_leak_past.spice         $body \
         leak_inside 1 pair_tail_leak_inside.spice       $body \
         gain_past   1 pair_gain_past.spice              $body \
-        gain_inside 1 pair_gain_inside.spice            $body]
-    set jobs [spice::start_cases "pair bench method" $root $cases $duts $work $runs]
+        gain_inside 1 pair_gain_inside.spice            $body \
+        no_op       1 pair_no_op.spice                  $body]
+    set jobs [spice::start_cases "pair bench method" $root $cases $duts $work $runs \
+        [spice::row_params $root pair]]
 }
 
 proc pair_bench::result {name} {
@@ -179,6 +181,10 @@ test pair_bench-2.7 {a slope just under 4 uA/V gives no figure} -body {
 test pair_bench-2.8 {a slope just over 4 uA/V still measures} -body {
     expr {[pair_bench::offset gain_inside] < 0.01}
 } -result 1
+
+test pair_bench-2.9 {a cell with no operating point gives no figure} -body {
+    pair_bench::refusal no_op {pair 1 has no operating point}
+} -result {1 0 1 1}
 
 # Harness
 

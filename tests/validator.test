@@ -283,6 +283,110 @@ foreach {case base changes key} [list \
         -body [list mirror $base $changes] -result $key
 }
 
+# Cross-quads
+set quad [kindred::read_cell [file join $root cells cross_quad.tcl]]
+set gilbert {A.d outp C.d outp B.d outn D.d outn A.g inp D.g inp B.g inn C.g inn
+    A.s nsa B.s nsa C.s nsb D.s nsb b vss}
+
+proc quad {changes} {
+    set params [dict merge $::quad $changes]
+    verdict {kindred::cross_quad_check [kindred::validate $params [kindred::cross_quad_defaults]]}
+}
+
+proc quad_message {changes} {
+    set params [dict merge $::quad $changes]
+    message {kindred::cross_quad_check [kindred::validate $params [kindred::cross_quad_defaults]]}
+}
+
+test validator-quad {the cross-quad cell is accepted} -body {
+    quad {}
+} -result ok
+
+# Crossed sources are refused by the region rule, because A and B share a
+# source region.
+set drains {A.d da B.d db C.d dc D.d dd}
+set crossed {A.g inp D.g inp B.g inn C.g inn}
+set sources {A.s sa B.s sa C.s sb D.s sb b vss}
+foreach {case changes key} [list \
+    gilbert          [list pins $gilbert]                                       ok \
+    rotation         {pattern {AB DC CD BA} multiplier 2}                       ok \
+    w-min-lvt        {w 0.415}                                                  w \
+    w-at-min-lvt     {w 0.42}                                                   ok \
+    l-min            {l 0.145}                                                  l \
+    l-at-min         {l 0.15}                                                   ok \
+    resistor         {device res_xhigh_po w 0.69 l 1}                           device \
+    primitive        {primitive quad}                                           primitive \
+    letters          {pattern {ABBA BAAB} pins {A.d da B.d db A.g inp B.g inn s sa b vss} groups {}} pattern \
+    unequal          {pattern {ABBA DCD DCD BAAB} multiplier {A 4 B 4 C 2 D 4}} multiplier \
+    rows-apart       {pattern {ABBA BAAB DCCD CDDC}}                            pattern \
+    shared-region    {pattern {ACCA DBBD BDDB CAAC}}                            pattern \
+    gates-uncrossed  [list pins [concat $drains {A.g inp C.g inp B.g inn D.g inn} $sources]] pins \
+    gates-one        [list pins [concat $drains {g in} $sources]]               pins \
+    sources-crossed  [list pins [concat $drains $crossed {A.s sa C.s sa B.s sb D.s sb b vss}]] pattern \
+    sources-one      [list pins [concat $drains $crossed {s tail b vss}]]       pins \
+    drains-pair      [list pins [concat {A.d da B.d da C.d dc D.d dd} $crossed $sources]] pins \
+    drains-same-gate [list pins [concat {A.d da B.d db C.d dc D.d da} $crossed $sources]] pins \
+] {
+    test validator-quad-$case "cross-quad with $changes" -body [list quad $changes] -result $key
+}
+
+# With one-finger units and the drains of A and C joined, A can share a
+# drain region with C, so the pattern passes the region rule and only the
+# one-pair-a-row rule refuses it.
+test validator-quad-neighbour {a unit of one pair beside a unit of the other} -body {
+    quad_message [list pattern {ACCA DBBD BDDB CAAC} fingers 1 pins $gilbert]
+} -match glob -result {pattern: row ACCA puts A beside C, *}
+
+test validator-quad-neighbour-other {the same rule with the second pair first} -body {
+    quad_message [list pattern {DBBD ACCA CAAC BDDB} fingers 1 pins $gilbert]
+} -match glob -result {pattern: row DBBD puts D beside B, *}
+
+# Resistor arrays
+set resistors [kindred::read_cell [file join $root cells resistor_array.tcl]]
+
+proc resistors {changes} {
+    set params [dict merge $::resistors $changes]
+    verdict {kindred::resistor_array_check \
+        [kindred::validate $params [kindred::resistor_array_defaults]]}
+}
+
+test validator-resistors {the resistor array cell is accepted} -body {
+    resistors {}
+} -result ok
+
+foreach {case changes key} {
+    width-kit       {w 1.4}                                                  w
+    width-min       {w 0.345}                                                w
+    width-at-min    {w 0.35}                                                 ok
+    width-max       {w 5.735}                                                w
+    width-at-max    {w 5.73}                                                 ok
+    l-min           {l 0.505}                                                l
+    l-at-min        {l 0.51}                                                 ok
+    l-max           {l 100.005}                                              l
+    l-at-max        {l 100}                                                  ok
+    fingers         {fingers 2}                                              fingers
+    ntap            {guard ntap}                                             guard
+    no-ring         {guard none dummies 0}                                   ok
+    transistor      {device nfet_01v8 w 1 l 1}                               device
+    primitive       {primitive resistors}                                    primitive
+    mos-primitive   {primitive mirror}                                       device
+    one-resistor    {pattern AA multiplier 2 pins {r0 a r1 b b vss} groups {}} pattern
+    not-centroid    {pattern ABAB}                                           pattern
+    rotation        {pattern {AB BA}}                                        ok
+    three           {pattern ABCCBA pins {A.r0 a0 B.r0 b0 C.r0 c0 r1 vdd b vss} groups {}} ok
+    shorted         {pins {A.r0 a0 A.r1 a0 B.r0 b0 B.r1 b1 b vss}}            pins
+    series          {pins {A.r0 a0 A.r1 mid B.r0 mid B.r1 b1 b vss}}          pins
+    mos-terminal    {pins {A.d a0 A.s a1 B.r0 b0 B.r1 b1 b vss}}              pins
+    missing-end     {pins {A.r0 a0 B.r0 b0 B.r1 b1 b vss}}                    pins
+} {
+    test validator-resistors-$case "resistor array with $changes" \
+        -body [list resistors $changes] -result $key
+}
+
+test validator-resistors-width-message {the width refusal lists the kit's widths} -body {
+    message {kindred::validate [dict merge $::resistors {w 1.4}] [kindred::resistor_array_defaults]}
+} -result {w: 1.4 um is not a width of res_xhigh_po (0.35 0.69 1.41 2.85 5.73 um)}
+
 # Dict files
 test validator-file-missing {a cell dict that does not exist} -body {
     verdict {kindred::read_cell [file join $::cases no_such_cell.tcl]}

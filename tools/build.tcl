@@ -19,7 +19,7 @@ if {[catch {
         kindred::fail primitive "missing"
     }
     set primitive [dict get $params primitive]
-    if {$primitive ni {diff_pair mirror guard_ring}} {
+    if {$primitive ni {diff_pair mirror cross_quad resistor_array guard_ring}} {
         kindred::fail primitive "'$primitive' is not a primitive"
     }
     set cell [kindred::$primitive $params]

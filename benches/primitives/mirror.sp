@@ -1,8 +1,9 @@
 * mirror: ratio error of each current-mirror cell
 
-.param reference_ua=20
 .param cascode_drop=0.45
 
+* reference_ua comes from the row. signoff puts its .param ahead of the deck,
+* and a .param here would override it, so the deck has no default.
 .csparam reference_ua={reference_ua}
 
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10
@@ -31,18 +32,20 @@ vout2 out2 hold2 0
 .control
 set num_threads=1
 
-* i(voutN) is the output current in the direction the mirror drives it
+* strcmp sets same to 0 when op made no plot. A failed op still leaves a
+* plot of empty vectors behind, so sim_status is checked as well.
 setplot new
 set before = $curplot
 op
 set run = $curplot
 strcmp same $run $before
-if $same eq 1
+if $same eq 0 or $sim_status ne 0
   echo Error: the mirrors have no operating point
   quit 1
 end
 
-* DUT numbers, one per instance block above
+* DUT numbers, one per instance block above. i(voutN) is the output
+* current in the direction the mirror drives it.
 foreach dut 1 2
   let expected = reference_ua * 1e-6 * ratio$dut
   let ratio_error_pct = abs(i(vout$dut) / expected - 1) * 100

@@ -1,12 +1,13 @@
 * pair: input offset of each differential-pair cell
 
-.param tail_ua=40
 .param search_steps=4
 .param nfet_drain={0.6*vdd}
 .param nfet_gate={0.6*vdd}
 .param pfet_drain={0.1*vdd}
 .param pfet_gate={0.25*vdd}
 
+* tail_ua comes from the row. signoff puts its .param ahead of the deck,
+* and a .param here would override it, so the deck has no default.
 .csparam tail_ua={tail_ua}
 .csparam search_steps={search_steps}
 
@@ -49,7 +50,8 @@ itail3 supply tail3 {tail_ua*1e-6}
 set num_threads=1
 
 * Every op makes a new current plot that hides the search's vectors, so
-* results are copied into a scratch plot and each op plot is destroyed.
+* results are copied into a scratch plot and each op plot is destroyed. A
+* failed op still leaves a plot behind, so sim_status is checked as well.
 setplot new
 set search = $curplot
 let tail = tail_ua * 1e-6
@@ -76,7 +78,7 @@ foreach dut 1 2 3
     op
     set run = $curplot
     strcmp same $run $search
-    if $same eq 0
+    if $same eq 0 or $sim_status ne 0
       echo Error: pair $dut has no operating point
       quit 1
     end

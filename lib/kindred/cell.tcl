@@ -54,7 +54,7 @@ proc kindred::place_rows {params} {
     for {set k 1} {$k < $drawn} {incr k} {
         set pitch [expr {max($pitch, [lindex $boxes $k 3] - [lindex $boxes $k-1 1] + $gap)}]
     }
-    set wn [dict get $params wn]
+    set wn [row_core $params]
     if {$rotated} {
         set pitch [expr {max($pitch, $wn - 2 * [lindex $boxes end 1] + $gap)}]
     }
@@ -80,6 +80,14 @@ proc kindred::place_rows {params} {
     }
     set xform {1 1 0 0}
     return [list $widest $rows]
+}
+
+# Height of a row's core, the span that a turned row takes the place of
+proc kindred::row_core {params} {
+    if {[dict get $params info kind] eq "res"} {
+        return [expr {2 * [rule res_head] + [dict get $params ln] - [rule res_length_delta]}]
+    }
+    return [dict get $params wn]
 }
 
 # Every bus and gate of the drawn rows, by net in order of appearance:
@@ -151,6 +159,9 @@ proc kindred::draw_cell {params} {
 
     # ring around everything drawn so far
     set clear [rule ring_clearance]
+    if {[dict get $params info kind] eq "res"} {
+        set clear [expr {max($clear, [rule res_diff_space])}]
+    }
     lassign $extent ex0 ey0 ex1 ey1
     set x0 [expr {$ex0 - $clear}]
     set y0 [expr {$ey0 - $clear}]

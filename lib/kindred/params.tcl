@@ -6,20 +6,27 @@ namespace eval kindred {
 
     # device table: polarity, Magic layers, model, minimum and maximum sizes in nm
     variable devices [dict create \
-        nfet_01v8 {kind mos polarity n gate nfet diff ndiff dcont ndc \
+        nfet_01v8 {kind mos polarity n gate nfet diff ndiff dcont ndc terminals {d g s b} \
             model sky130_fd_pr__nfet_01v8 wmin 420 lmin 150 wmax 100000 lmax 20000} \
-        nfet_01v8_lvt {kind mos polarity n gate nfetlvt diff ndiff dcont ndc \
+        nfet_01v8_lvt {kind mos polarity n gate nfetlvt diff ndiff dcont ndc terminals {d g s b} \
             model sky130_fd_pr__nfet_01v8_lvt wmin 420 lmin 150 wmax 100000 lmax 20000} \
-        pfet_01v8 {kind mos polarity p gate pfet diff pdiff dcont pdc \
+        pfet_01v8 {kind mos polarity p gate pfet diff pdiff dcont pdc terminals {d g s b} \
             model sky130_fd_pr__pfet_01v8 wmin 420 lmin 150 wmax 100000 lmax 20000} \
-        res_xhigh_po {kind res model sky130_fd_pr__res_xhigh_po \
-            widths {350 690 1410 2850 5730} lmin 500 lmax 100000} \
+        res_xhigh_po {kind res body uhrpoly head xpc terminals {r0 r1 b} \
+            model sky130_fd_pr__res_xhigh_po \
+            widths {350 690 1410 2850 5730} lmin 510 lmax 100000} \
     ]
-    variable terminals {d g s b}
+    # A res_xhigh_po body is drawn 0.16 um shorter than its l, and Magic
+    # holds the drawn body to the 0.35 um width rule (P+ poly.1a) in both
+    # directions, so l starts at 0.51 um rather than the kit's 0.5 um.
 
     # primitives whose rows may break into diffusion islands
     variable islands
     array set islands {}
+
+    # the device kind each primitive draws
+    variable kinds
+    array set kinds {diff_pair mos mirror mos cross_quad mos guard_ring mos resistor_array res}
 }
 
 proc kindred::fail {key message} {
@@ -201,8 +208,11 @@ proc kindred::check_row_widths {rows plans ln} {
     }
 }
 
-# Diffusion width of a planned row in nm
+# Diffusion width of a planned row in nm; a resistor row knows its own
 proc kindred::plan_width {plan ln} {
+    if {[dict exists $plan width]} {
+        return [dict get $plan width]
+    }
     set width 0
     foreach island [dict get $plan islands] {
         set count [llength [dict get $island fingers]]
@@ -252,17 +262,16 @@ proc kindred::net_of {pins letter terminal} {
     fail pins "no net for $letter.$terminal"
 }
 
-proc kindred::check_pins {pins letters} {
-    variable terminals
+proc kindred::check_pins {pins letters terminals} {
     if {[catch {dict size $pins}]} {
         fail pins "'$pins' is not a dict"
     }
     dict for {key net} $pins {
-        if {[regexp {^([A-Z])\.([a-z]+)$} $key -> letter terminal]} {
+        if {[regexp {^([A-Z])\.([a-z][a-z0-9]*)$} $key -> letter terminal]} {
             if {$letter ni $letters} {
                 fail pins "$key names device $letter, which the pattern does not use"
             }
-        } elseif {[regexp {^[a-z]+$} $key]} {
+        } elseif {[regexp {^[a-z][a-z0-9]*$} $key]} {
             set terminal $key
         } else {
             fail pins "'$key' is neither a terminal nor LETTER.terminal"
@@ -336,6 +345,35 @@ proc kindred::plan_row {row fingers pins dummies {islands 0}} {
         }
     }
     return [dict create islands $plan]
+}
+
+# Lay one row of resistor units out, each a strip with its r0 end at the
+# top and its r1 end at the bottom, between end dummies on the rail. Units
+# share nothing, so any order fits.
+proc kindred::plan_res_row {row pins dummies wn} {
+    set rail [net_of $pins [lindex $row 0] b]
+    set units {}
+    set direction {}
+    foreach letter $row {
+        set top [net_of $pins $letter r0]
+        set bottom [net_of $pins $letter r1]
+        foreach net [list $top $bottom] side {up down} {
+            if {[dict exists $direction $net] && [dict get $direction $net] ne $side} {
+                fail pins "net $net is a top (r0) end and a bottom (r1) end in row\
+                    [join $row {}], which one row cannot route"
+            }
+            dict set direction $net $side
+        }
+        lappend units [dict create kind device letter $letter top $top bottom $bottom]
+    }
+    set dummy [dict create kind dummy letter {} top $rail bottom $rail]
+    for {set k 0} {$k < $dummies} {incr k} {
+        set units [linsert $units 0 $dummy]
+        lappend units $dummy
+    }
+    set count [llength $units]
+    return [dict create units $units \
+        width [expr {$count * $wn + ($count - 1) * [rule res_space]}]]
 }
 
 # Add the end dummies to an island and count the fingers each region feeds.
@@ -453,6 +491,12 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
         fail device "'$device' is not one of [dict keys $devices]"
     }
     set info [dict get $devices $device]
+    variable kinds
+    set primitive [dict get $params primitive]
+    if {[info exists kinds($primitive)] && $kinds($primitive) ne [dict get $info kind]} {
+        set wanted [dict get {mos "a transistor" res "a resistor"} $kinds($primitive)]
+        fail device "$primitive draws $wanted, not $device"
+    }
     set wn [to_nm w [dict get $params w]]
     set ln [to_nm l [dict get $params l]]
     if {[dict get $info kind] eq "mos"} {
@@ -461,7 +505,8 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
                 to [expr {[dict get $info wmax] / 1000.0}] um for $device"
         }
     } elseif {$wn ni [dict get $info widths]} {
-        fail w "[dict get $params w] um is not a width of $device"
+        fail w "[dict get $params w] um is not a width of $device\
+            ([lmap width [dict get $info widths] {expr {$width / 1000.0}}] um)"
     }
     if {$ln < [dict get $info lmin] || $ln > [dict get $info lmax]} {
         fail l "[dict get $params l] um is outside [expr {[dict get $info lmin] / 1000.0}]\
@@ -484,6 +529,8 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
         if {$polarity eq "p" && $guard ne "ntap"} {
             fail guard "$device needs an ntap ring in its n-well"
         }
+    } elseif {$guard eq "ntap"} {
+        fail guard "$device sits on the substrate, which an ntap ring cannot tie"
     }
     set rows [pattern_rows [dict get $params pattern]]
     set centroids [check_centroid $rows]
@@ -500,11 +547,11 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
         }
     }
     set symmetry [pattern_symmetry $rows]
-    if {$symmetry eq "mirror"} {
+    if {$symmetry eq "mirror" && [dict get $info kind] eq "mos"} {
         check_centre_units $rows [dict get $params fingers]
     }
     set pins [dict get $params pins]
-    check_pins $pins $letters
+    check_pins $pins $letters [dict get $info terminals]
     set bodies [lsort -unique [lmap letter $letters {net_of $pins $letter b}]]
     if {[llength $bodies] > 1} {
         fail pins "every device needs the one body net that the ring and the dummies\
@@ -525,13 +572,15 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
         }
     }
     set plans {}
-    if {[dict get $info kind] eq "mos"} {
-        foreach row $rows {
+    foreach row $rows {
+        if {[dict get $info kind] eq "mos"} {
             lappend plans [plan_row $row [dict get $params fingers] $pins \
                 [dict get $params dummies] $islands]
+        } else {
+            lappend plans [plan_res_row $row $pins [dict get $params dummies] $wn]
         }
-        check_row_widths $rows $plans $ln
     }
+    check_row_widths $rows $plans $ln
     dict set params wn $wn
     dict set params ln $ln
     dict set params rows $rows

@@ -170,6 +170,9 @@ proc kindred::via1_pad {xc yc} {
 # dummy ties.
 proc kindred::draw_row {params plan y0} {
     set info [dict get $params info]
+    if {[dict get $info kind] eq "res"} {
+        return [draw_res_row $params $plan $y0]
+    }
     set wn [dict get $params wn]
     set ln [dict get $params ln]
     set top [expr {$y0 + $wn}]

@@ -44,10 +44,16 @@ namespace eval kindred {
         row_gap            400 \
         column_clearance   300 \
         column_pitch       460 \
+        res_space          480 \
+        res_head          2160 \
+        res_length_delta   160 \
+        res_diff_space     480 \
     ]
     # bus_width holds a via1 with m1 and m2 end enclosure (via.5a, met2.5).
     # ring_clearance keeps the implants of ring and row apart.
     # column_pitch keeps the metal2 landings of neighbouring columns apart.
+    # res_head holds one 2 um contact slot (licon.1c); the extracted length
+    # of a res_xhigh_po body is its drawn length plus res_length_delta.
 }
 
 proc kindred::rule {name} {

@@ -46,9 +46,37 @@ proc spice::replace_control {body control} {
     return $result
 }
 
+# The conditions that the locked rows of a bench set with at, as a dict.
+# The decks carry no default for them, so the method tests pass the rows'
+# own values, as signoff does.
+proc spice::row_params {root bench} {
+    set path [file join $root signoff primitives.limits.toml]
+    if {![file readable $path]} {
+        error "no limits file at $path"
+    }
+    set params [dict create]
+    foreach block [lrange [split [string map {[[spec]] \x01} [read_text $path]] \x01] 1 end] {
+        if {![regexp -line "^figure = \"$bench\\.\[a-z_\]+\"$" $block]} continue
+        if {![regexp -line {^at = \{(.*)\}$} $block -> at]} continue
+        foreach pair [split $at ,] {
+            if {![regexp {^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$} $pair -> name value]} {
+                error "unparsed condition '$pair' in $path"
+            }
+            dict set params $name $value
+        }
+    }
+    if {[dict size $params] == 0} {
+        error "no row of $path sets a condition for the $bench bench"
+    }
+    return $params
+}
+
 # A deck with the schematics of every cell that the bench instantiates
-proc spice::deck {title schematics body {corner tt} {vdd 1.8}} {
+proc spice::deck {title schematics body {corner tt} {vdd 1.8} {params {}}} {
     set parts [list "* $title" [library $corner] ".temp 27" ".param vdd=$vdd"]
+    dict for {name value} $params {
+        lappend parts ".param $name=$value"
+    }
     foreach schematic $schematics {
         lappend parts [read_text $schematic]
     }
@@ -136,10 +164,10 @@ proc spice::figure {result name} {
     return [lindex [figures $result $name 1] 0]
 }
 
-# Bench method tests. Each run puts a case schematic in place of one DUT's
-# schematic (dut counts from 1, 0 keeps every cell's own) and starts at
-# once. Returns the jobs by run name.
-proc spice::start_cases {title root cases duts work runs} {
+# Bench method tests. Each run puts a case schematic in place of one cell's
+# schematic (cells are counted from 1 in the order given, 0 keeps every
+# cell's own) and starts at once. Returns the jobs by run name.
+proc spice::start_cases {title root cases duts work runs {params {}}} {
     set jobs [dict create]
     foreach {name dut case text} $runs {
         set schematics [lmap cell $duts {file join $root cells $cell.spice}]
@@ -150,7 +178,7 @@ proc spice::start_cases {title root cases duts work runs} {
             }
             lset schematics [expr {$dut - 1}] $schematic
         }
-        set deck [deck "$title, $name" $schematics $text]
+        set deck [deck "$title, $name" $schematics $text tt 1.8 $params]
         dict set jobs $name [start [file join $work $name] $deck]
     }
     return $jobs

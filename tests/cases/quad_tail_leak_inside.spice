@@ -1,0 +1,10 @@
+* cross-quad cell leaking about 36 nA (0.09 % of 40 uA) from sa to vss at tt, 27 C
+.subckt cross_quad da db dc dd inp inn sa sb vss
+XA da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=8
+XB db inn sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=8
+XC dc inn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=8
+XD dd inp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=8
+XDSA vss vss sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=4
+XDSB vss vss sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=4
+RLEAK sa vss 11.1meg
+.ends

@@ -1,0 +1,5 @@
+* cross-quad cell cut off mid-line, without its .ends
+.subckt cross_quad da db dc dd inp inn sa sb vss
+XA da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=8
+XB db inn sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 m=8
+XC dc inn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=

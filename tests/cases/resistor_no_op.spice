@@ -1,0 +1,12 @@
+* resistor cell with two sources that hold a0 at different voltages, so the
+* operating point fails
+.subckt resistor_array a0 a1 b0 b1 vss
+XA1 a0 a1 vss sky130_fd_pr__res_xhigh_po_1p41 l=6.4
+XA2 a0 a1 vss sky130_fd_pr__res_xhigh_po_1p41 l=6.4
+XB1 b0 b1 vss sky130_fd_pr__res_xhigh_po_1p41 l=6.4
+XB2 b0 b1 vss sky130_fd_pr__res_xhigh_po_1p41 l=6.4
+XDUM1 vss vss vss sky130_fd_pr__res_xhigh_po_1p41 l=6.4
+XDUM2 vss vss vss sky130_fd_pr__res_xhigh_po_1p41 l=6.4
+VLOW a0 vss 0
+VHIGH a0 vss 1
+.ends

@@ -1,0 +1,13 @@
+# 1.4 um is not one of the kit's res_xhigh_po widths
+name       resistor_width
+primitive  resistor_array
+device     res_xhigh_po
+w          1.4
+l          6.4
+fingers    1
+multiplier 2
+dummies    1
+pattern    {ABBA}
+guard      ptap
+pins       {A.r0 a0 A.r1 a1 B.r0 b0 B.r1 b1 b vss}
+groups     {resistors {A B}}

@@ -2,7 +2,7 @@
 
 kindred-cells is a library of matched layout primitives for the SKY130 1.8 V devices, written in Magic Tcl, and the analog blocks built from them. Each cell is a Tcl dict under `cells/` beside a hand-written SPICE schematic. The package `kindred` (in `lib/kindred/`) validates the dict and draws the cell in Magic: transistor rows on one shared diffusion with end dummies, contact cuts in proportion to the fingers a region feeds, and closed guard rings. The first block planned is the Gilbert-cell phase detector of a transmission-line-referenced oscillator, whose zero-output phase sets the oscillator's frequency.
 
-The cells drawn so far are the two guard-ring test cells, three differential pairs (interdigitated, one finger a unit, and a pfet pair in two rows), a 1:2 current mirror and a cascoded pfet mirror. `doc/library.rst` explains how a dict becomes a layout and lists every test cell with its sign-off figures, and `doc/design_review.rst` tracks the findings of the plan's review.
+The cells drawn so far are the two guard-ring test cells, three differential pairs (interdigitated, one finger a unit, and a pfet pair in two rows), a 1:2 current mirror, a cascoded pfet mirror, the cross-quad that the Gilbert cell's upper pairs will use, and an array of two matched res_xhigh_po resistors. `doc/library.rst` explains how a dict becomes a layout and lists every test cell with its sign-off figures, and `doc/design_review.rst` tracks the findings of the plan's review.
 
 ## Tools
 
@@ -14,7 +14,7 @@ The cells drawn so far are the two guard-ring test cells, three differential pai
 | `signoff` | the project's sign-off: DRC on the kit's Magic and KLayout decks, LVS, extraction, the specification rows on the extracted netlists, and the lock on the specification |
 | tclsh 8.6 with tcltest, GNU make | the build and the own tests |
 
-`signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason. `make` and CI accept `SIGNOFF OPEN` as well as `SIGNOFF PASS`, and CI prints the pending list. The primitives stay open until the cross-quad and resistor-array cells have their benches, because their rows are part of the locked specification.
+`signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason. `make` and CI accept `SIGNOFF OPEN` as well as `SIGNOFF PASS`, and CI prints the pending list. Every primitive test cell now passes, and `signoff run signoff/primitives.toml` ends with `SIGNOFF PASS`. The pending list still holds the block, the layout check, the faults, the studies and the views.
 
 ## Commands
 
