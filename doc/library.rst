@@ -732,7 +732,11 @@ A metal1 strap runs from every pad to its net's metal2 bus, upwards from
 the ``r0`` heads and downwards from the ``r1`` heads, and the buses are
 placed and spanned as in a transistor row. A net may therefore not be a
 top end in one unit and a bottom end in another of the same row, which
-also refuses a unit with both ends on one net. The end dummies are units
+also refuses a unit with both ends on one net. Two resistors can still be
+joined in series, because a resistor's ends may be swapped: a matched
+divider from ``vdd`` to ``vss`` is ``A.r0 vdd A.r1 mid B.r0 vss B.r1 mid``,
+with both resistors meeting at their ``r1`` ends. Two letters on the same
+nets are in parallel like the units of one letter. The end dummies are units
 with both heads tied to the ring on local interconnect. The ring stands
 0.48 um from the outermost strip, the spacing from a precision resistor to
 diffusion (poly.9). Rows stack and turn as transistor rows do, so ``AB BA``
@@ -756,7 +760,8 @@ is drawn with its lower row turned by 180 degrees.
    * - a top and a bottom end on one net in one row (a shorted unit, or two
        resistors in series)
      - ``pins: net mid is a top (r0) end and a bottom (r1) end in row ABBA,
-       which one row cannot route``
+       which one row cannot route (a resistor's ends may be swapped, so two
+       in series can meet at their r1 ends)``
 
 
 Benches
@@ -1017,8 +1022,16 @@ Cross-quad, ``quad_offset`` at 40 uA in each pair (limit 50 uV):
 Each device of ``cross_quad`` has four two-finger units, 8 um of width in
 all, the smallest quad of the planning trial. The ports are da db dc dd
 inp inn sa sb and ``vss``, with a ptap ring. Both pairs read about 4.8 uV
-at every corner. We have not traced where in the extracted wiring that
-comes from.
+at every corner, and the source wiring accounts for it. We solved the
+extracted network of ``sa`` and ``sb`` alone, with 2.5 uA drawn from the
+source of every finger and the tail fed at the port. A's fingers then sit
+4.22 uV below B's on average, and D's 4.22 uV below C's, which times
+1 + gmb/gm (1.13 at tt) is the 4.78 uV the bench reads at tt. The port of
+each source net is its label on the first bus, in the top row of the pair,
+and the pair's other row is fed through the columns at the ends of its bus.
+B's units (C's in pair b) sit in the middle of the top row and at the ends
+of the other row, so in both rows they may sit nearer the feed than A's
+(D's). We have not tried another feed point.
 
 Resistor arrays, ``resistor_error`` at 10 uA (limit 0.1 %):
 

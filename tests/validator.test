@@ -376,6 +376,8 @@ foreach {case changes key} {
     three           {pattern ABCCBA pins {A.r0 a0 B.r0 b0 C.r0 c0 r1 vdd b vss} groups {}} ok
     shorted         {pins {A.r0 a0 A.r1 a0 B.r0 b0 B.r1 b1 b vss}}            pins
     series          {pins {A.r0 a0 A.r1 mid B.r0 mid B.r1 b1 b vss}}          pins
+    series-r1       {pins {A.r0 vdd A.r1 mid B.r0 vss B.r1 mid b vss}}        ok
+    parallel        {pins {r0 top r1 bottom b vss}}                          ok
     mos-terminal    {pins {A.d a0 A.s a1 B.r0 b0 B.r1 b1 b vss}}              pins
     missing-end     {pins {A.r0 a0 B.r0 b0 B.r1 b1 b vss}}                    pins
 } {

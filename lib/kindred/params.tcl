@@ -360,7 +360,8 @@ proc kindred::plan_res_row {row pins dummies wn} {
         foreach net [list $top $bottom] side {up down} {
             if {[dict exists $direction $net] && [dict get $direction $net] ne $side} {
                 fail pins "net $net is a top (r0) end and a bottom (r1) end in row\
-                    [join $row {}], which one row cannot route"
+                    [join $row {}], which one row cannot route (a resistor's ends\
+                    may be swapped, so two in series can meet at their r1 ends)"
             }
             dict set direction $net $side
         }

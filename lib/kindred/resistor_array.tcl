@@ -85,22 +85,9 @@ proc kindred::draw_res_row {params plan y0} {
         set x0 [expr {$x1 + [rule res_space]}]
     }
 
-    # one metal2 track a net, nearest first in order of appearance
-    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
-    set up_base [expr {$top + [rule bus_pitch]}]
-    set down_base [expr {$y0 - [rule bus_pitch]}]
-    set tracks {}
-    foreach strip $strips {
-        lassign $strip net side
-        if {[dict exists $tracks $net]} continue
-        set used [llength [lsearch -all -index 1 [dict values $tracks] $side]]
-        if {$side eq "up"} {
-            set ty [expr {$up_base + $used * [rule bus_pitch]}]
-        } else {
-            set ty [expr {$down_base - $used * [rule bus_pitch]}]
-        }
-        dict set tracks $net [list $ty $side]
-    }
+    # one metal2 track a net
+    set tracks [assign_tracks $strips [expr {$top + [rule bus_pitch]}] \
+        [expr {$y0 - [rule bus_pitch]}]]
     set buses {}
     foreach strip $strips {
         lassign $strip net side xc yc
@@ -110,17 +97,7 @@ proc kindred::draw_res_row {params plan y0} {
         via1_pad $xc $ty
         dict lappend buses $net $xc
     }
-    set placed_buses {}
-    dict for {net xs} $buses {
-        set ty [lindex [dict get $tracks $net] 0]
-        set bx0 [expr {min([tcl::mathfunc::min {*}$xs], $width / 2 - $landing) - $landing}]
-        set bx1 [expr {max([tcl::mathfunc::max {*}$xs], $width / 2 + $landing) + $landing}]
-        set bx0 [expr {int(floor(double($bx0) / [rule grid])) * [rule grid]}]
-        set bx1 [expr {int(ceil(double($bx1) / [rule grid])) * [rule grid]}]
-        set rect [list $bx0 [expr {$ty - $landing}] $bx1 [expr {$ty + $landing}]]
-        paint_rect m2 {*}$rect
-        dict set placed_buses $net [xf_rect {*}$rect]
-    }
+    set placed_buses [draw_buses $buses $tracks $width]
     set points [lmap point $ties {xf_point {*}$point}]
     return [dict create width $width buses $placed_buses gates {} ties $points]
 }

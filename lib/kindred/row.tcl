@@ -165,6 +165,43 @@ proc kindred::via1_pad {xc yc} {
     paint_rect via1 [expr {$xc - $v}] [expr {$yc - $v}] [expr {$xc + $v}] [expr {$yc + $v}]
 }
 
+# One metal2 track a net, nearest first in order of appearance: strips
+# are {net side ...} with side up or down. Returns net -> {y side}.
+proc kindred::assign_tracks {strips up_base down_base} {
+    set tracks {}
+    foreach strip $strips {
+        lassign $strip net side
+        if {[dict exists $tracks $net]} continue
+        set used [llength [lsearch -all -index 1 [dict values $tracks] $side]]
+        if {$side eq "up"} {
+            set ty [expr {$up_base + $used * [rule bus_pitch]}]
+        } else {
+            set ty [expr {$down_base - $used * [rule bus_pitch]}]
+        }
+        dict set tracks $net [list $ty $side]
+    }
+    return $tracks
+}
+
+# Metal2 buses over the strips of each net (net -> strip x list), each
+# spanning its strips and at least the row's centre. Returns the bus
+# rectangles in cell coordinates.
+proc kindred::draw_buses {buses tracks width} {
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set placed {}
+    dict for {net xs} $buses {
+        set ty [lindex [dict get $tracks $net] 0]
+        set x0 [expr {min([tcl::mathfunc::min {*}$xs], $width / 2 - $landing) - $landing}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $width / 2 + $landing) + $landing}]
+        set x0 [expr {int(floor(double($x0) / [rule grid])) * [rule grid]}]
+        set x1 [expr {int(ceil(double($x1) / [rule grid])) * [rule grid]}]
+        set rect [list $x0 [expr {$ty - $landing}] $x1 [expr {$ty + $landing}]]
+        paint_rect m2 {*}$rect
+        dict set placed $net [xf_rect {*}$rect]
+    }
+    return $placed
+}
+
 # Draw one row with its origin at (0, y0), island by island. Returns a dict
 # of what the ring and the ports need: bus rectangles, gate pads and the
 # dummy ties.
@@ -305,20 +342,8 @@ proc kindred::draw_row {params plan y0} {
     set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
     set up_base [expr {$gate_top + [rule m1_space] + [rule contact] + $landing}]
     set down_base [expr {$y0 - [rule pc_center] - $half_bar - [rule m1_space] - $landing}]
-    set tracks {}
+    set tracks [assign_tracks $strips $up_base $down_base]
     set buses {}
-    foreach strip $strips {
-        lassign $strip net side
-        if {![dict exists $tracks $net]} {
-            set used [llength [lsearch -all -index 1 [dict values $tracks] $side]]
-            if {$side eq "up"} {
-                set ty [expr {$up_base + $used * [rule bus_pitch]}]
-            } else {
-                set ty [expr {$down_base - $used * [rule bus_pitch]}]
-            }
-            dict set tracks $net [list $ty $side]
-        }
-    }
     set e [rule m1_mcon_side]
     set m [rule m1_mcon_end]
     foreach strip $strips {
@@ -332,23 +357,9 @@ proc kindred::draw_row {params plan y0} {
         via1_pad $xc $ty
         dict lappend buses $net $xc
     }
-    set bus_rects {}
-    dict for {net xs} $buses {
-        set ty [lindex [dict get $tracks $net] 0]
-        set x0 [expr {min([tcl::mathfunc::min {*}$xs], $width / 2 - $landing) - $landing}]
-        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $width / 2 + $landing) + $landing}]
-        set x0 [expr {int(floor(double($x0) / [rule grid])) * [rule grid]}]
-        set x1 [expr {int(ceil(double($x1) / [rule grid])) * [rule grid]}]
-        set rect [list $x0 [expr {$ty - $landing}] $x1 [expr {$ty + $landing}]]
-        paint_rect m2 {*}$rect
-        dict set bus_rects $net $rect
-    }
+    set placed_buses [draw_buses $buses $tracks $width]
 
     # everything returned is in cell coordinates, after the transform
-    set placed_buses {}
-    dict for {net rect} $bus_rects {
-        dict set placed_buses $net [xf_rect {*}$rect]
-    }
     set placed_gates {}
     dict for {net pads} $gates {
         set pads [lmap pad $pads {xf_rect {*}$pad}]
