@@ -196,9 +196,9 @@ First review
      - The resistor test cell is extracted with wire resistance, with one
        transistor added if Magic's resistance extraction fails without one.
      - ``resistor_array`` is extracted with wire resistance, which Magic
-       did without an added transistor (131 wire resistors). Its
-       ``resistor_error`` row reads 0.0092 to 0.0125 % on commit
-       ``CLONE``, which the difference of its extracted straps
+       did without an added transistor (119 wire resistors). Its
+       ``resistor_error`` row reads 0.0014 to 0.0019 % on commit
+       ``CLONE``, which the difference of its extracted wiring
        accounts for. ``tests/resistor_bench.test`` plants a 10 Ohm strap on
        either resistor and gets the hand value back.
    * - R16
@@ -277,7 +277,7 @@ which stays until the part lands.
        capacitance only would also catch the resistor cell.
      - Every resistor cell is extracted with ``"rc"``, with one transistor
        added if Magic's resistance extraction fails.
-     - Fixed. ``resistor_array`` is listed with ``"rc"`` and extracts 131
+     - Fixed. ``resistor_array`` is listed with ``"rc"`` and extracts 119
        wire resistors without a transistor.
    * - 5
      - If the ``cin`` bench drives one input alone, the quad's source node

@@ -171,7 +171,9 @@ The whole dict is validated before anything is drawn. The first fault
 stops the primitive with an error whose message starts with the key at fault
 (Tcl error code ``KINDRED key``), and no cell, directory or file is written.
 The table gives what is refused, with the message the current code prints
-for one example of each.
+for one example of each. One check needs the placed rows and runs in Magic
+just before the ring is drawn, the reach of the ring's taps (section Guard
+rings). It stops the build the same way, before any file is written.
 
 .. list-table::
    :header-rows: 1
@@ -572,6 +574,17 @@ the ring. Those of the left and right sides stop short of the corners by one
 cut spacing plus the enclosure, so that the cut arrays of the sides keep
 their spacing to those of the lower and upper sides.
 
+Before the ring is drawn, every device diffusion must lie within 15 um
+of the ring's contacts, which is how far a tap reaches under the kit's
+latch-up rules (LU.2 for n-diffusion and a p-tap, LU.3 for p-diffusion and
+an n-tap). Magic measures the reach as a square grown from the contacts,
+so the point of each diffusion rectangle nearest the ring's centre is the
+one checked. A group too wide and too tall for that, such as a cross-quad
+of 5 um by 0.95 um fingers (15.3 um), stops with ``guard: diffusion lies
+15.28 um from the ring's contacts, ...``. The limit was checked against
+Magic's full DRC, which flags LU.2 on that quad and passes it at 0.9 um
+fingers (14.8 um).
+
 A ``ptap`` ring ties the substrate of nfet rows. An ``ntap`` ring is drawn
 with an n-well that covers the ring and everything inside it and reaches
 0.18 um beyond the ring's outer edge, so the pfet rows sit in the well that
@@ -690,6 +703,9 @@ C and B with D, which is how the Gilbert cell forms its outputs.
      - ``pins: A and B need one source net and C and D another, not ...``
    * - a pair on one drain net, or A joined with D or B with C
      - ``pins: drains may join only A with C and B with D, not ...``
+   * - a net that is a drain, a gate or a source of the quad at once, or
+       a drain, gate or source on the body net
+     - ``pins: net sb is a drain and a source net of the quad``
 
 
 Resistor arrays
@@ -728,9 +744,17 @@ so ``fingers`` must be 1.
 Each head is 2.16 um long, which holds one 2 um contact slot with its
 enclosure (licon.1c), and carries an array of mcon cuts under a metal1 pad.
 The units stand 0.48 um apart, the spacing the kit's own generator uses.
-A metal1 strap runs from every pad to its net's metal2 bus, upwards from
-the ``r0`` heads and downwards from the ``r1`` heads, and the buses are
-placed and spanned as in a transistor row. A net may therefore not be a
+A metal1 strap as wide as the pad runs from every pad to its net's metal2
+bus, upwards from the ``r0`` heads and downwards from the ``r1`` heads.
+The buses are placed and spanned as in a transistor row, but they are 1 um
+wide at a 1.3 um pitch. The outer letter's units sit further along their
+bus from the pin than the inner letter's, so the buses add a small
+systematic ratio error, about one unit pitch of bus per end over the
+resistance of one letter. In a trial with 0.32 um buses, as in the
+transistor rows, three variants of 400 to 700 Ohm a resistor read 0.07 to
+0.12 % at tt. The wide buses and straps brought them to 0.008 to 0.018 %,
+and ``resistor_array`` from 0.0106 to 0.0016 %. Very short units still miss
+the row: two 5.73 um by 0.51 um units a resistor (116 Ohm) read 0.66 %. A net may therefore not be a
 top end in one unit and a bottom end in another of the same row, which
 also refuses a unit with both ends on one net. Two resistors can still be
 joined in series, because a resistor's ends may be swapped: a matched
@@ -1052,16 +1076,17 @@ Resistor arrays, ``resistor_error`` at 10 uA (limit 0.1 %):
      - 1.41 / 6.4
      - 2
      - ``ABBA``
-     - 197.35
-     - 7.37 (131)
-     - 0.0092 to 0.0125
+     - 242.20
+     - 9.40 (119)
+     - 0.0014 to 0.0019
 
 Each resistor of ``resistor_array`` is about 4.75 kOhm at tt, near the
 planning trial's loads. The ports are a0 a1 b0 b1 and ``vss``, with a ptap
 ring, and no transistor was needed for the resistance extraction. The
-extracted straps come to 12.16 Ohm for A and 11.66 Ohm for B, because A's
-units sit at the ends of the buses. That difference of 0.50 Ohm over
-4763 Ohm is the 0.0106 % the bench reads at tt.
+extracted wiring from the pins to the units comes to 11.28 Ohm for A and
+11.20 Ohm for B, because A's units sit at the ends of the buses. That
+difference of 0.075 Ohm over 4762 Ohm is the 0.0016 % the bench reads at
+tt.
 
 Ring test cells, no row:
 

@@ -91,4 +91,13 @@ test build-resistor-width {a resistor width the kit lacks} -body {
     build [file join $cases resistor_width.tcl] w
 } -result {1 1 {}}
 
+# Magic's full DRC flags LU.2 on the first and passes the second
+test build-quad-reach-past {a quad whose middle rows lie past a tap's reach} -body {
+    build [file join $cases quad_reach_past.tcl] guard
+} -result {1 1 {}}
+
+test build-quad-reach-inside {a quad whose middle rows lie just inside a tap's reach} -body {
+    build [file join $cases quad_reach_inside.tcl] guard
+} -result {0 0 {gds mag}}
+
 cleanupTests

@@ -326,6 +326,11 @@ foreach {case changes key} [list \
     sources-one      [list pins [concat $drains $crossed {s tail b vss}]]       pins \
     drains-pair      [list pins [concat {A.d da B.d da C.d dc D.d dd} $crossed $sources]] pins \
     drains-same-gate [list pins [concat {A.d da B.d db C.d dc D.d da} $crossed $sources]] pins \
+    drain-on-source  [list pins [concat {A.d sb B.d db C.d dc D.d dd} $crossed $sources]] pins \
+    drain-on-gate    [list pins [concat {A.d inn B.d db C.d dc D.d dd} $crossed $sources]] pins \
+    gate-on-source   [list pins [concat $drains {A.g sa D.g sa B.g inn C.g inn} $sources]] pins \
+    drain-on-body    [list pins [concat {A.d vss B.d db C.d dc D.d dd} $crossed $sources]] pins \
+    gate-on-body     [list pins [concat $drains {A.g vss D.g vss B.g inn C.g inn} $sources]] pins \
 ] {
     test validator-quad-$case "cross-quad with $changes" -body [list quad $changes] -result $key
 }

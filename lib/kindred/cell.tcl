@@ -127,12 +127,14 @@ proc kindred::run_terminals {terminals x_left x_right} {
 # gates across rows, the ring, the dummy ties and the ports.
 proc kindred::draw_cell {params} {
     variable extent
+    variable diffusion
     set name [dict get $params name]
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         error "kindred: cell $name exists already"
     }
     load $name -silent
     set extent {}
+    set diffusion {}
     lassign [place_rows $params] axis2 rows
     set terminals [row_terminals $rows]
     set guard [dict get $params guard]
@@ -169,6 +171,7 @@ proc kindred::draw_cell {params} {
     set y1 [expr {$ey1 + $clear}]
     set ring {}
     if {$guard ne "none"} {
+        check_reach $diffusion $x0 $y0 $x1 $y1
         set ring [ring_draw $guard $x0 $y0 $x1 $y1]
         if {[dict exists $terminals $rail]} {
             set half [expr {[dict get $ring width] / 2}]
@@ -217,6 +220,29 @@ proc kindred::draw_cell {params} {
     }
     select top cell
     return $name
+}
+
+# Every device diffusion must lie within 15 um of a tap contact (LU.2 and
+# LU.3). The ring's contacts run along its middle, and Magic measures the
+# reach square, so the farthest point of a diffusion rectangle is the one
+# nearest the ring's centre.
+proc kindred::check_reach {rectangles x0 y0 x1 y1} {
+    set e [rule tap_cont_enclosure]
+    lassign [list [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]] cx0 cy0 cx1 cy1
+    set xc [expr {($cx0 + $cx1) / 2.0}]
+    set yc [expr {($cy0 + $cy1) / 2.0}]
+    set worst 0
+    foreach rectangle $rectangles {
+        lassign $rectangle rx0 ry0 rx1 ry1
+        set px [expr {min(max($xc, $rx0), $rx1)}]
+        set py [expr {min(max($yc, $ry0), $ry1)}]
+        set worst [expr {max($worst, min($px - $cx0, $cx1 - $px, $py - $cy0, $cy1 - $py))}]
+    }
+    if {$worst > [rule tap_reach]} {
+        fail guard "diffusion lies [format %.2f [expr {$worst / 1000.0}]] um from the\
+            ring's contacts, more than the [expr {[rule tap_reach] / 1000}] um a tap reaches\
+            (LU.2, LU.3), so the rows need less width or height"
+    }
 }
 
 proc kindred::write_views {cell out} {

@@ -59,6 +59,20 @@ proc kindred::cross_quad_check {params} {
         fail pins "drains may join only A with C and B with D, not A.d $Ad, B.d $Bd,\
             C.d $Cd, D.d $Dd"
     }
+
+    # drains, gates and sources on nets of their own
+    set rail [net_of $pins A b]
+    foreach {kind nets} [list drain [list $Ad $Bd $Cd $Dd] gate [list $Ag $Bg] source [list $As $Cs]] {
+        foreach net $nets {
+            if {[info exists role($net)] && $role($net) ne $kind} {
+                fail pins "net $net is a $role($net) and a $kind net of the quad"
+            }
+            if {$net eq $rail} {
+                fail pins "net $net is a $kind net and the body net of the quad"
+            }
+            set role($net) $kind
+        }
+    }
     return $params
 }
 

@@ -56,7 +56,7 @@ proc kindred::draw_res_row {params plan y0} {
     set half_x [expr {($columns * $cut_pitch - [rule mcon_space]) / 2}]
     set half_y [expr {($rows * $cut_pitch - [rule mcon_space]) / 2}]
     set pad [rule m1_mcon_end]
-    set strap [expr {[rule bus_width] / 2}]
+    set strap [expr {max([rule bus_width] / 2, $half_x + $pad)}]
 
     set strips {}
     set ties {}
@@ -85,9 +85,13 @@ proc kindred::draw_res_row {params plan y0} {
         set x0 [expr {$x1 + [rule res_space]}]
     }
 
-    # one metal2 track a net
-    set tracks [assign_tracks $strips [expr {$top + [rule bus_pitch]}] \
-        [expr {$y0 - [rule bus_pitch]}]]
+    # one metal2 track a net. A unit's path to its pins runs along the
+    # bus, and the outer letters' paths are longer, so the buses are wide
+    # to keep that difference small against a short unit.
+    set bus [rule res_bus_width]
+    set bus_pitch [expr {$bus + [rule res_bus_space]}]
+    set tracks [assign_tracks $strips [expr {$top + $bus_pitch}] \
+        [expr {$y0 - $bus_pitch}] $bus_pitch]
     set buses {}
     foreach strip $strips {
         lassign $strip net side xc yc
@@ -97,7 +101,7 @@ proc kindred::draw_res_row {params plan y0} {
         via1_pad $xc $ty
         dict lappend buses $net $xc
     }
-    set placed_buses [draw_buses $buses $tracks $width]
+    set placed_buses [draw_buses $buses $tracks $width [expr {$bus / 2}]]
     set points [lmap point $ties {xf_point {*}$point}]
     return [dict create width $width buses $placed_buses gates {} ties $points]
 }

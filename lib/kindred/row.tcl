@@ -7,6 +7,8 @@ namespace eval kindred {
     variable xform {1 1 0 0}
     # a dry run only measures the extent
     variable dry 0
+    # device diffusion painted for real, for the latch-up reach
+    variable diffusion {}
 }
 
 # A rectangle through the current transform, lower-left corner first.
@@ -39,6 +41,10 @@ proc kindred::paint_rect {layer x0 y0 x1 y1} {
     if {!$dry} {
         box values [expr {$x0 / 5}]i [expr {$y0 / 5}]i [expr {$x1 / 5}]i [expr {$y1 / 5}]i
         paint $layer
+        if {$layer in {ndiff pdiff}} {
+            variable diffusion
+            lappend diffusion [list $x0 $y0 $x1 $y1]
+        }
     }
     if {$extent eq ""} {
         set extent [list $x0 $y0 $x1 $y1]
@@ -167,16 +173,19 @@ proc kindred::via1_pad {xc yc} {
 
 # One metal2 track a net, nearest first in order of appearance: strips
 # are {net side ...} with side up or down. Returns net -> {y side}.
-proc kindred::assign_tracks {strips up_base down_base} {
+proc kindred::assign_tracks {strips up_base down_base {pitch {}}} {
+    if {$pitch eq ""} {
+        set pitch [rule bus_pitch]
+    }
     set tracks {}
     foreach strip $strips {
         lassign $strip net side
         if {[dict exists $tracks $net]} continue
         set used [llength [lsearch -all -index 1 [dict values $tracks] $side]]
         if {$side eq "up"} {
-            set ty [expr {$up_base + $used * [rule bus_pitch]}]
+            set ty [expr {$up_base + $used * $pitch}]
         } else {
-            set ty [expr {$down_base - $used * [rule bus_pitch]}]
+            set ty [expr {$down_base - $used * $pitch}]
         }
         dict set tracks $net [list $ty $side]
     }
@@ -184,10 +193,14 @@ proc kindred::assign_tracks {strips up_base down_base} {
 }
 
 # Metal2 buses over the strips of each net (net -> strip x list), each
-# spanning its strips and at least the row's centre. Returns the bus
-# rectangles in cell coordinates.
-proc kindred::draw_buses {buses tracks width} {
+# spanning its strips and at least the row's centre, half as high as given
+# (a via1 landing by default). Returns the bus rectangles in cell
+# coordinates.
+proc kindred::draw_buses {buses tracks width {half {}}} {
     set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    if {$half eq ""} {
+        set half $landing
+    }
     set placed {}
     dict for {net xs} $buses {
         set ty [lindex [dict get $tracks $net] 0]
@@ -195,7 +208,7 @@ proc kindred::draw_buses {buses tracks width} {
         set x1 [expr {max([tcl::mathfunc::max {*}$xs], $width / 2 + $landing) + $landing}]
         set x0 [expr {int(floor(double($x0) / [rule grid])) * [rule grid]}]
         set x1 [expr {int(ceil(double($x1) / [rule grid])) * [rule grid]}]
-        set rect [list $x0 [expr {$ty - $landing}] $x1 [expr {$ty + $landing}]]
+        set rect [list $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]]
         paint_rect m2 {*}$rect
         dict set placed $net [xf_rect {*}$rect]
     }

@@ -48,6 +48,9 @@ namespace eval kindred {
         res_head          2160 \
         res_length_delta   160 \
         res_diff_space     480 \
+        tap_reach        15000 \
+        res_bus_width     1000 \
+        res_bus_space      300 \
     ]
     # bus_width holds a via1 with m1 and m2 end enclosure (via.5a, met2.5).
     # ring_clearance keeps the implants of ring and row apart.

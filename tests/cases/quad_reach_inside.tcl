@@ -1,0 +1,14 @@
+# the middle rows' diffusion lies 14.8 um from the ring's contacts, inside
+# the 15 um reach of a tap (LU.2)
+name       quad_reach_inside
+primitive  cross_quad
+device     nfet_01v8_lvt
+w          5.0
+l          0.9
+fingers    4
+multiplier 4
+dummies    1
+pattern    {ABBA DCCD CDDC BAAB}
+guard      ptap
+pins       {A.d outp B.d outn C.d outp D.d outn A.g inp D.g inp B.g inn C.g inn A.s nsa B.s nsa C.s nsb D.s nsb b vss}
+groups     {quad {A B C D}}
