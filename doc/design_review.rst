@@ -26,7 +26,7 @@ cells are ``guard_ring_ptap``, ``guard_ring_ntap``,
 ``diff_pair_centroid``, ``mirror_simple``, ``mirror_cascode``,
 ``cross_quad`` and ``resistor_array``, all described in the library guide.
 Every cell but the ring cells is extracted with ``parasitics = "rc"``.
-Where a run is named below as commit ``8d3c833`` or ``CLONE``, it is
+Where a run is named below as commit ``8d3c833`` or ``2388f42``, it is
 ``.ci/run`` on a clean clone of that commit. A case marked "not covered
 yet" names the test or row that will cover it.
 
@@ -140,7 +140,7 @@ First review
        ``tail`` to ``vss``), of ``diff_pair_single_finger`` (one-finger
        units, dummies from ``outp`` to ``vss``) and of ``cross_quad``
        (dummies from ``sa`` and ``sb`` to ``vss``) covers them, matched on
-       commit ``CLONE``.
+       commit ``2388f42``.
    * - R10
      - The quad's gm and the gate resistor fall with temperature at
        different rates, so an estimate without simulation put the two delays
@@ -198,7 +198,7 @@ First review
      - ``resistor_array`` is extracted with wire resistance, which Magic
        did without an added transistor (119 wire resistors). Its
        ``resistor_error`` row reads 0.0014 to 0.0019 % on commit
-       ``CLONE``, which the difference of its extracted wiring
+       ``2388f42``, which the difference of its extracted wiring
        accounts for. ``tests/resistor_bench.test`` plants a 10 Ohm strap on
        either resistor and gets the hand value back.
    * - R16
@@ -230,7 +230,7 @@ First review
        source pin per pair.
      - ``cross_quad`` has the ports da db dc dd inp inn sa sb, and the
        ``quad_offset`` row reads 4.76 to 4.83 uV for its two pairs on
-       commit ``CLONE``. The primitive still accepts the Gilbert wiring
+       commit ``2388f42``. The primitive still accepts the Gilbert wiring
        (``tests/validator.test``, case ``gilbert``).
 
 Second review

@@ -850,7 +850,7 @@ computed from the kit's model card at tt (2000 Ohm per square,
 weff = w - 0.056 um, leff = l - 0.0592 um and 188.2 Ohm um / (weff + 1.41 um)
 at each head), which gives 4751.1 Ohm for two units in parallel against
 4751.0 Ohm in an operating-point run. On the tree of commit ``964ab54``
-the pair and mirror runs read, and on the tree of commit ``COMMIT`` the
+the pair and mirror runs read, and on the tree of commit ``2388f42`` the
 quad and resistor runs:
 
 .. list-table::
@@ -932,7 +932,7 @@ Test cells
 Every test cell below passes DRC, LVS, extraction and its row in
 ``signoff run signoff/primitives.toml``, and the verdict of that run is
 ``SIGNOFF PASS``. The figures are from that run in ``.ci/run`` on a clean
-clone of commit ``CLONE``. The area is the cell's bounding box, and
+clone of commit ``2388f42``. The area is the cell's bounding box, and
 the wiring capacitance is the total that the extraction adds. Every cell
 but the two ring cells is extracted with wire resistance
 (``parasitics = "rc"``), and the count of wire resistors is given beside

@@ -4,7 +4,7 @@ namespace eval kindred {
     variable keys {name primitive device kit w l fingers multiplier dummies pattern guard pins groups}
     variable kit_name sky130A
 
-    # device table: polarity, Magic layers, model, minimum and maximum sizes in nm
+    # device table: kind, polarity, Magic layers, terminals, model, sizes in nm
     variable devices [dict create \
         nfet_01v8 {kind mos polarity n gate nfet diff ndiff dcont ndc terminals {d g s b} \
             model sky130_fd_pr__nfet_01v8 wmin 420 lmin 150 wmax 100000 lmax 20000} \

@@ -44,7 +44,6 @@ proc kindred::draw_res_row {params plan y0} {
     set head [rule res_head]
     set body [expr {[dict get $params ln] - [rule res_length_delta]}]
     set top [expr {$y0 + 2 * $head + $body}]
-    set pitch [expr {$wn + [rule res_space]}]
     set width [dict get $plan width]
 
     # mcon array centred on a head, 0.1 um in from its sides and 0.16 um
