@@ -70,5 +70,29 @@ test bench_params-no-row {a bench without a row is refused} -body {
     catch {spice::row_params $bench_params::root phase}
 } -result 1
 
+# A limits file that is missing or whose condition does not parse
+proc bench_params::fake_root {text} {
+    set root [exec mktemp -d]
+    file mkdir [file join $root signoff]
+    if {$text ne ""} {
+        spice::write_text [file join $root signoff primitives.limits.toml] $text
+    }
+    return $root
+}
+
+test bench_params-missing-limits {a root without the limits file is refused} -body {
+    set root [bench_params::fake_root {}]
+    set refused [catch {spice::row_params $root pair} message]
+    file delete -force $root
+    list $refused [string match {no limits file*} $message]
+} -result {1 1}
+
+test bench_params-garbled-limits {a condition that does not parse is refused} -body {
+    set root [bench_params::fake_root "\[\[spec\]\]\nfigure = \"pair.offset_uv\"\nat = {tail_ua = forty}\n"]
+    set refused [catch {spice::row_params $root pair} message]
+    file delete -force $root
+    list $refused [string match {unparsed condition*} $message]
+} -result {1 1}
+
 spice::finish_cases ::bench_params
 cleanupTests
