@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 MAGS := $(CELLS:%=build/mag/%.mag)
 LIB := $(wildcard lib/kindred/*.tcl)
 
-.PHONY: all cells signoff test tests clean
+.PHONY: all cells signoff check-layout test tests clean
 .DELETE_ON_ERROR:
 
 all: cells signoff
@@ -29,10 +29,20 @@ signoff: cells
 		status=$$?; cat build/signoff-primitives.txt; \
 		[ $$status -eq 0 ] && tail -n 1 build/signoff-primitives.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
+# The layout check is not part of the build, so that a layout failing it
+# still reaches extraction and the benches.
+check-layout: cells
+	@rm -f build/check-layout.txt
+	@KINDRED_CHECK='$(foreach cell,$(CELLS),{cells/$(cell).tcl build/mag/$(cell).mag})' \
+		KINDRED_CHECK_REPORT=build/check-layout.txt \
+		$(MAGIC) check/matched.tcl </dev/null >build/check-layout.log 2>&1; \
+		status=$$?; cat build/check-layout.txt 2>/dev/null; \
+		[ $$status -eq 0 ] && tail -n 1 build/check-layout.txt | grep -q '^layout check: PASS'
+
 tests:
 	tclsh tests/all.tcl
 
-test: tests all
+test: tests all check-layout
 
 clean:
 	rm -rf build

@@ -114,15 +114,30 @@ First review
      - Serious
      - Symmetry covers every shape inside the group's ring, dummies
        included.
-     - Not covered yet. The ``dropped_dummy`` fault and a layout-check case
-       with one dummy removed.
+     - The ``dropped_dummy`` fault in ``signoff/primitives.toml``, whose
+       patch leaves out the first end dummy of every transistor row and
+       which counts as caught only when ``make check-layout`` prints
+       ``diff_pair_interdigitated pair Symmetry FAIL``. In
+       ``tests/layout_check.test`` the case ``layout-dropped-dummy`` erases
+       the left dummy of ``diff_pair_interdigitated`` and fails the
+       symmetry line as well as the dummy count, while its centroid line
+       passes. The block-level fault is not planted yet
+       (``kindred:fault:block_dropped_dummy``).
    * - R8
      - A block ring or a neighbouring group's ring stops the flood fill, so
        a pair whose own ring is removed still passes.
      - Moderate
      - Only the group's own ring counts, within 2 um of its outermost dummy.
-     - Not covered yet. The ``removed_ring`` fault on the block and a
-       layout-check case with the own ring removed inside a larger ring.
+     - ``layout-foreign-ring`` in ``tests/layout_check.test`` erases the
+       ring of ``diff_pair_interdigitated`` inside a ptap ring 3 um further
+       out and fails the ring line. ``layout-both-rings`` keeps both and
+       passes, and the made-up layouts of ``layout-ring-own-first``,
+       ``layout-ring-own-last`` and ``layout-ring-open-foreign`` pick the
+       own ring whichever is listed first. The ``removed_ring`` fault in
+       ``signoff/primitives.toml`` leaves out the ring of
+       ``diff_pair_interdigitated`` and is caught by the ring line. The
+       block-level fault is not planted yet
+       (``kindred:fault:block_removed_ring``).
    * - R9
      - With one-finger units ``ABBA`` ends in A's drain, so a dummy tied to
        the source becomes an extra device for LVS. In ``ABCD DCBA`` a pair-a
@@ -271,7 +286,10 @@ which stays until the part lands.
      - ``make test`` runs the layout check after the build on every built
        cell that declares ``groups`` and fails on any failed or missing
        line. The check stays out of the build target.
-     - Not built yet (``kindred:check:layout``).
+     - ``make test`` runs ``make check-layout`` after the sign-off. Magic
+       exits non-zero on a failed line or a cell it cannot check, and make
+       also fails unless the report's last line is ``layout check: PASS``.
+       Every cell with groups passes all four lines.
    * - 4
      - The sign-off rule that keeps cells without transistors at
        capacitance only would also catch the resistor cell.
@@ -295,8 +313,11 @@ which stays until the part lands.
        itself. The mirror check stays for the device shapes.
      - In part. ``diff_pair_centroid`` (``AB BA``) is drawn with its lower
        row as the upper row turned by 180 degrees about the cell's centre,
-       so that every net lands on itself under the rotation. The check is
-       not built yet (``kindred:check:layout``).
+       so that every net lands on itself under the rotation. The layout
+       check judges it under the rotation, device shapes included, and it
+       passes. ``layout-wrong-net-rotation`` in
+       ``tests/layout_check.test`` fails a copy whose drain nets are
+       swapped in the lower row.
 
 Review of the block plan
 ------------------------
@@ -322,22 +343,38 @@ Review of the block plan
        every bench, and only ``make check-layout`` catches it.
      - The two layout-check faults run ``make check-layout`` through
        ``[[fault]] command``.
-     - Not covered yet (``kindred:fault:*_removed_ring`` and
-       ``kindred:fault:*_dropped_dummy``).
+     - In part. The primitive faults ``dropped_dummy`` and
+       ``removed_ring`` are ``[[fault]]`` entries with
+       ``command = "make check-layout"``, and ``signoff`` reports both as
+       caught. Without its ring the primitive test cell fails DRC (LU.2)
+       and LVS (the ring carries the ``vss`` port), so at primitive level
+       the layout check is not the only catch. The block faults are not
+       planted yet (``kindred:fault:block_removed_ring`` and
+       ``kindred:fault:block_dropped_dummy``).
    * - B3
      - A 180 degree rotation maps A onto B in ``ABBA DCCD CDDC BAAB`` and
        fails every correct cross-quad.
      - The symmetry is chosen from the pattern.
-     - In part. The validator picks the mirror for the cross-quad and the
-       rotation for ``AB BA``, and ``cross_quad`` is drawn mirrored. The
-       check is not built yet (``kindred:check:layout``).
+     - The layout check takes the symmetry from the pattern as the
+       validator does. ``layout-good-rules`` in
+       ``tests/layout_check.test`` shows the mirror picked for
+       ``diff_pair_interdigitated`` and ``cross_quad`` and the rotation for
+       ``diff_pair_centroid``, each passing. ``layout-quad-rotated`` checks
+       ``cross_quad`` under the rotation and fails it. The wrong-net cases
+       are ``layout-wrong-net-mirror`` (drain buses cut on the axis and the
+       right halves labelled with the other drain) and
+       ``layout-wrong-net-rotation`` (the columns of ``diff_pair_centroid``
+       cut half way up and the lower halves of ``outp`` and ``outn``
+       labelled with each other's name). Both keep every shape symmetric
+       and fail the symmetry line on another net's shape.
    * - B4
      - Units of one resistor in series put its free ends on mirror-image
        terminals, so no wiring can pass the per-net mirror rule.
      - The units of one resistor are in parallel.
-     - In part. ``kindred::resistor_array`` joins every unit of a letter in
-       parallel and has no series form. The layout-check line is not built
-       yet (``kindred:check:layout``).
+     - ``kindred::resistor_array`` joins every unit of a letter in
+       parallel and has no series form, and ``resistor_array`` passes all
+       four lines of ``make check-layout``. A resistor body is compared by
+       shape only, and its device is told by the nets of its heads.
    * - B5
      - A signed capacitance or drift of the wrong sign passes a one-sided
        row.

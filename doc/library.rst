@@ -524,7 +524,7 @@ rows evenly spaced, so that a centroid counted in rows is a centroid in
 nanometres. Every row is centred on one vertical axis, the cell's axis,
 and the widest row starts at x = 0.
 
-The symmetry is chosen from the pattern, as the layout check will judge it.
+The symmetry is chosen from the pattern, as the layout check judges it.
 Where every row reads the same both ways (``ABBA``, ``ORRO``, ``KCCK ORRO``)
 the left-right mirror about the axis maps every device onto itself, and
 every row is drawn upright. Where instead each row from the bottom is the
@@ -545,12 +545,14 @@ that the bars of the two halves stay mirror images.
 
 A net whose buses or gate buses appear more than once (in two rows, or as
 gate and drain of one row) is joined by a pair of metal1 columns, one each
-side of the rows and mirror images of each other. Each of the net's buses
-is run out on metal2 to both columns and lands there on a via1. Each gate
-pad gets a via1 and a metal2 run to the column on its own side. The first
-column lies 0.3 um outside the outermost pad and each further net one
-column pitch (0.46 um) further out, in the order the nets first appear from
-the top. The metal2 runs cross the columns of other nets without a via.
+side of the rows and mirror images of each other. The columns stand
+outside the guard ring, so that the ring stays close to the rows. Each of
+the net's buses is run out on metal2, over the ring, to both columns and
+lands there on a via1. Each gate pad gets a via1 and a metal2 run to the
+column on its own side. The first column lies 0.3 um outside the ring and
+each further net one column pitch (0.46 um) further out, in the order the
+nets first appear from the top. The metal2 runs cross the ring and the
+columns of other nets without a via.
 Two nets never run out at the same height, because their buses sit on
 separate tracks. The rail is the exception, because the ring already goes
 round every row. Its buses are run out to the ring's sides instead, as
@@ -558,15 +560,19 @@ described in End dummies.
 
 In ``diff_pair_centroid`` five nets need columns (``tail``, ``outp``,
 ``outn``, ``inp`` and ``inn``), which widen the cell by five columns on each
-side. In ``mirror_simple`` the one pair of columns is the diode connection,
+side. Until commit ``75e1d76`` the columns stood inside the ring, which put
+the ring of ``cross_quad`` 1.9 um and that of ``diff_pair_centroid`` 2.1 um
+from their dummies, too far for the layout check to take it as the group's
+own. In ``mirror_simple`` the one pair of columns is the diode connection,
 from the gate bus ``ref`` down to the drain bus ``ref``.
 
 
 Guard rings
 -----------
 
-The ring encloses everything drawn for the rows with 0.4 um of clearance,
-so that the implants of ring and rows stay apart. It is a closed ring 0.41 um
+The ring encloses the rows, their buses and their gate pads with 0.4 um of
+clearance, so that the implants of ring and rows stay apart, and the
+columns of Stacked rows stand outside it. It is a closed ring 0.41 um
 wide (a 0.17 um contact with 0.12 um of tap enclosure on each side), with
 tap diffusion, local interconnect and metal1 over all four sides. The
 contact and mcon strips of the lower and upper sides run the full length of
@@ -574,16 +580,21 @@ the ring. Those of the left and right sides stop short of the corners by one
 cut spacing plus the enclosure, so that the cut arrays of the sides keep
 their spacing to those of the lower and upper sides.
 
-Before the ring is drawn, every device diffusion must lie within 15 um
-of the ring's contacts, which is how far a tap reaches under the kit's
+Before the ring is drawn, every device diffusion must lie less than 15 um
+from the ring's contacts, which is how far a tap reaches under the kit's
 latch-up rules (LU.2 for n-diffusion and a p-tap, LU.3 for p-diffusion and
-an n-tap). Magic measures the reach as a square grown from the contacts,
-so the point of each diffusion rectangle nearest the ring's centre is the
-one checked. A group too wide and too tall for that, such as a cross-quad
-of 5 um by 0.95 um fingers (15.3 um), stops with ``guard: diffusion lies
-15.28 um from the ring's contacts, ...``. The limit was checked against
-Magic's full DRC, which flags LU.2 on that quad and passes it at 0.9 um
-fingers (14.8 um).
+an n-tap). Magic measures the reach as a square grown from the middle of
+the contact strip, so the point of each diffusion rectangle nearest the
+ring's centre is the one checked, against the middle of each side's
+contacts. A group too wide for that, such as a cross-quad of 5 um by
+1.24 um fingers (15.08 um across), stops with ``guard: diffusion lies
+15.08 um from the middle of the ring's contacts, ...``. The limit was
+checked against Magic's full DRC on quads drawn with the check turned off.
+DRC flags LU.2 at 15.08 um across and at 15.01 um from the upper and lower
+sides (4.575 um by 1.6 um fingers), and passes 14.99 um both ways
+(1.23 um fingers across, 4.565 um fingers from above and below). Before
+commit ``75e1d76`` the reach was counted from the inner edge of the
+contacts, 0.085 um short of what Magic counts, which no cell came near.
 
 A ``ptap`` ring ties the substrate of nfet rows. An ``ntap`` ring is drawn
 with an n-well that covers the ring and everything inside it and reaches
@@ -786,6 +797,162 @@ is drawn with its lower row turned by 180 degrees.
      - ``pins: net mid is a top (r0) end and a bottom (r1) end in row ABBA,
        which one row cannot route (a resistor's ends may be swapped, so two
        in series can meet at their r1 ends)``
+
+
+Layout check
+------------
+
+RC extraction cannot see a missing guard ring, and a dummy left out of one
+end still lets every device mirror onto itself, so every matched group is
+also checked on its drawn shapes. ``make check-layout`` builds every cell
+and runs ``check/matched.tcl`` in Magic on each cell whose dict declares
+``groups``. It prints one line per group and check, with the measured
+figure, and ends with ``layout check: PASS, N lines`` or ``layout check:
+FAIL``. Magic exits non-zero on any failed line and on any cell it cannot
+check, and make then fails. The check is not part of ``make`` or of the
+cell build, so a layout that fails it still reaches extraction and the
+benches. ``make test`` runs it after the sign-off. For
+``diff_pair_interdigitated`` it prints::
+
+   diff_pair_interdigitated pair Ring PASS closed, 0.960 um from the dummies
+   diff_pair_interdigitated pair Symmetry PASS mirror, 0.000000 um2 off
+   diff_pair_interdigitated pair Centroid PASS worst A at 0.00 nm from the centre
+   diff_pair_interdigitated pair Dummies PASS 1 at both ends of 1 rows
+
+The check reads the layout, and the cell's dict only for its pattern,
+pins, dummies and groups. It reads the ``.mag`` file itself, line by line,
+and stops on any line it does not understand. A layout with subcells is
+flattened first. Each shape's net comes from Magic's ``select net`` and is
+named by the labels on it, so the pin names of the dict are the net names.
+A resistor body counts as a net of its own.
+
+Each connected piece of gate (``nmos``, ``nmoslvt``, ``pmos``) or of
+resistor body is one finger. Its device is the letter whose pins match the
+finger's gate net and the nets of the diffusion or heads it touches. A
+finger whose gate is on the rail (the ``b`` pin) and that matches no
+letter is a dummy, and any other finger is no device. Fingers that share a
+height band form a row, and a group's rows are those that hold one of its
+letters. The group's centre is the centre of the box round those rows'
+fingers, dummies left out, so that a missing dummy shows as an asymmetry
+instead of moving the axis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Check
+     - How it is judged
+   * - Ring
+     - Every connected piece of tap diffusion (with its contacts) is a
+       ring candidate. The group's own ring is the nearest piece, and only
+       if it lies within 2 um of one of the group's dummies, counted from
+       the dummy's gate and the diffusion it touches. A ring 3 um further
+       out, of the block or of a neighbouring group, does not count. The
+       own ring's rectangles are rastered on a grid cut at every one of
+       their edges, and the fill from the group's centre must never reach
+       the border of that raster. The figure is the ring's distance from
+       the dummies.
+   * - Symmetry
+     - The symmetry is the one the pattern picks, from the rows that hold
+       the group's letters, as in Stacked rows. Every shape but the wells
+       is clipped to the hole of the own ring (and to that hole's image),
+       dummies and straps included. For every layer and net, the image of
+       its shapes must be covered by shapes of the same layer and net. The
+       figure is the area of the images left uncovered, exact to the 5 nm
+       grid, with the first place it occurs and whether another net's shape
+       or none lies there.
+   * - Centroid
+     - The gate-area centroid of each device of the group must lie at
+       most one grid unit (5 nm) from the group's centre. The figure is
+       the worst device's distance.
+   * - Dummies
+     - Every row of the group must begin and end with ``dummies`` dummy
+       fingers. A finger that is no device stops the line.
+
+Under the chosen symmetry every device maps onto itself, so every net must
+land on itself. A ring that is open or missing leaves the symmetry line
+without a hole to clip to, and it fails as well. A missing or garbled
+``.mag``, a group name that the dict does not hold, a dict without its
+pattern, pins or dummies and a group letter with no finger in the layout
+each fail, with a line that says why.
+
+Every cell with groups passes all four lines. The rings stand 0.96 um from
+the dummies in the transistor cells and 0.48 um in ``resistor_array``.
+The ``mirror`` group of ``mirror_cascode`` is 1.945 um from its ring,
+because its row is narrower than the cascode row above it and the ring
+follows the wider row.
+
+The check is tested in ``tests/layout_check.test``. The first part feeds
+the geometry procedures made-up rows and rings: a ring 2.000 um from the
+dummies is the group's own and one at 2.005 um is not, a device 5.00 nm
+off the centre passes and one 5.05 nm off fails, and the nearest ring and
+the worst device are found whichever comes first. The second part draws
+cells from their dicts, edits them in Magic with the scripts
+``tests/cases/layout_*.tcl`` and checks them all in one Magic run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Case
+     - Edit
+     - Line that must fail
+   * - ``layout_ring_gap``
+     - one grid unit of tap cut out of the ring's upper side, on the axis
+     - Ring (open)
+   * - ``layout_foreign_ring``
+     - own ring erased, a ptap ring drawn 3 um further out
+     - Ring (no ring within 2 um)
+   * - ``layout_dropped_dummy``
+     - left end dummy erased with its outer region and tie
+     - Symmetry and Dummies, while Centroid passes
+   * - ``layout_moved_via``
+     - the leftmost via1 inside the ring moved right by one grid unit
+     - Symmetry, 0.0065 um2 off
+   * - ``layout_centroid_4``
+     - a B finger next to the axis drawn 4 grid units longer
+     - Centroid, 6.49 nm
+   * - ``layout_wrong_net_mirror``
+     - drain buses cut on the axis, right halves labelled with the other
+       drain's name
+     - Symmetry, on another net's shape
+   * - ``layout_wrong_net_rotation``
+     - ``diff_pair_centroid`` with every column cut half way up, the lower
+       halves of ``outp`` and ``outn`` labelled with each other's name
+     - Symmetry under the rotation, on another net's shape
+   * - ``cross_quad`` checked under the rotation
+     - none (finding B3 of the review of the block plan)
+     - Symmetry
+   * - ``layout_group_z.tcl``
+     - a dict whose group names device Z
+     - every line
+   * - ``layout_garbled.mag``, a missing layout, a group ``nogroup``
+     - none
+     - the cell stops with an error
+
+The good cells are ``diff_pair_interdigitated``, ``diff_pair_centroid``
+and ``cross_quad`` as drawn, ``layout_both_rings`` (the own ring inside
+the foreign one) and ``layout_centroid_3`` (3 grid units longer, 4.86 nm,
+inside the limit), whose checked line passes. Two figures are held to hand
+values. The moved via1 leaves a one-unit sliver on each side on via1 and
+on the metal2 bus, but on metal1 only on one side, because its metal1
+strap is exactly as wide as the via: 5 x 52 x 1 grid units, 0.0065 um2.
+The B device has four 0.5 um by 2 um fingers, and e grid units of gate
+added to the left of the finger 79 units left of the axis move B's
+centroid by e (129 + e/2) / (400 + e) units, 4.86 nm for e = 3 and
+6.49 nm for e = 4.
+
+Two faults in ``signoff/primitives.toml`` plant what the check must catch
+and run ``make check-layout`` on the patched copy. ``dropped_dummy``
+(``tests/faults/dropped_dummy.patch``) leaves out the first end dummy of
+every transistor row and must print ``diff_pair_interdigitated pair
+Symmetry FAIL``. ``removed_ring`` (``tests/faults/removed_ring.patch``)
+draws ``diff_pair_interdigitated`` without its ring and must print
+``diff_pair_interdigitated pair Ring FAIL``. ``signoff`` reports both as
+caught. The patched copies fail other checks too. Without its end dummies
+every transistor cell but the ring cells fails LVS, because the schematic
+lists them. Without its ring ``diff_pair_interdigitated`` fails LU.2 in
+DRC, and LVS, because the ring carries its ``vss`` port.
 
 
 Benches

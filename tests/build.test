@@ -91,13 +91,22 @@ test build-resistor-width {a resistor width the kit lacks} -body {
     build [file join $cases resistor_width.tcl] w
 } -result {1 1 {}}
 
-# Magic's full DRC flags LU.2 on the first and passes the second
-test build-quad-reach-past {a quad whose middle rows lie past a tap's reach} -body {
+# Magic's full DRC flags LU.2 on each past case, drawn with the reach check
+# turned off, and passes each inside case
+test build-quad-reach-past {a quad too wide for a tap's reach} -body {
     build [file join $cases quad_reach_past.tcl] guard
 } -result {1 1 {}}
 
-test build-quad-reach-inside {a quad whose middle rows lie just inside a tap's reach} -body {
+test build-quad-reach-inside {a quad just inside a tap's reach across} -body {
     build [file join $cases quad_reach_inside.tcl] guard
+} -result {0 0 {gds mag}}
+
+test build-quad-reach-tall-past {a quad too tall for a tap's reach} -body {
+    build [file join $cases quad_reach_tall_past.tcl] guard
+} -result {1 1 {}}
+
+test build-quad-reach-tall-inside {a quad just inside a tap's reach from above and below} -body {
+    build [file join $cases quad_reach_tall_inside.tcl] guard
 } -result {0 0 {gds mag}}
 
 cleanupTests

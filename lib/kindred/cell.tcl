@@ -140,26 +140,7 @@ proc kindred::draw_cell {params} {
     set guard [dict get $params guard]
     set rail [net_of [dict get $params pins] [lindex [dict get $params letters] 0] b]
 
-    # a net with more than one terminal gets a pair of metal1 columns, one
-    # each side of the rows; the rail goes to the ring instead
-    lassign $extent ex0 ey0 ex1 ey1
-    set edge [expr {min($ex0, $axis2 - $ex1)}]
-    set first [expr {$edge - [rule column_clearance] - [rule via1] / 2}]
-    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
-    set index 0
-    dict for {net list} $terminals {
-        if {$net eq $rail && $guard ne "none"} continue
-        if {[llength $list] < 2} continue
-        set x_left [expr {$first - $index * [rule column_pitch]}]
-        set heights [run_terminals $list $x_left [expr {$axis2 - $x_left}]]
-        set y0 [expr {[tcl::mathfunc::min {*}$heights] - $landing}]
-        set y1 [expr {[tcl::mathfunc::max {*}$heights] + $landing}]
-        column $x_left $y0 $y1
-        column [expr {$axis2 - $x_left}] $y0 $y1
-        incr index
-    }
-
-    # ring around everything drawn so far
+    # ring close around the rows, so that it is the group's own
     set clear [rule ring_clearance]
     if {[dict get $params info kind] eq "res"} {
         set clear [expr {max($clear, [rule res_diff_space])}]
@@ -170,6 +151,7 @@ proc kindred::draw_cell {params} {
     set x1 [expr {$ex1 + $clear}]
     set y1 [expr {$ey1 + $clear}]
     set ring {}
+    set edge [expr {min($ex0, $axis2 - $ex1)}]
     if {$guard ne "none"} {
         check_reach $diffusion $x0 $y0 $x1 $y1
         set ring [ring_draw $guard $x0 $y0 $x1 $y1]
@@ -177,6 +159,24 @@ proc kindred::draw_cell {params} {
             set half [expr {[dict get $ring width] / 2}]
             run_terminals [dict get $terminals $rail] [expr {$x0 - $half}] [expr {$x1 + $half}]
         }
+        set edge [lindex [dict get $ring outer] 0]
+    }
+
+    # a net with more than one terminal gets a pair of metal1 columns, one
+    # each side, outside the ring; metal2 runs cross the ring to them
+    set first [expr {$edge - [rule column_clearance] - [rule via1] / 2}]
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set index 0
+    dict for {net list} $terminals {
+        if {$net eq $rail && $guard ne "none"} continue
+        if {[llength $list] < 2} continue
+        set x_left [expr {$first - $index * [rule column_pitch]}]
+        set heights [run_terminals $list $x_left [expr {$axis2 - $x_left}]]
+        set y_low [expr {[tcl::mathfunc::min {*}$heights] - $landing}]
+        set y_high [expr {[tcl::mathfunc::max {*}$heights] + $landing}]
+        column $x_left $y_low $y_high
+        column [expr {$axis2 - $x_left}] $y_low $y_high
+        incr index
     }
 
     # dummy gates and rail regions tie to the ring on li, from each side of
@@ -225,9 +225,11 @@ proc kindred::draw_cell {params} {
 # Every device diffusion must lie within 15 um of a tap contact (LU.2 and
 # LU.3). The ring's contacts run along its middle, and Magic measures the
 # reach square, so the farthest point of a diffusion rectangle is the one
-# nearest the ring's centre.
+# nearest the ring's centre. Magic's full DRC counts the reach from the
+# middle of the contact strip, not its inner edge: a quad at 14.99 um by
+# that measure passes LU.2 and one at 15.08 um is flagged.
 proc kindred::check_reach {rectangles x0 y0 x1 y1} {
-    set e [rule tap_cont_enclosure]
+    set e [expr {[rule tap_cont_enclosure] + [rule contact] / 2}]
     lassign [list [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]] cx0 cy0 cx1 cy1
     set xc [expr {($cx0 + $cx1) / 2.0}]
     set yc [expr {($cy0 + $cy1) / 2.0}]
@@ -238,9 +240,9 @@ proc kindred::check_reach {rectangles x0 y0 x1 y1} {
         set py [expr {min(max($yc, $ry0), $ry1)}]
         set worst [expr {max($worst, min($px - $cx0, $cx1 - $px, $py - $cy0, $cy1 - $py))}]
     }
-    if {$worst > [rule tap_reach]} {
+    if {$worst >= [rule tap_reach]} {
         fail guard "diffusion lies [format %.2f [expr {$worst / 1000.0}]] um from the\
-            ring's contacts, more than the [expr {[rule tap_reach] / 1000}] um a tap reaches\
+            middle of the ring's contacts, not less than the [expr {[rule tap_reach] / 1000}] um a tap reaches\
             (LU.2, LU.3), so the rows need less width or height"
     }
 }

@@ -1,10 +1,10 @@
-# the middle rows' diffusion lies 14.8 um from the ring's contacts, inside
-# the 15 um reach of a tap (LU.2)
+# the middle of the rows lies 14.99 um across from the middle of the ring's
+# side contacts, inside the 15 um reach of a tap (LU.2)
 name       quad_reach_inside
 primitive  cross_quad
 device     nfet_01v8_lvt
 w          5.0
-l          0.9
+l          1.23
 fingers    4
 multiplier 4
 dummies    1

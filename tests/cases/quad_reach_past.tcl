@@ -1,10 +1,10 @@
-# the middle rows' diffusion lies 15.3 um from the ring's contacts, past
-# the 15 um reach of a tap (LU.2)
+# the middle of the rows lies 15.08 um across from the middle of the ring's
+# side contacts, past the 15 um reach of a tap (LU.2)
 name       quad_reach_past
 primitive  cross_quad
 device     nfet_01v8_lvt
 w          5.0
-l          0.95
+l          1.24
 fingers    4
 multiplier 4
 dummies    1

@@ -14,7 +14,9 @@ The cells drawn so far are the two guard-ring test cells, three differential pai
 | `signoff` | the project's sign-off: DRC on the kit's Magic and KLayout decks, LVS, extraction, the specification rows on the extracted netlists, and the lock on the specification |
 | tclsh 8.6 with tcltest, GNU make | the build and the own tests |
 
-`signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason. `make` and CI accept `SIGNOFF OPEN` as well as `SIGNOFF PASS`, and CI prints the pending list. Every primitive test cell now passes, and `signoff run signoff/primitives.toml` ends with `SIGNOFF PASS`. The pending list still holds the block, the layout check, the faults, the studies and the views.
+`signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason. `make` and CI accept `SIGNOFF OPEN` as well as `SIGNOFF PASS`, and CI prints the pending list. Every primitive test cell now passes, and `signoff run signoff/primitives.toml` ends with `SIGNOFF PASS`. The pending list still holds the block, its faults, the studies and the views.
+
+`make check-layout` runs the matched-group layout check (`check/matched.tcl`, in Magic) on every cell that declares matched groups: whether each group's own guard ring is closed, whether every shape inside it lands on a shape of its own net under the group's mirror or rotation, whether each device's gate-area centroid sits on the group's centre, and whether every row ends in its dummies. It is not part of the build, and `make test` runs it after the sign-off. The faults `dropped_dummy` and `removed_ring` in `signoff/primitives.toml` run it on a patched copy.
 
 ## Commands
 
@@ -22,10 +24,10 @@ On a fresh machine with the tools above:
 
 ```
 make          # draw every cell into build/ and sign off
-make test     # the own tests, then the same build and sign-off
+make test     # the own tests, the same build and sign-off, then the layout check
 ```
 
-`make test` ends with the sign-off's verdict line. `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints the pending list.
+`make test` prints the sign-off's verdict line and ends with the layout check's last line. `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints the pending list.
 
 ## Layout of the repository
 
@@ -34,7 +36,8 @@ make test     # the own tests, then the same build and sign-off
 | `lib/kindred/` | the Tcl package: parameters, rules, row drawer, rings, primitives |
 | `cells/` | one dict and one schematic a cell |
 | `tools/build.tcl` | batch entry that turns a dict into `build/mag/NAME.mag` and `build/gds/NAME.gds` |
+| `check/` | the matched-group layout check, run by `make check-layout` |
 | `benches/primitives/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tcltest files run by `tests/all.tcl`, inputs in `tests/cases/` |
+| `tests/` | tcltest files run by `tests/all.tcl`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | library guide and the design review table |
