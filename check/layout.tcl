@@ -1,14 +1,14 @@
-# Matched-group layout check: geometry in plain Tcl, on rectangles read
+# Matched-group layout check, the geometry in plain Tcl on rectangles read
 # from a flat .mag file. Coordinates are Magic internal units (5 nm).
 
 namespace eval check {
     variable unit_nm 5
-    # own ring: its tap diffusion within this of a dummy, in internal units
+    # reach of the own ring from a dummy, internal units
     variable ring_reach 400
-    # gate-area centroid: at most this from the group's centre
+    # greatest centroid offset, grid units
     variable centroid_limit 1.0
     variable wells {nwell pwell dnwell}
-    # internal units a lambda in sky130A; a file without magscale is in lambda
+    # internal units a lambda in sky130A, for files without magscale
     variable lambda 2
 }
 
@@ -240,7 +240,7 @@ proc check::bbox {rects} {
     return $box
 }
 
-# Rectangles that overlap or share an edge length; corners alone do not join.
+# Rectangles that overlap or share a length of edge. Corners alone do not join.
 proc check::touch {a b} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
@@ -286,8 +286,8 @@ proc check::distance {a b} {
 }
 
 # Flood fill from a point (twice its coordinates) over a raster of the
-# rectangles, cut at every rectangle edge. Returns {closed HOLE_BOX}: the
-# fill stays inside, and the box it covers; or {open {}}.
+# rectangles, cut at every rectangle edge. Returns {closed HOLE_BOX} when
+# the fill stays inside, with the box it covers, else {open {}}.
 proc check::fill {rects px2 py2} {
     lassign [bbox $rects] bx0 by0 bx1 by1
     set xs [list [expr {$bx0 - 1}] [expr {$bx1 + 1}]]
@@ -306,7 +306,7 @@ proc check::fill {rects px2 py2} {
         return {open {}}
     }
 
-    # walls: cells whose centre lies in a rectangle
+    # walls
     set wall [dict create]
     for {set i 0} {$i < $nx} {incr i} {
         set cx2 [expr {[lindex $xs $i] + [lindex $xs $i+1]}]
@@ -322,8 +322,7 @@ proc check::fill {rects px2 py2} {
         }
     }
 
-    # start cell: the one holding the point; a point on a cell edge takes
-    # the cell above and to the right
+    # start cell, the one above and to the right of a point on an edge
     set i0 0
     while {2 * [lindex $xs $i0+1] <= $px2} {incr i0}
     set j0 0
@@ -353,7 +352,7 @@ proc check::fill {rects px2 py2} {
     return [list closed [list [lindex $xs $a] [lindex $ys $b] [lindex $xs $c+1] [lindex $ys $d+1]]]
 }
 
-# The worst of a list of {value name}: the greatest value, the first named
+# The worst of a list of {value name}, the greatest value, the first named
 # on a tie.
 proc check::worst {items} {
     set best {}
@@ -365,7 +364,7 @@ proc check::worst {items} {
     return $best
 }
 
-# The nearest of a list of {value name}: the least value, the first on a tie.
+# The nearest of a list of {value name}, the least value, the first on a tie.
 proc check::nearest {items} {
     set best {}
     foreach item $items {
@@ -500,7 +499,7 @@ proc check::rows {fingers} {
 }
 
 # The four lines of one group: {CHECK PASS|FAIL TEXT} each. shapes holds
-# {TYPE RECT NET}; fingers carry a letter each.
+# {TYPE RECT NET}, and each finger carries a letter.
 proc check::group {letters symmetry dummies shapes fingers} {
     variable ring_reach
     variable centroid_limit
@@ -561,8 +560,8 @@ proc check::group {letters symmetry dummies shapes fingers} {
         }
         lappend candidates [list $gap $rects]
     }
-    # the nearest piece within reach that closes round the centre; a tap
-    # strip nearer than the ring does not hide it
+    # the nearest piece within reach that closes round the centre, so that
+    # a tap strip nearer than the ring does not hide it
     set own [nearest $candidates]
     set hole {}
     set closed {}

@@ -22,7 +22,7 @@ proc check::nets {cell shapes scratch} {
         if {[lindex $nets $index] ne ""} continue
         lassign $shape type x0 y0 x1 y1
 
-        # a resistor body is a net of its own; its heads name the device
+        # a resistor body is a net of its own, and its heads name the device
         if {[is_body $type]} {
             lset nets $index body
             continue

@@ -20,7 +20,8 @@ validation, rule table, row drawer, stacked rows, guard rings, pairs in one
 or two rows, simple and cascoded mirrors, the cross-quad and resistor
 arrays), nine cells for which ``signoff run signoff/primitives.toml`` ends
 with ``SIGNOFF PASS``, the ``pair``, ``mirror``, ``quad`` and ``resistor``
-benches with their method tests, and the validator and build tests. The
+benches with their method tests, the validator and build tests, and the
+matched-group layout check (``make check-layout``) with its cases. The
 cells are ``guard_ring_ptap``, ``guard_ring_ntap``,
 ``diff_pair_interdigitated``, ``diff_pair_single_finger``,
 ``diff_pair_centroid``, ``mirror_simple``, ``mirror_cascode``,

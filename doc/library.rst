@@ -560,7 +560,7 @@ described in End dummies.
 
 In ``diff_pair_centroid`` five nets need columns (``tail``, ``outp``,
 ``outn``, ``inp`` and ``inn``), which widen the cell by five columns on each
-side. Until commit ``75e1d76`` the columns stood inside the ring, which put
+side. Up to commit ``75e1d76`` the columns stood inside the ring, which put
 the ring of ``cross_quad`` 1.9 um and that of ``diff_pair_centroid`` 2.1 um
 from their dummies, too far for the layout check to take it as the group's
 own. In ``mirror_simple`` the one pair of columns is the diode connection,
@@ -592,7 +592,7 @@ contacts. A group too wide for that, such as a cross-quad of 5 um by
 checked against Magic's full DRC on quads drawn with the check turned off.
 DRC flags LU.2 at 15.08 um across and at 15.01 um from the upper and lower
 sides (4.575 um by 1.6 um fingers), and passes 14.99 um both ways
-(1.23 um fingers across, 4.565 um fingers from above and below). Before
+(1.23 um fingers across, 4.565 um fingers from above and below). Up to
 commit ``75e1d76`` the reach was counted from the inner edge of the
 contacts, 0.085 um short of what Magic counts, which no cell came near.
 
@@ -876,8 +876,9 @@ without a hole to clip to, and it fails as well. A missing or garbled
 pattern, pins or dummies and a group letter with no finger in the layout
 each fail, with a line that says why.
 
-Every cell with groups passes all four lines. The rings stand 0.96 um from
-the dummies in the transistor cells and 0.48 um in ``resistor_array``.
+In ``.ci/run`` on a clean clone of commit ``36e7d6e`` every cell with
+groups passes all four lines. The rings stand 0.96 um from the dummies in
+the transistor cells and 0.48 um in ``resistor_array``.
 The ``mirror`` group of ``mirror_cascode`` is 1.945 um from its ring,
 because its row is narrower than the cascode row above it and the ring
 follows the wider row.
@@ -926,7 +927,8 @@ cells from their dicts, edits them in Magic with the scripts
    * - ``layout_group_z.tcl``
      - a dict whose group names device Z
      - every line
-   * - ``layout_garbled.mag``, a missing layout, a group ``nogroup``
+   * - ``layout_garbled.mag``, a missing layout, a group ``nogroup``, the
+       garbled dict ``garbled_brace.tcl``
      - none
      - the cell stops with an error
 
@@ -1099,7 +1101,7 @@ Test cells
 Every test cell below passes DRC, LVS, extraction and its row in
 ``signoff run signoff/primitives.toml``, and the verdict of that run is
 ``SIGNOFF PASS``. The figures are from that run in ``.ci/run`` on a clean
-clone of commit ``2388f42``. The area is the cell's bounding box, and
+clone of commit ``36e7d6e``. The area is the cell's bounding box, and
 the wiring capacitance is the total that the extraction adds. Every cell
 but the two ring cells is extracted with wire resistance
 (``parasitics = "rc"``), and the count of wire resistors is given beside
@@ -1140,8 +1142,8 @@ Differential pairs, ``pair_offset`` at 40 uA (limit 50 uV):
      - 2.0 / 0.5
      - 2
      - ``AB BA``
-     - 166.01
-     - 45.48 (281)
+     - 161.41
+     - 39.34 (358)
      - 0.018 to 0.023
 
 All three pairs have two units a device, one end dummy at each end of every
@@ -1169,16 +1171,16 @@ Mirrors, ``mirror_error`` at 20 uA (limit 0.1 %):
      - 2.0 / 1.0
      - 1:2
      - ``OROORO``
-     - 147.06
-     - 15.58 (317)
+     - 145.42
+     - 16.29 (299)
      - 0.015 to 0.019
    * - ``mirror_cascode``
      - pfet_01v8
      - 2.0 / 1.0
      - 1:1
      - ``KCCK ORRO``
-     - 314.76
-     - 77.00 (791)
+     - 310.33
+     - 73.37 (719)
      - 0.0028 to 0.0029
 
 Both mirrors have two-finger units and one end dummy at each end of every
@@ -1206,14 +1208,15 @@ Cross-quad, ``quad_offset`` at 40 uA in each pair (limit 50 uV):
      - 1.0 / 0.25
      - 2
      - ``ABBA DCCD CDDC BAAB``
-     - 323.88
-     - 56.13 (685)
-     - pair a 4.76 to 4.81, pair b 4.79 to 4.83
+     - 318.91
+     - 62.39 (710)
+     - pair a 4.76 to 4.81, pair b 4.78 to 4.83
 
 Each device of ``cross_quad`` has four two-finger units, 8 um of width in
 all, the smallest quad of the planning trial. The ports are da db dc dd
 inp inn sa sb and ``vss``, with a ptap ring. Both pairs read about 4.8 uV
-at every corner, and the source wiring accounts for it. We solved the
+at every corner, and the source wiring accounts for it. On the layout of
+commit ``2388f42``, with the columns still inside the ring, we solved the
 extracted network of ``sa`` and ``sb`` alone, with 2.5 uA drawn from the
 source of every finger and the tail fed at the port. A's fingers then sit
 4.22 uV below B's on average, and D's 4.22 uV below C's, which times

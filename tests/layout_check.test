@@ -219,6 +219,8 @@ set built [expr {![catch {
     file copy [file join $work case_pair.mag] [file join $work case_nogroup.mag]
     lappend bad [list [file join $cases layout_group_z.tcl] [file join $work case_group_z.mag]]
     lappend bad [list [file join $root $pair] [file join $work case_nogroup.mag] nogroup]
+    file copy [file join $work case_pair.mag] [file join $work case_garbled_dict.mag]
+    lappend bad [list [file join $cases garbled_brace.tcl] [file join $work case_garbled_dict.mag]]
     lappend bad [list [file join $root $pair] [file join $work case_missing.mag]]
     lappend bad [list [file join $root $pair] [file join $cases layout_garbled.mag]]
 } message]}]
@@ -267,7 +269,7 @@ test layout-moved-via-alone {the moved via1 fails only the symmetry line} -body 
     lmap check {Ring Centroid Dummies} {lindex [case_line case_moved_via $check] 0}
 } -result {PASS PASS PASS}
 
-# B has four 0.5 x 2 um fingers; the fourth finger from the left is centred
+# B has four 0.5 x 2 um fingers. The fourth finger from the left is centred
 # 79 units left of the axis, so e units of gate added to its left sit
 # 129 + e/2 units out: e (129 + e/2) / (400 + e) units, times 5 nm.
 test layout-centroid-3 {a B finger 3 units longer: 4.86 nm, inside one grid unit} -body {
@@ -310,6 +312,10 @@ proc error_line {name} {
 test layout-no-group {a group name the cell does not declare} -body {
     error_line case_nogroup
 } -match glob -result {*no group 'nogroup'*}
+
+test layout-garbled-dict {a garbled cell dict} -body {
+    error_line case_garbled_dict
+} -match glob -result {*file: cell dict*}
 
 test layout-missing-mag {a layout that does not exist} -body {
     set found 0

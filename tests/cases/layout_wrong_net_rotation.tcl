@@ -1,5 +1,5 @@
 # Every metal1 column outside the ring cut half way up, so that each net
-# splits into its top-row and bottom-row halves; the bottom halves are
+# splits into its top-row and bottom-row halves. The bottom halves are
 # labelled with their own names, but for outp and outn with each other's
 lassign [centre2] sx sy
 lassign [shapes_box [shapes {nsubdiff nsubdiffcont}]] x0 y0 x1 y1

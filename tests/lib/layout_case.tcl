@@ -13,8 +13,8 @@ namespace eval case {
     variable cell ""
 }
 
-# Magic's own commands are reached by their plain names; the helpers below
-# take other names, so that an edit script can use both.
+# Magic's own commands are reached by their plain names, so the helpers
+# below take other names and an edit script can use both.
 proc case::set_box {x0 y0 x1 y1} {
     box values ${x0}i ${y0}i ${x1}i ${y1}i
 }
@@ -73,6 +73,20 @@ proc case::label_area {name type x0 y0 x1 y1} {
 
 proc case::shapes_box {shapes} {
     return [check::bbox [lmap shape $shapes {lrange $shape 1 4}]]
+}
+
+# A closed ring of tap diffusion, width units wide, whose outer edge is the
+# box grown by grow units
+proc case::paint_ring {type box grow width} {
+    lassign $box x0 y0 x1 y1
+    set x0 [expr {$x0 - $grow}]
+    set y0 [expr {$y0 - $grow}]
+    set x1 [expr {$x1 + $grow}]
+    set y1 [expr {$y1 + $grow}]
+    paint_area $type $x0 $y0 $x1 [expr {$y0 + $width}]
+    paint_area $type $x0 [expr {$y1 - $width}] $x1 $y1
+    paint_area $type $x0 $y0 [expr {$x0 + $width}] $y1
+    paint_area $type [expr {$x1 - $width}] $y0 $x1 $y1
 }
 
 # Twice the group's centre: the box of every gate finger
