@@ -13,8 +13,8 @@ namespace eval case {
     variable cell ""
 }
 
-# Magic's own commands are reached by their plain names, so the helpers
-# below take other names and an edit script can use both.
+# Edit scripts call Magic's commands by their plain names, which the
+# helpers below leave free.
 proc case::set_box {x0 y0 x1 y1} {
     box values ${x0}i ${y0}i ${x1}i ${y1}i
 }
