@@ -13,8 +13,7 @@ namespace eval case {
     variable cell ""
 }
 
-# Edit scripts call Magic's commands by their plain names, which the
-# helpers below leave free.
+# Helper names differ from Magic's commands, which edit scripts also call.
 proc case::set_box {x0 y0 x1 y1} {
     box values ${x0}i ${y0}i ${x1}i ${y1}i
 }
