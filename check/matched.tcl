@@ -32,7 +32,10 @@ proc check::nets {cell shapes scratch} {
         if {[catch {select net $type} message]} {
             error "cannot select the net of $type at ($x0, $y0): $message"
         }
-        set names [lsort -unique [lmap label [lindex [what -list] 1] {lindex $label 0}]]
+        # a flattened subcell's labels carry its instance path
+        set names [lsort -unique [lmap label [lindex [what -list] 1] {
+            lindex [split [lindex $label 0] .] end
+        }]]
         if {$names eq ""} {
             set name "#[incr anonymous]"
         } else {
@@ -107,10 +110,17 @@ proc check::cell {dict_path layout only forced scratch} {
     if {[dict get $mag uses] > 0} {
         select top cell
         flatten kindred_flat_$cell
-        load kindred_flat_$cell -silent
-        set flat [file join $scratch kindred_flat_$cell]
-        save $flat
         set cell kindred_flat_$cell
+        load $cell -silent
+
+        # a plain save would rename the cell after its path
+        select top cell
+        select clear
+        select area
+        set flat [file join $scratch $cell]
+        select save $flat
+        select clear
+        load $cell -silent
         set mag [read_mag $flat.mag]
     }
     set kept {}

@@ -822,7 +822,8 @@ benches. ``make test`` runs it after the sign-off. For
 The check reads the layout, and the cell's dict only for its pattern,
 pins, dummies and groups. It reads the ``.mag`` file itself, line by line,
 and stops on any line it does not understand. A layout with subcells is
-flattened first. Each shape's net comes from Magic's ``select net`` and is
+flattened first, and the instance path that Magic puts in front of a
+subcell's labels is dropped. Each shape's net comes from Magic's ``select net`` and is
 named by the labels on it, so the pin names of the dict are the net names.
 A resistor body counts as a net of its own.
 
@@ -934,8 +935,9 @@ cells from their dicts, edits them in Magic with the scripts
 
 The good cells are ``diff_pair_interdigitated``, ``diff_pair_centroid``
 and ``cross_quad`` as drawn, ``layout_both_rings`` (the own ring inside
-the foreign one) and ``layout_centroid_3`` (3 grid units longer, 4.86 nm,
-inside the limit), whose checked line passes. Two figures are held to hand
+the foreign one), ``layout_centroid_3`` (3 grid units longer, 4.86 nm,
+inside the limit) and ``diff_pair_interdigitated`` placed in a wrapper
+cell, whose checked lines pass. Two figures are held to hand
 values. The moved via1 leaves a one-unit sliver on each side on via1 and
 on the metal2 bus, but on metal1 only on one side, because its metal1
 strap is exactly as wide as the via: 5 x 52 x 1 grid units, 0.0065 um2.

@@ -167,7 +167,7 @@ proc run_check {entries} {
     if {[catch {
         exec env KINDRED_CHECK=$entries KINDRED_CHECK_REPORT=$report \
             magic -dnull -noconsole -rcfile $::magicrc \
-            [file join $::root check matched.tcl] </dev/null
+            [file join $::root check matched.tcl] </dev/null 2>@1
     } output options]} {
         set errorcode [dict get $options -errorcode]
         if {[lindex $errorcode 0] ne "CHILDSTATUS"} {error $output}
@@ -213,6 +213,14 @@ set built [expr {![catch {
     } {
         lappend bad [list [file join $root cells $dict] [make_case $dict $name $edit]]
     }
+    set channel [open [file join $work case_wrapped.mag] w]
+    puts $channel [join {
+        magic {tech sky130A} {magscale 1 2} {timestamp 0}
+        {use case_pair case_pair_0} {timestamp 0} {transform 1 0 300 0 1 200}
+        {box -274 -471 1912 893} {<< end >>}
+    } \n]
+    close $channel
+    lappend good [list [file join $root $pair] [file join $work case_wrapped.mag]]
     lappend bad [list [file join $root cells cross_quad.tcl] \
         [make_case cross_quad.tcl case_quad_rotated] {} rotation]
     file copy [file join $work case_pair.mag] [file join $work case_group_z.mag]
@@ -228,15 +236,20 @@ if {!$built} {puts "layout cases were not drawn: $message"}
 
 test layout-cases-drawn {every case cell was drawn} -body {set built} -result 1
 
-test layout-good-cells {the three good cells pass every line} -constraints {} -body {
+test layout-good-cells {the good cells pass every line} -body {
     lassign [run_check $good] code lines
     list $code [lindex $lines end]
-} -result {0 {layout check: PASS, 12 lines}}
+} -result {0 {layout check: PASS, 16 lines}}
 
 lassign [run_check [concat $good $bad]] checked_code checked
 test layout-exit {any failing case fails the run} -body {
     list $checked_code [string match {layout check: FAIL*} [lindex $checked end]]
 } -result {1 1}
+
+test layout-wrapped {the pair placed in a wrapper cell is flattened and passes} -body {
+    lmap check {Ring Symmetry Centroid Dummies} {case_line case_wrapped $check}
+} -result [list {PASS {closed, 0.960 um from the dummies}} {PASS {mirror, 0.000000 um2 off}} \
+    {PASS {worst A at 0.00 nm from the centre}} {PASS {1 at both ends of 1 rows}}]
 
 test layout-good-rules {the pattern picks mirror for ABBA and the quad, rotation for AB BA} -body {
     lmap name {case_pair case_centroid case_quad} {lindex [case_line $name Symmetry] 1 0}
