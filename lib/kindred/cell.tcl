@@ -159,11 +159,12 @@ proc kindred::draw_cell {params} {
             set half [expr {[dict get $ring width] / 2}]
             run_terminals [dict get $terminals $rail] [expr {$x0 - $half}] [expr {$x1 + $half}]
         }
-        set edge [lindex [dict get $ring outer] 0]
+        lassign [dict get $ring outer] ox0 oy0 ox1 oy1
+        set edge [expr {min($ox0, $axis2 - $ox1)}]
     }
 
     # a net with more than one terminal gets a pair of metal1 columns, one
-    # each side, outside the ring; metal2 runs cross the ring to them
+    # each side outside the ring, reached by metal2 runs over the ring
     set first [expr {$edge - [rule column_clearance] - [rule via1] / 2}]
     set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
     set index 0
