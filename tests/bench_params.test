@@ -8,7 +8,8 @@ source [file join [file dirname [file normalize [info script]]] lib spice.tcl]
 namespace eval bench_params {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable benches {
-        pair     {diff_pair_interdigitated diff_pair_single_finger diff_pair_centroid}
+        pair     {diff_pair_interdigitated diff_pair_single_finger diff_pair_centroid
+                  diff_pair_minimum diff_pair_long}
         mirror   {mirror_simple mirror_cascode}
         quad     {cross_quad}
         resistor {resistor_array}

@@ -26,8 +26,9 @@ namespace eval pair_bench {
     } \n]
 
     # the bench's DUTs in instance order, and the device type of each
-    variable duts {diff_pair_interdigitated diff_pair_single_finger diff_pair_centroid}
-    variable devices {nfet_01v8 nfet_01v8 pfet_01v8}
+    variable duts {diff_pair_interdigitated diff_pair_single_finger diff_pair_centroid
+        diff_pair_minimum diff_pair_long}
+    variable devices {nfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8_lvt nfet_01v8}
 }
 
 proc pair_bench::start_all {} {
@@ -102,7 +103,7 @@ proc pair_bench::refusal {name reason} {
     return [list \
         [expr {[dict get $result status] != 0}] \
         [llength [spice::values $log offset_uv]] \
-        [catch {spice::figures $result offset_uv 3}] \
+        [catch {spice::figures $result offset_uv [llength $::pair_bench::duts]}] \
         [regexp -nocase $reason $log]]
 }
 

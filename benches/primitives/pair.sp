@@ -46,6 +46,26 @@ vgaten3 gaten3 cm3 dc 0
 itail3 supply tail3 {tail_ua*1e-6}
 .csparam sense3=-1
 
+* diff_pair_minimum
+xdut4 drainp4 drainn4 gatep4 gaten4 tail4 0 diff_pair_minimum
+vdrainp4 drainp4 0 {nfet_drain}
+vdrainn4 drainn4 0 {nfet_drain}
+vcm4 cm4 0 {nfet_gate}
+vgatep4 gatep4 cm4 dc 0
+vgaten4 gaten4 cm4 dc 0
+itail4 tail4 0 {tail_ua*1e-6}
+.csparam sense4=1
+
+* diff_pair_long
+xdut5 drainp5 drainn5 gatep5 gaten5 tail5 0 diff_pair_long
+vdrainp5 drainp5 0 {nfet_drain}
+vdrainn5 drainn5 0 {nfet_drain}
+vcm5 cm5 0 {nfet_gate}
+vgatep5 gatep5 cm5 dc 0
+vgaten5 gaten5 cm5 dc 0
+itail5 tail5 0 {tail_ua*1e-6}
+.csparam sense5=1
+
 .control
 set num_threads=1
 
@@ -62,7 +82,7 @@ let loops = search_steps + 2
 
 * DUT numbers, one per instance block above. sense is 1 where the tail
 * current flows into the drains (nfet) and -1 where it flows out (pfet).
-foreach dut 1 2 3
+foreach dut 1 2 3 4 5
   let x = 0
   let f = 0
   let total = 0

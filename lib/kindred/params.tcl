@@ -215,8 +215,7 @@ proc kindred::plan_width {plan ln} {
     }
     set width 0
     foreach island [dict get $plan islands] {
-        set count [llength [dict get $island fingers]]
-        incr width [expr {($count + 1) * [rule region_width] + $count * $ln + [rule diff_space]}]
+        incr width [expr {[dict get [row_geometry $island $ln] width] + [rule diff_space]}]
     }
     return [expr {$width - [rule diff_space]}]
 }
@@ -575,8 +574,8 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
     set plans {}
     foreach row $rows {
         if {[dict get $info kind] eq "mos"} {
-            lappend plans [plan_row $row [dict get $params fingers] $pins \
-                [dict get $params dummies] $islands]
+            lappend plans [plan_columns [plan_row $row [dict get $params fingers] $pins \
+                [dict get $params dummies] $islands] $wn]
         } else {
             lappend plans [plan_res_row $row $pins [dict get $params dummies] $wn]
         }

@@ -88,21 +88,46 @@ proc kindred::mcon_cuts {cuts full} {
     return [expr {max(1, $even / 2)}]
 }
 
-# Geometry of one row: x of every region and finger.
-proc kindred::row_geometry {plan ln} {
-    set rw [rule region_width]
+# Contact columns of every region of a planned row, island by island.
+# Where a finger holds a single contact, an end region cannot get half of
+# an inner region's cuts, so a region that feeds two fingers gets two
+# columns instead of one.
+proc kindred::plan_columns {plan wn} {
+    set feeds {}
+    foreach island [dict get $plan islands] {
+        lappend feeds {*}[dict get $island feeds]
+    }
+    set double [expr {[region_cuts $wn 2] == 1 && [tcl::mathfunc::max {*}$feeds] >= 2}]
+    set islands {}
+    foreach island [dict get $plan islands] {
+        dict set island columns [lmap feed [dict get $island feeds] {
+            expr {$double && $feed >= 2 ? 2 : 1}
+        }]
+        lappend islands $island
+    }
+    dict set plan islands $islands
+    return $plan
+}
+
+proc kindred::region_span {columns} {
+    return [expr {[rule region_width] + ($columns - 1) * [rule region_column_pitch]}]
+}
+
+# Geometry of one island: x of every region and finger.
+proc kindred::row_geometry {island ln} {
     set regions {}
     set fingers {}
-    set count [llength [dict get $plan fingers]]
-    for {set r 0} {$r <= $count} {incr r} {
-        set x0 [expr {$r * ($rw + $ln)}]
-        lappend regions [list $x0 [expr {$x0 + $rw}]]
-        if {$r < $count} {
-            lappend fingers [list [expr {$x0 + $rw}] [expr {$x0 + $rw + $ln}]]
+    set x0 0
+    set count [llength [dict get $island fingers]]
+    foreach columns [dict get $island columns] {
+        set x1 [expr {$x0 + [region_span $columns]}]
+        lappend regions [list $x0 $x1]
+        if {[llength $fingers] < $count} {
+            lappend fingers [list $x1 [expr {$x1 + $ln}]]
         }
+        set x0 [expr {$x1 + $ln}]
     }
-    return [dict create regions $regions fingers $fingers \
-        width [expr {($count + 1) * $rw + $count * $ln}]]
+    return [dict create regions $regions fingers $fingers width [expr {$x0 - $ln}]]
 }
 
 # Group neighbouring fingers into gate bars: consecutive fingers on one gate
@@ -172,38 +197,73 @@ proc kindred::via1_pad {xc yc} {
 }
 
 # One metal2 track a net, nearest first in order of appearance: strips
-# are {net side ...} with side up or down. Returns net -> {y side}.
-proc kindred::assign_tracks {strips up_base down_base {pitch {}}} {
+# are {net side ...} with side up or down. A net in extras has a bus that
+# much wider on each side than the others, and its track and every track
+# beyond it move out by as much. Returns net -> {y side}.
+proc kindred::assign_tracks {strips up_base down_base {pitch {}} {extras {}}} {
     if {$pitch eq ""} {
         set pitch [rule bus_pitch]
     }
     set tracks {}
+    set shift {up 0 down 0}
     foreach strip $strips {
         lassign $strip net side
         if {[dict exists $tracks $net]} continue
         set used [llength [lsearch -all -index 1 [dict values $tracks] $side]]
+        set extra [expr {[dict exists $extras $net] ? [dict get $extras $net] : 0}]
+        set offset [expr {$used * $pitch + [dict get $shift $side] + $extra}]
+        dict incr shift $side [expr {2 * $extra}]
         if {$side eq "up"} {
-            set ty [expr {$up_base + $used * $pitch}]
+            set ty [expr {$up_base + $offset}]
         } else {
-            set ty [expr {$down_base - $used * $pitch}]
+            set ty [expr {$down_base - $offset}]
         }
         dict set tracks $net [list $ty $side]
     }
     return $tracks
 }
 
+# Half widths of the source-side buses that must be wider than a via1
+# landing. A source bus carries the row's current in from the axis, and
+# the current of an outer unit runs farther along it than an inner unit's,
+# which in a pair reads as offset (about 5 uV an Ohm at a 40 uA tail). A
+# long row therefore gets a wider bus, with at most source_bus_mohm between
+# the axis and its outermost strip.
+proc kindred::source_bus_halves {strips width} {
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set reach {}
+    foreach strip $strips {
+        lassign $strip net side xs
+        if {$side ne "up"} continue
+        foreach x $xs {
+            set far [expr {abs(2 * $x - $width) / 2 + $landing}]
+            if {![dict exists $reach $net] || $far > [dict get $reach $net]} {
+                dict set reach $net $far
+            }
+        }
+    }
+    set halves {}
+    dict for {net far} $reach {
+        set need [expr {double([rule m2_sheet_mohm]) * $far / [rule source_bus_mohm] / 2}]
+        set half [expr {int(ceil($need / [rule grid])) * [rule grid]}]
+        if {$half > $landing} {
+            dict set halves $net $half
+        }
+    }
+    return $halves
+}
+
 # Metal2 buses over the strips of each net (net -> strip x list), each
 # spanning its strips and at least the row's centre, half as high as given
-# (a via1 landing by default). Returns the bus rectangles in cell
-# coordinates.
-proc kindred::draw_buses {buses tracks width {half {}}} {
+# (a via1 landing by default) or as halves gives for the net. Returns the
+# bus rectangles in cell coordinates.
+proc kindred::draw_buses {buses tracks width {half {}} {halves {}}} {
     set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
-    if {$half eq ""} {
-        set half $landing
-    }
+    set default [expr {$half eq "" ? $landing : $half}]
     set placed {}
     dict for {net xs} $buses {
         set ty [lindex [dict get $tracks $net] 0]
+        set half [expr {[dict exists $halves $net] ? [dict get $halves $net] : $default}]
         set x0 [expr {min([tcl::mathfunc::min {*}$xs], $width / 2 - $landing) - $landing}]
         set x1 [expr {max([tcl::mathfunc::max {*}$xs], $width / 2 + $landing) + $landing}]
         set x0 [expr {int(floor(double($x0) / [rule grid])) * [rule grid]}]
@@ -232,6 +292,7 @@ proc kindred::draw_row {params plan y0} {
     set sides {}
     set feeds {}
     set fingers {}
+    set columns {}
     set region_spans {}
     set finger_spans {}
     set cursor 0
@@ -249,6 +310,7 @@ proc kindred::draw_row {params plan y0} {
         lappend sides {*}[dict get $island sides]
         lappend feeds {*}[dict get $island feeds]
         lappend fingers {*}[dict get $island fingers]
+        lappend columns {*}[dict get $island columns]
         set cursor [expr {$cursor + $width + [rule diff_space]}]
     }
     set width [expr {$cursor - [rule diff_space]}]
@@ -265,24 +327,32 @@ proc kindred::draw_row {params plan y0} {
     set yc [on_grid [expr {$y0 + $wn / 2.0}]]
     set strips {}
     set c [expr {[rule contact] / 2}]
-    foreach net $regions side $sides feed $feeds span $region_spans {
+    foreach net $regions side $sides feed $feeds span $region_spans count $columns {
         lassign $span rx0 rx1
         set xc [expr {($rx0 + $rx1) / 2}]
+        set xs {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend xs [expr {$xc + (2 * $k + 1 - $count) * [rule region_column_pitch] / 2}]
+        }
         set cuts [region_cuts $wn $feed $widest]
         set ch [expr {(2 * $cuts - 1) * [rule contact]}]
         set cy0 [on_grid [expr {$yc - $ch / 2.0}]]
         set cy1 [expr {$cy0 + $ch}]
-        paint_rect [dict get $info dcont] [expr {$xc - $c}] $cy0 [expr {$xc + $c}] $cy1
         set e [rule li_cont_enclosure]
-        paint_rect li [expr {$xc - $c}] [expr {$cy0 - $e}] [expr {$xc + $c}] [expr {$cy1 + $e}]
+        foreach x $xs {
+            paint_rect [dict get $info dcont] [expr {$x - $c}] $cy0 [expr {$x + $c}] $cy1
+            paint_rect li [expr {$x - $c}] [expr {$cy0 - $e}] [expr {$x + $c}] [expr {$cy1 + $e}]
+        }
         # rail regions reach the ring through the dummy tie on li
         if {$side eq "rail"} continue
         set mcuts [mcon_cuts $cuts $full]
         set mh [expr {$mcuts * [rule mcon] + ($mcuts - 1) * [rule mcon_space]}]
         set my0 [on_grid [expr {$yc - $mh / 2.0}]]
         set my1 [expr {$my0 + $mh}]
-        paint_rect mcon [expr {$xc - $c}] $my0 [expr {$xc + $c}] $my1
-        lappend strips [list $net $side $xc $my0 $my1]
+        foreach x $xs {
+            paint_rect mcon [expr {$x - $c}] $my0 [expr {$x + $c}] $my1
+        }
+        lappend strips [list $net $side $xs $my0 $my1]
     }
 
     # gate nets on top, one level each
@@ -355,22 +425,30 @@ proc kindred::draw_row {params plan y0} {
     set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
     set up_base [expr {$gate_top + [rule m1_space] + [rule contact] + $landing}]
     set down_base [expr {$y0 - [rule pc_center] - $half_bar - [rule m1_space] - $landing}]
-    set tracks [assign_tracks $strips $up_base $down_base]
+    set halves [source_bus_halves $strips $width]
+    set extras [dict map {net half} $halves {expr {$half - $landing}}]
+    set tracks [assign_tracks $strips $up_base $down_base {} $extras]
     set buses {}
     set e [rule m1_mcon_side]
     set m [rule m1_mcon_end]
+    set v [expr {[rule via1] / 2 + [rule m_via1_end]}]
     foreach strip $strips {
-        lassign $strip net side xc my0 my1
+        lassign $strip net side xs my0 my1
         set ty [lindex [dict get $tracks $net] 0]
+        set sx0 [expr {[lindex $xs 0] - $c - $e}]
+        set sx1 [expr {[lindex $xs end] + $c + $e}]
+        # the strip covers its via1 landings, so that two leave no notch
         if {$side eq "up"} {
-            paint_rect m1 [expr {$xc - $c - $e}] [expr {$my0 - $m}] [expr {$xc + $c + $e}] $ty
+            paint_rect m1 $sx0 [expr {$my0 - $m}] $sx1 [expr {$ty + $v}]
         } else {
-            paint_rect m1 [expr {$xc - $c - $e}] $ty [expr {$xc + $c + $e}] [expr {$my1 + $m}]
+            paint_rect m1 $sx0 [expr {$ty - $v}] $sx1 [expr {$my1 + $m}]
         }
-        via1_pad $xc $ty
-        dict lappend buses $net $xc
+        foreach x $xs {
+            via1_pad $x $ty
+            dict lappend buses $net $x
+        }
     }
-    set placed_buses [draw_buses $buses $tracks $width]
+    set placed_buses [draw_buses $buses $tracks $width {} $halves]
 
     # everything returned is in cell coordinates, after the transform
     set placed_gates {}

@@ -51,12 +51,17 @@ namespace eval kindred {
         tap_reach        15000 \
         res_bus_width     1000 \
         res_bus_space      300 \
+        region_column_pitch 360 \
+        m2_sheet_mohm      125 \
+        source_bus_mohm   2000 \
     ]
     # bus_width holds a via1 with m1 and m2 end enclosure (via.5a, met2.5).
     # ring_clearance keeps the implants of ring and row apart.
     # column_pitch keeps the metal2 landings of neighbouring columns apart.
     # res_head holds one 2 um contact slot (licon.1c); the extracted length
     # of a res_xhigh_po body is its drawn length plus res_length_delta.
+    # region_column_pitch keeps the mcon and via1 cuts of two contact
+    # columns apart. m2_sheet_mohm is the kit's Magic extraction value.
 }
 
 proc kindred::rule {name} {

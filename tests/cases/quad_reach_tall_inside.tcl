@@ -3,7 +3,7 @@
 name       quad_reach_tall_inside
 primitive  cross_quad
 device     nfet_01v8_lvt
-w          4.565
+w          3.925
 l          1.6
 fingers    4
 multiplier 4

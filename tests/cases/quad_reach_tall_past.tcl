@@ -3,7 +3,7 @@
 name       quad_reach_tall_past
 primitive  cross_quad
 device     nfet_01v8_lvt
-w          4.575
+w          3.935
 l          1.6
 fingers    4
 multiplier 4
