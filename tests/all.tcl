@@ -23,6 +23,7 @@ set failed 0
 set skipped 0
 set passes {}
 set failures {}
+set skips {}
 set broken {}
 
 # Each file runs in its own interpreter. Test files may call cleanupTests,
@@ -38,18 +39,23 @@ foreach file [lsort [glob -nocomplain -directory $testdir *.test]] {
         set tcltest::testSingleFile false
         set ::kindred_passes {}
         set ::kindred_failures {}
+        set ::kindred_skips {}
 
         rename tcltest::test tcltest::test_unrecorded
         proc tcltest::test {name args} {
             variable numTests
             set passes $numTests(Passed)
             set failures $numTests(Failed)
+            set skips $numTests(Skipped)
             uplevel 1 [list tcltest::test_unrecorded $name {*}$args]
             if {$numTests(Passed) > $passes} {
                 lappend ::kindred_passes $name
             }
             if {$numTests(Failed) > $failures} {
                 lappend ::kindred_failures $name
+            }
+            if {$numTests(Skipped) > $skips} {
+                lappend ::kindred_skips $name
             }
         }
     }
@@ -63,6 +69,7 @@ foreach file [lsort [glob -nocomplain -directory $testdir *.test]] {
     incr skipped [$child eval {set tcltest::numTests(Skipped)}]
     lappend passes {*}[$child eval {set ::kindred_passes}]
     lappend failures {*}[$child eval {set ::kindred_failures}]
+    lappend skips {*}[$child eval {set ::kindred_skips}]
     interp delete $child
 }
 
@@ -76,6 +83,17 @@ foreach name $failures {
         incr failed -1
     } else {
         puts "failed: $name"
+        set status 1
+    }
+}
+# A skipped case fails the run like a failed one, unless it is listed
+foreach name $skips {
+    if {$name in $listed} {
+        puts "listed miss, skipped: $name"
+        incr misses
+    } else {
+        puts "skipped: $name"
+        incr failed
         set status 1
     }
 }
@@ -93,8 +111,9 @@ if {$passed + $failed == 0} {
     puts "no tests ran"
     set status 1
 }
-if {$skipped > 0} {
-    puts "skipped: $skipped"
+if {$skipped != [llength $skips]} {
+    puts "skipped: $skipped, of which [llength $skips] by name"
+    set status 1
 }
 if {$misses > 0} {
     puts "listed misses: $misses"
