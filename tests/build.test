@@ -91,6 +91,14 @@ test build-resistor-width {a resistor width the kit lacks} -body {
     build [file join $cases resistor_width.tcl] w
 } -result {1 1 {}}
 
+test build-ring-three-units {a ring test cell of three one-finger units} -body {
+    build [file join $cases ring_three_units.tcl] pattern
+} -result {1 1 {}}
+
+test build-ring-two-units {a ring test cell of two one-finger units} -body {
+    build [file join $cases ring_two_units.tcl] pattern
+} -result {0 0 {gds mag}}
+
 # Magic's full DRC flags LU.2 on each past case, drawn with the reach check
 # turned off, and passes each inside case
 test build-quad-reach-past {a quad too wide for a tap's reach} -body {

@@ -189,6 +189,21 @@ foreach {case changes result} {
     test validator-$case "$changes" -body [list changed $changes] -result $result
 }
 
+# The ring test cell in one row: an odd count of odd-finger units has a
+# middle unit that cannot mirror onto itself, and the refusal says so
+set ring [kindred::read_cell [file join $root cells guard_ring_ptap.tcl]]
+foreach {case changes result} {
+    ring-three-one-finger    {multiplier 3 pattern AAA fingers 1}  {pattern: row AAA has an odd count of units*middle unit cannot mirror onto itself}
+    ring-three-three-fingers {multiplier 3 pattern AAA fingers 3}  {pattern: row AAA has an odd count of units*middle unit cannot mirror onto itself}
+    ring-two-one-finger      {multiplier 2 pattern AA fingers 1}   ok
+    ring-two-three-fingers   {multiplier 2 pattern AA fingers 3}   ok
+} {
+    test validator-$case "ring test cell with $changes" -body {
+        message {kindred::guard_ring_check [kindred::validate [dict merge $::ring $changes] \
+            [kindred::guard_ring_defaults]]}
+    } -match glob -result $result
+}
+
 # Rows of a rotated pattern may differ in width. With l an odd count of
 # grid steps and one-finger units, AB is an odd count of steps narrower than
 # AAB and cannot be centred on the grid; at l 0.15 it can.
