@@ -88,4 +88,55 @@ foreach {case cuts full mcon} {
     } -result $mcon
 }
 
+# Contact columns: where a finger holds one contact, a region feeding two
+# fingers gets two. At 0.63 um a finger holds two contacts, at 0.625 one.
+proc columns {row fingers wn} {
+    set plan [kindred::plan_columns [kindred::plan_row [split $row {}] $fingers $::shared 1] $wn]
+    lmap island [dict get $plan islands] {dict get $island columns}
+}
+
+foreach {case row fingers wn result} {
+    two-finger-min     ABBA 2 420 {{1 1 2 2 2 2 2 2 2 1 1}}
+    two-finger-past    ABBA 2 625 {{1 1 2 2 2 2 2 2 2 1 1}}
+    two-finger-at      ABBA 2 630 {{1 1 1 1 1 1 1 1 1 1 1}}
+    one-finger-min     ABBA 1 420 {{1 1 2 2 2 1 1}}
+    lone-unit-min      A    1 420 {{1 1 1 1}}
+} {
+    test columns-$case "contact columns of $row, $fingers fingers a unit, W = $wn nm" -body {
+        columns $row $fingers $wn
+    } -result $result
+}
+
+test columns-width {a two-column region is one column pitch wider} -body {
+    list [kindred::region_span 1] [kindred::region_span 2]
+} -result {290 650}
+
+test columns-geometry {regions and fingers follow the columns} -body {
+    kindred::row_geometry {fingers {f f} columns {1 2 1}} 150
+} -result {regions {{0 290} {440 1090} {1240 1530}} fingers {{290 440} {1090 1240}} width 1530}
+
+# Source buses: 125 mOhm a square over 5120 nm at a 320 nm bus is exactly
+# 2 Ohm, so a strip whose far edge lies 5120 nm from the axis keeps the
+# landing's width and one 5 nm farther gets a wider bus.
+foreach {case strips result} {
+    inside       {{tail up {40} 0 0}}                    {}
+    past         {{tail up {35} 0 0}}                    {tail 165}
+    far-first    {{tail up {35} 0 0} {tail up {5000} 0 0}} {tail 165}
+    far-last     {{tail up {5000} 0 0} {tail up {35} 0 0}} {tail 165}
+    far-column   {{tail up {5000 35} 0 0}}               {tail 165}
+    drain        {{outp down {0} 0 0}}                   {}
+} {
+    test bus-$case "source bus half widths of $strips in a 10 um row" -body {
+        kindred::source_bus_halves $strips 10000
+    } -result $result
+}
+
+test bus-tracks {a wider bus moves its own track and the ones beyond it} -body {
+    kindred::assign_tracks {{a up} {b up} {c down} {d down}} 1000 -1000 600 {a 100 c 50}
+} -result {a {1100 up} b {1800 up} c {-1050 down} d {-1700 down}}
+
+test bus-tracks-plain {without wider buses the tracks keep their pitch} -body {
+    kindred::assign_tracks {{a up} {b up} {c down}} 1000 -1000 600
+} -result {a {1000 up} b {1600 up} c {-1000 down}}
+
 cleanupTests
