@@ -72,8 +72,8 @@ proc spice::row_params {root bench} {
 }
 
 # A deck with the schematics of every cell that the bench instantiates
-proc spice::deck {title schematics body {corner tt} {vdd 1.8} {params {}}} {
-    set parts [list "* $title" [library $corner] ".temp 27" ".param vdd=$vdd"]
+proc spice::deck {title schematics body {corner tt} {vdd 1.8} {params {}} {temp 27}} {
+    set parts [list "* $title" [library $corner] ".temp $temp" ".param vdd=$vdd"]
     dict for {name value} $params {
         lappend parts ".param $name=$value"
     }
@@ -167,9 +167,30 @@ proc spice::figure {result name} {
 # Bench method tests. Each run puts a case schematic in place of one cell's
 # schematic (cells are counted from 1 in the order given, 0 keeps every
 # cell's own) and starts at once. Returns the jobs by run name.
-proc spice::start_cases {title root cases duts work runs {params {}}} {
+#
+# A run named in corners runs at the process and temperature given there,
+# as {process ff temp 85}, and every other run at tt, 27 C. Only the
+# library's process section is loaded, so resistors and capacitors stay
+# typical where signoff moves them with the corner.
+proc spice::start_cases {title root cases duts work runs {params {}} {corners {}}} {
+    set names [lmap {name dut case text} $runs {set name}]
+    dict for {name corner} $corners {
+        if {$name ni $names} {
+            error "corner given for $name, which is not a run"
+        }
+        foreach key [dict keys $corner] {
+            if {$key ni {process temp}} {
+                error "run $name: unknown corner setting $key"
+            }
+        }
+    }
+
     set jobs [dict create]
     foreach {name dut case text} $runs {
+        set corner {process tt temp 27}
+        if {[dict exists $corners $name]} {
+            set corner [dict merge $corner [dict get $corners $name]]
+        }
         set schematics [lmap cell $duts {file join $root cells $cell.spice}]
         if {$dut > 0} {
             set schematic [file join $cases $case]
@@ -178,7 +199,8 @@ proc spice::start_cases {title root cases duts work runs {params {}}} {
             }
             lset schematics [expr {$dut - 1}] $schematic
         }
-        set deck [deck "$title, $name" $schematics $text tt 1.8 $params]
+        set deck [deck "$title, $name" $schematics $text \
+            [dict get $corner process] 1.8 $params [dict get $corner temp]]
         dict set jobs $name [start [file join $work $name] $deck]
     }
     return $jobs
