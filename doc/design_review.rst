@@ -18,13 +18,14 @@ tracks what the project does about each one.
 In this release the project holds the ``kindred`` package (parameter
 validation, rule table, row drawer, stacked rows, guard rings, pairs in one
 or two rows, simple and cascoded mirrors, the cross-quad and resistor
-arrays), nine cells for which ``signoff run signoff/primitives.toml`` ends
+arrays), eleven cells for which ``signoff run signoff/primitives.toml`` ends
 with ``SIGNOFF PASS``, the ``pair``, ``mirror``, ``quad`` and ``resistor``
 benches with their method tests, the validator and build tests, and the
 matched-group layout check (``make check-layout``) with its cases. The
 cells are ``guard_ring_ptap``, ``guard_ring_ntap``,
 ``diff_pair_interdigitated``, ``diff_pair_single_finger``,
-``diff_pair_centroid``, ``mirror_simple``, ``mirror_cascode``,
+``diff_pair_centroid``, ``diff_pair_minimum``, ``diff_pair_long``,
+``mirror_simple``, ``mirror_cascode``,
 ``cross_quad`` and ``resistor_array``, all described in the library guide.
 Every cell but the ring cells is extracted with ``parasitics = "rc"``.
 Where a run is named below as commit ``8d3c833`` or ``2388f42``, it is
@@ -439,3 +440,26 @@ Found in sign-off
        deck run without it stops on an undefined parameter. The method
        tests pass the row's value from the locked limits file.
      - ``tests/bench_params.test``, for all four benches.
+   * - S4
+     - At W under 0.63 um a diffusion region holds one licon cut, so an
+       end region that feeds one finger cannot get half of an inner
+       region's cuts. ``diff_pair_minimum`` (nfet_01v8_lvt, 0.42 um by
+       0.15 um, two-finger units) read 549.9 to 570.4 uV against the 50 uV
+       limit, 545 uV by hand from the contact resistances.
+     - A region that feeds two such fingers gets two contact columns, each
+       with its own licon, mcon and via1. The cell reads 6.8 to 7.1 uV.
+       The library guide (section Contacts) gives the numbers.
+     - The ``pair_offset`` row on ``diff_pair_minimum``, and the column
+       cases in ``tests/plan.test`` at W = 0.625 um and 0.63 um.
+   * - S5
+     - A source bus fed at the axis puts the outer units of a long row on
+       a higher source voltage than the inner ones, 0.125 R I between A
+       and B in ``ABBA``. ``diff_pair_long`` (nfet_01v8, 10 um by 4 um,
+       four-finger units) has a 69 um ``tail`` bus, 13.47 Ohm at the
+       landing's width, and read 76.1 to 76.2 uV against the 50 uV limit.
+     - Every source-side bus is widened until it has at most 2 Ohm from
+       the axis to its end. The cell reads 6.9 uV, and the bench's change
+       per Ohm (6.04 uV) agrees with the hand value (6.02 uV). The library
+       guide (section Routing and ports) gives the numbers.
+     - The ``pair_offset`` row on ``diff_pair_long``, and the bus cases in
+       ``tests/plan.test`` on either side of 2 Ohm.

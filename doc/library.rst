@@ -300,8 +300,8 @@ A's drain. The dummies add ``vss`` at both ends, and each of them runs from
 Contacts
 --------
 
-Every region gets one column of diffusion contacts (licon) under a local
-interconnect strip, and one column of mcon on top. The number of cuts is
+Every region gets a column of diffusion contacts (licon) under a local
+interconnect strip, and a column of mcon on top. The number of cuts is
 proportional to the device fingers the region feeds (Design review of the
 architecture, R13). A region between two device fingers gets the largest
 even count of licon cuts that fits in W at 0.34 um pitch with 0.06 um
@@ -316,6 +316,23 @@ one A finger each, would carry half the current of an inner region through
 the same contact resistance and give A a source resistance of its own. A row
 in which no region feeds two fingers (a single one-finger unit, as in the
 ring test cells) keeps the full count in every region.
+
+Below W = 0.63 um a region holds a single licon cut, and half of one cut
+cannot be drawn. Where a row has regions that feed two fingers, each of
+them then gets a second column of contacts beside the first, 0.36 um away,
+and grows from 0.29 um to 0.65 um wide. Every column has its own licon,
+mcon and via1, and one metal1 strip covers both, so an inner region is two
+end regions in parallel. End and dummy regions keep one column. The finger
+pitch is then uneven along the row, but it stays mirror-symmetric.
+``diff_pair_minimum`` (W = 0.42 um, L = 0.15 um, two-finger units) was first
+drawn with one column everywhere and read 549.9 to 570.4 uV in the ``pair``
+bench, against 50 uV. We estimated it from the contacts. Each A finger at
+an end region sees 5 uA through one 185 Ohm licon and one mcon and via1
+(13.8 Ohm together), and every other finger sees 10 uA through the same, so
+A's mean source sits 0.497 mV below B's. Times 1 + gmb/gm (1.097 at tt,
+from an operating point of the schematic) that is 545 uV, against the
+bench's 561.2 uV at tt. With the second column the cell reads 6.8 to
+7.1 uV.
 
 For the example at W = 2 um the counts are:
 
@@ -401,9 +418,9 @@ and reach the ring on local interconnect, so they have no mcon.
 
 Above the mcon every strip has one via1 to its bus. An end strip carries
 half the current of an inner one through the same via, so its drop is
-smaller by about 25 uV at 5 uA a finger. That is what remains in the
-extracted mirror ``mirror_simple`` (0.017 % against 0.1 %), whose row has O
-units at both ends.
+smaller by about 25 uV at 5 uA a finger. The extracted mirror
+``mirror_simple``, whose row has O units at both ends, reads 0.013 to
+0.016 % against 0.1 %.
 
 
 End dummies
@@ -485,6 +502,27 @@ net on that side is one bus pitch (0.6 um) further out. Because the gate
 buses are local interconnect, the metal1 strips cross them freely. In the
 example ``tail`` has the one track above the gate buses, and ``outp`` and
 ``outn`` have two tracks below the row, ``outp`` nearer to it.
+
+A source bus carries its net's whole current along the row to the port on
+the axis, and an outer unit's current runs farther along it than an inner
+unit's. With the current drawn evenly along a bus fed at its centre, the
+outer half of each side sits on average a quarter of the end-to-axis drop
+above the inner half. In ``ABBA`` that puts A's sources 0.125 R I above
+B's, where R is the bus resistance from the axis to its end and I the tail
+current, or 5 uV an Ohm at 40 uA before the body effect. The drawer
+therefore widens every source-side bus until R is at most 2 Ohm, taking
+metal2 at 125 mOhm a square as the kit's Magic extraction does, and moves
+the tracks beyond it out by as much. Drain buses keep the landing's width,
+because a drop there only moves the drain voltage. ``diff_pair_long``
+(W = 10 um, L = 4 um, four-finger units) has a 68.96 um ``tail`` bus. At
+0.32 um wide that bus had R = 13.47 Ohm and the ``pair`` bench read
+76.1 to 76.2 uV, against 50 uV. Drawn 2.16 um wide (R = 2.0 Ohm) it reads
+6.9 uV. The difference at tt, 69.25 uV for 11.47 Ohm, is 6.04 uV an Ohm,
+and the hand value with 1 + gmb/gm = 1.203 (an operating point of the
+schematic at tt) is 6.02 uV an Ohm. The shorter rows of the other pairs and
+of ``cross_quad`` stay under 2 Ohm at 0.32 um. The ``src`` buses of the
+mirrors are drawn 0.50 um (``mirror_simple``) and 0.53 um
+(``mirror_cascode``) wide.
 
 .. list-table::
    :header-rows: 1
@@ -591,8 +629,10 @@ contacts. A group too wide for that, such as a cross-quad of 5 um by
 15.08 um from the middle of the ring's contacts, ...``. The limit was
 checked against Magic's full DRC on quads drawn with the check turned off.
 DRC flags LU.2 at 15.08 um across and at 15.01 um from the upper and lower
-sides (4.575 um by 1.6 um fingers), and passes 14.99 um both ways
-(1.23 um fingers across, 4.565 um fingers from above and below). Up to
+sides (3.935 um by 1.6 um fingers), and passes 14.99 um both ways
+(1.23 um fingers across, 3.925 um fingers from above and below). The tall
+cases were 4.575 um and 4.565 um until the source buses of long rows grew
+wider, which made every row of those quads taller. Up to
 commit ``75e1d76`` the reach was counted from the inner edge of the
 contacts, 0.085 um short of what Magic counts, which no cell came near.
 
@@ -1076,6 +1116,23 @@ little under the hand value, and a 20 Ohm strap reads twice the 10 Ohm
 figure. The cases are in ``tests/pair_bench.test``,
 ``tests/mirror_bench.test``, ``tests/quad_bench.test`` and
 ``tests/resistor_bench.test``, each within 10 % of its hand value.
+
+The pair bench's own guards are each tested just past and just inside
+their limits. The search must end within 0.1 uV of its zero. Two stand-ins
+made of ideal sources give a drain-current difference of g (x - x0) +
+a (x - x0)^2, with g = 300 uA/V and x0 = 3 mV, on which the secant steps
+converge slowly enough to stop short. The test repeats the bench's steps
+in Tcl on the same numbers, and gets a last residual of 1.096 times 0.1 uV
+for a = 0.01885 A/V2 and 0.908 times for a = 0.01845 A/V2. The bench
+refuses the first and prints the second's offset, 3000.091 uV, as the
+Tcl steps give it. The drain currents may miss the tail by at most 0.1 %.
+A leak from tail to vss grows with the tail voltage, which is highest at
+ff, 85 C (0.348 V, against 0.306 V at tt, 27 C), where 7 MOhm leaked
+0.124 % against 0.109 % at tt. The leak cases therefore run at tt, 27 C
+(7 MOhm and 8.5 MOhm) and at ff, 85 C (7.9 MOhm, 0.110 %, and 9.65 MOhm,
+0.090 %). Only the process section of the model library is loaded for
+them, so the resistors and capacitors stay typical, which does not matter
+for a case of transistors and one ideal resistor.
 
 
 Building

@@ -2,7 +2,7 @@
 
 kindred-cells is a library of matched layout primitives for the SKY130 1.8 V devices, written in Magic Tcl, and the analog blocks built from them. Each cell is a Tcl dict under `cells/` beside a hand-written SPICE schematic. The package `kindred` (in `lib/kindred/`) validates the dict and draws the cell in Magic: transistor rows on one shared diffusion with end dummies, contact cuts in proportion to the fingers a region feeds, and closed guard rings. The first block planned is the Gilbert-cell phase detector of a transmission-line-referenced oscillator, whose zero-output phase sets the oscillator's frequency.
 
-The cells drawn so far are the two guard-ring test cells, three differential pairs (interdigitated, one finger a unit, and a pfet pair in two rows), a 1:2 current mirror, a cascoded pfet mirror, the cross-quad that the Gilbert cell's upper pairs will use, and an array of two matched res_xhigh_po resistors. `doc/library.rst` explains how a dict becomes a layout and lists every test cell with its sign-off figures, and `doc/design_review.rst` tracks the findings of the plan's review.
+The cells drawn so far are the two guard-ring test cells, five differential pairs (interdigitated, one finger a unit, a pfet pair in two rows, and two at the size edges: the smallest nfet_01v8_lvt finger and a long 10 um by 4 um one), a 1:2 current mirror, a cascoded pfet mirror, the cross-quad that the Gilbert cell's upper pairs will use, and an array of two matched res_xhigh_po resistors. `doc/library.rst` explains how a dict becomes a layout and lists every test cell with its sign-off figures, and `doc/design_review.rst` tracks the findings of the plan's review.
 
 ## Tools
 
@@ -27,7 +27,7 @@ make          # draw every cell into build/ and sign off
 make test     # the own tests, the same build and sign-off, then the layout check
 ```
 
-`make test` prints the sign-off's verdict line and ends with the layout check's last line. `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints the pending list.
+The own tests run from `tests/all.tcl`, which ends with `tcltest: N passed, M failed`. A test that fails or is skipped (by a constraint or a `-match` filter) fails the run, unless `signoff/pending` lists it as `kindred:miss:NAME`, and a listed test that passes fails the run until its row is removed. `make test` prints the sign-off's verdict line and ends with the layout check's last line. `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints the pending list.
 
 ## Layout of the repository
 
