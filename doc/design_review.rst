@@ -426,7 +426,8 @@ Found in sign-off
        0.083 % for ``mirror_cascode``, against the 0.1 % limit.
      - The mirror cells bring their sources out on a port of their own,
        ``src``, so that each end dummy runs from ``src`` to the rail. The
-       bench reads 0.015 to 0.019 % and 0.003 %. The library guide (section
+       bench read 0.015 to 0.019 % and 0.003 %, and 0.013 to 0.016 % and
+       0.0034 to 0.0035 % since S5. The library guide (section
        End dummies) gives the numbers.
      - The ``mirror_error`` row and LVS of both mirror cells.
    * - S3
@@ -445,7 +446,7 @@ Found in sign-off
        end region that feeds one finger cannot get half of an inner
        region's cuts. ``diff_pair_minimum`` (nfet_01v8_lvt, 0.42 um by
        0.15 um, two-finger units) read 549.9 to 570.4 uV against the 50 uV
-       limit, 545 uV by hand from the contact resistances.
+       limit, and 545 uV follows from the contact resistances.
      - A region that feeds two such fingers gets two contact columns, each
        with its own licon, mcon and via1. The cell reads 6.8 to 7.1 uV.
        The library guide (section Contacts) gives the numbers.

@@ -475,7 +475,9 @@ outer region's contacts. In a trial before this release, with
 0.043 % for it, and 0.070 to 0.083 % for ``mirror_cascode`` with its
 sources on ``vdd`` (p-diffusion contacts are three times as resistive).
 With the sources on a port of their own (``src``) the dummy runs from
-``src`` to the rail, and the bench reads 0.015 to 0.019 % and 0.003 %. The mirror cells therefore bring
+``src`` to the rail, and the bench read 0.015 to 0.019 % and 0.003 %
+(0.013 to 0.016 % and 0.0034 to 0.0035 % since the wider source buses of
+Routing and ports). The mirror cells therefore bring
 their sources out on ``src``, which the next level ties to the rail. A row
 whose sources do sit on the rail is still drawn, and its source bus is run
 out to both sides of the ring on metal2 with a via1 onto the ring. DRC and
@@ -917,7 +919,7 @@ without a hole to clip to, and it fails as well. A missing or garbled
 pattern, pins or dummies and a group letter with no finger in the layout
 each fail, with a line that says why.
 
-In ``.ci/run`` on a clean clone of commit ``36e7d6e`` every cell with
+In ``.ci/run`` on a clean clone of commit ``22e0ae5`` every cell with
 groups passes all four lines. The rings stand 0.96 um from the dummies in
 the transistor cells and 0.48 um in ``resistor_array``.
 The ``mirror`` group of ``mirror_cascode`` is 1.945 um from its ring,
@@ -1160,7 +1162,7 @@ Test cells
 Every test cell below passes DRC, LVS, extraction and its row in
 ``signoff run signoff/primitives.toml``, and the verdict of that run is
 ``SIGNOFF PASS``. The figures are from that run in ``.ci/run`` on a clean
-clone of commit ``36e7d6e``. The area is the cell's bounding box, and
+clone of commit ``22e0ae5``. The area is the cell's bounding box, and
 the wiring capacitance is the total that the extraction adds. Every cell
 but the two ring cells is extracted with wire resistance
 (``parasitics = "rc"``), and the count of wire resistors is given beside
@@ -1202,14 +1204,34 @@ Differential pairs, ``pair_offset`` at 40 uA (limit 50 uV):
      - 2
      - ``AB BA``
      - 161.41
-     - 39.34 (358)
+     - 39.34 (360)
      - 0.018 to 0.023
+   * - ``diff_pair_minimum``
+     - nfet_01v8_lvt
+     - 0.42 / 0.15
+     - 2
+     - ``ABBA``
+     - 56.00
+     - 6.77 (194)
+     - 6.83 to 7.15
+   * - ``diff_pair_long``
+     - nfet_01v8
+     - 10.0 / 4.0
+     - 4
+     - ``ABBA``
+     - 1361.26
+     - 80.29 (401)
+     - 6.86 to 6.89
 
-All three pairs have two units a device, one end dummy at each end of every
+All five pairs have two units a device, one end dummy at each end of every
 row and the ports outp outn inp inn tail and the body. The nfet pairs sit in
 a ptap ring on ``vss``, and the pfet pair in an ntap ring on ``vdd`` in the
 ring's n-well. The one-finger pair's dummies run from ``outp`` to ``vss``,
 so at hot corners their leakage shows as a few tenths of a microvolt.
+``diff_pair_minimum`` has the smallest finger that the kit models for
+nfet_01v8_lvt, and ``diff_pair_long`` 80 um of long gate a device. The
+first holds the row through its two-column regions (section Contacts) and
+the second through its 2.16 um ``tail`` bus (section Routing and ports).
 
 Mirrors, ``mirror_error`` at 20 uA (limit 0.1 %):
 
@@ -1230,17 +1252,17 @@ Mirrors, ``mirror_error`` at 20 uA (limit 0.1 %):
      - 2.0 / 1.0
      - 1:2
      - ``OROORO``
-     - 145.42
-     - 16.29 (299)
-     - 0.015 to 0.019
+     - 149.43
+     - 16.41 (312)
+     - 0.013 to 0.016
    * - ``mirror_cascode``
      - pfet_01v8
      - 2.0 / 1.0
      - 1:1
      - ``KCCK ORRO``
-     - 310.33
-     - 73.37 (719)
-     - 0.0028 to 0.0029
+     - 316.13
+     - 74.32 (911)
+     - 0.0034 to 0.0035
 
 Both mirrors have two-finger units and one end dummy at each end of every
 row or island. ``mirror_simple`` has the ports ref out src vss and a ptap
