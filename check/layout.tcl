@@ -286,8 +286,10 @@ proc check::distance {a b} {
 }
 
 # Flood fill from a point (twice its coordinates) over a raster of the
-# rectangles, cut at every rectangle edge. Returns {closed HOLE_BOX} when
-# the fill stays inside, with the box it covers, else {open {}}.
+# rectangles, cut at every rectangle edge. The fill steps diagonally as
+# well, because two rectangles that touch only at a corner are not joined
+# in Magic. Returns {closed HOLE_BOX} when the fill stays inside, with the
+# box it covers, else {open {}}.
 proc check::fill {rects px2 py2} {
     lassign [bbox $rects] bx0 by0 bx1 by1
     set xs [list [expr {$bx0 - 1}] [expr {$bx1 + 1}]]
@@ -341,7 +343,7 @@ proc check::fill {rects px2 py2} {
         }
         lassign $box a b c d
         set box [list [expr {min($a, $i)}] [expr {min($b, $j)}] [expr {max($c, $i)}] [expr {max($d, $j)}]]
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
             set key [expr {$i + $di}],[expr {$j + $dj}]
             if {[dict exists $seen $key] || [dict exists $wall $key]} continue
             dict set seen $key 1
@@ -586,7 +588,15 @@ proc check::group {letters symmetry dummies shapes fingers} {
             [um [lindex $own 0]] um from the dummies"]
     }
 
-    # symmetry
+    # symmetry: every shape inside the ring, and every shape of the group's
+    # own nets wherever it lies in the cell
+    set own {}
+    foreach finger $fingers {
+        if {[dict get $finger letter] ni $letters} continue
+        foreach net [concat [dict get $finger gate] [dict get $finger terminals]] {
+            if {$net ne "body" && $net ni $own} {lappend own $net}
+        }
+    }
     if {$hole eq ""} {
         lappend lines [list Symmetry FAIL "cannot run: no closed own ring bounds the group"]
     } else {
@@ -595,7 +605,7 @@ proc check::group {letters symmetry dummies shapes fingers} {
         foreach shape $shapes {
             lassign $shape type rect net
             if {$type in $wells} continue
-            set piece [clip $rect $box]
+            set piece [expr {$net in $own ? $rect : [clip $rect $box]}]
             if {$piece ne ""} {dict lappend keyed [list $type $net] $piece}
         }
         set off 0
@@ -611,17 +621,24 @@ proc check::group {letters symmetry dummies shapes fingers} {
         if {$off == 0} {
             lappend lines [list Symmetry PASS "$symmetry, [um2 0] um2 off"]
         } else {
-            # the image of the point, and whether any net's shape is there
+            # the shape whose image is missing, and whether a shape of any
+            # net covers the grid square where its image lands
             lassign $first type net point
             lassign [transform $symmetry $sx $sy [list {*}$point {*}$point]] px py
-            set layer {}
-            dict for {key rects} $keyed {
-                if {[lindex $key 0] eq $type} {lappend layer {*}$rects}
+            lassign $point qx qy
+            set where no
+            foreach shape $shapes {
+                lassign $shape t rect
+                lassign $rect x0 y0 x1 y1
+                if {$t eq $type && $x0 <= $qx && $qx < $x1 && $y0 <= $qy && $qy < $y1} {
+                    set where "another net's"
+                    break
+                }
             }
-            set image [region [lmap rect $layer {transform $symmetry $sx $sy $rect}]]
-            set where [expr {[lindex [region_minus $image [region $layer]] 0] ? "no" : "another net's"}]
+            lassign $box bx0 by0 bx1 by1
+            set side [expr {$bx0 <= $px && $px <= $bx1 && $by0 <= $py && $py <= $by1 ? "" : " outside the ring"}]
             lappend lines [list Symmetry FAIL "$symmetry, [um2 $off] um2 off, first $type of\
-                $net at ([um $px], [um $py]) um lands on $where $type"]
+                $net$side at ([um $px], [um $py]) um lands on $where $type"]
         }
     }
 

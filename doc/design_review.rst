@@ -11,9 +11,11 @@ characterisation rows, which were added after the first round and read
 against the rest of the plan by one reviewer. A second review, Cases from a
 second review of the plan, found six more cases by reading the plan, and
 nothing was simulated for it. After the first primitives landed, one
-reviewer read the block plan and reported findings B1 to B7. The findings
-are given in full in Design review of the architecture, and this document
-tracks what the project does about each one.
+reviewer read the block plan and reported findings B1 to B7, and a review
+of the changes made after that reported C1 to C6. These findings are given
+in full in Design review of the architecture, and this document tracks
+what the project does about each one. A size sweep of the primitives found
+four more cases, P1 to P4, which are given here.
 
 In this release the project holds the ``kindred`` package (parameter
 validation, rule table, row drawer, stacked rows, guard rings, pairs in one
@@ -393,6 +395,104 @@ Review of the block plan
        straps between groups cannot mirror about both centres.
      - The drawer pads every ring to an even width.
      - Not built yet. The block layout comes with ``kindred:block:gilbert_pd``.
+
+Review of the third-round changes
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Finding
+     - Failing case
+     - Fix in the plan
+     - State
+   * - C1
+     - The extracted ``cross_quad`` carries 22.15 fF of wiring on its two
+       source nets together, which the drift budget left out.
+     - The sizing adds the quad's source-net wiring to the common-source
+       node, and the common-source nodes leave the pairwise matched-net
+       comparison.
+     - Not covered yet. The sizing script's predicted drift against the
+       ``drift`` bench, and the ``zero_phase_drift`` row after extraction.
+   * - C2
+     - A wiring ratio taken from one finger geometry does not carry to
+       another.
+     - The sizing fits the quad's wiring to a term a finger and a term a
+       row from quads drawn at three or more finger widths.
+     - Not covered yet. The sizing script's predicted input capacitance
+       against the ``cin`` bench.
+   * - C3
+     - The block's quad and the primitive test cell would both be written
+       to ``build/mag/cross_quad.mag``.
+     - The block's subcells are named after the block, and the build
+       refuses a clashing generated name.
+     - Not covered yet. A build test with a clashing name
+       (``kindred:block:gilbert_pd``).
+   * - C4
+     - A datasheet staleness test could not both run and fail.
+     - Datasheets go to ``build/datasheets/`` and are compared after both
+       sign-offs.
+     - Not covered yet (``kindred:view:datasheet``).
+   * - C5
+     - The sign-off's value table holds no cell's own figure and no
+       mismatch sample.
+     - Every bench prints the cell's name beside its figures, and the
+       datasheet reads the run logs.
+     - Not covered yet (``kindred:view:datasheet``). The primitive benches
+       do not print the cell's name yet.
+   * - C6
+     - The net columns stand outside the ring, and the symmetry line saw
+       only the ring's hole. A one-sided metal1 stub of 0.26 um by 0.57 um
+       on a net column of ``cross_quad`` passed all four lines.
+     - The symmetry line also covers every shape of the group's own nets
+       outside the ring, up to the cell's edge.
+     - ``layout-column-stub`` in ``tests/layout_check.test``: the stub
+       (``tests/cases/layout_column_stub.tcl``) fails the symmetry line
+       with 0.1482 um2 off, outside the ring, and the same stub on both
+       outermost columns (``layout_column_stubs_both.tcl``) passes.
+
+Review of the primitives
+------------------------
+
+A random size sweep of every primitive and the layout check run on edited
+layouts found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - A ring whose sides touch only at one corner point passed the ring
+       line, although Magic does not connect tap rectangles at a corner.
+     - The fill steps diagonally as well as straight.
+     - ``layout-fill-corner`` and ``layout-ring-corner`` (an erased corner
+       square), each with a control that overlaps the corner and passes.
+   * - P2
+     - A cascoded mirror of one-finger units (nfet_01v8 0.42 um by
+       0.15 um, ``CKKKKC OROORO``) has a cascode row narrower than its
+       mirror row. The ring followed the wider row and stood too far from
+       the cascode dummies, so the cell failed its own ring line.
+     - The ring steps in beside every row narrower than its neighbour.
+       The library guide (section Guard rings) gives the numbers.
+     - ``layout-cascode-narrow`` on ``tests/cases/mirror_cascode_narrow.tcl``,
+       and the ring-band cases in ``tests/plan.test``.
+   * - P3
+     - A ``resistor_array`` with ``guard none`` and a group was drawn and
+       then failed the layout check with ``no tap diffusion in the
+       layout``.
+     - The validator refuses groups where ``guard`` is ``none``.
+     - ``validator-no-ring-groups`` and ``validator-resistors-no-ring-group``.
+   * - P4
+     - A quad dict with a fifth letter was refused with ``pins: no net for
+       E.d`` instead of the quad's own message.
+     - The primitive's letter check runs before the pins are looked up.
+     - ``validator-quad-fifth-letter`` and
+       ``validator-mirror-third-letter``.
 
 Found in sign-off
 -----------------

@@ -201,6 +201,11 @@ rings). It stops the build the same way, before any file is written.
      - ``guard: an ntap ring cannot tie the body of nfet_01v8``
    * - end dummies without a ring to tie them to
      - ``dummies: end dummies tie to the ring, so guard none needs dummies 0``
+   * - groups without a ring, because the layout check measures every
+       group against its own ring
+     - ``groups: guard none leaves pair without the ring that the layout
+       check measures a group against, so it needs groups {} or a ptap or
+       ntap ring``
    * - a device whose centroid is off the pattern's axis, or off the middle
        of the rows it uses
      - ``pattern: device A has its centroid at (-0.5, 0) units from the
@@ -241,7 +246,11 @@ rings). It stops the build the same way, before any file is written.
        sharing its net`` (A and B with separate sources)
 
 Each primitive adds its own checks after the common ones, and each refuses
-a dict whose ``primitive`` names another one. ``diff_pair`` needs a
+a dict whose ``primitive`` names another one. The primitive's letter check
+is the exception. It runs as soon as the pattern is read, before any pin is
+looked up, so a cross-quad pattern with a fifth letter E is refused with
+``pattern: a cross-quad uses exactly the devices A, B, C and D, not A B C D
+E`` and not with ``pins: no net for E.d``. ``diff_pair`` needs a
 transistor, exactly the letters A and B and as many units of one as of the
 other, and A and B must share one centroid, so that ``AA BB`` is refused
 although each device is centred in its own row. ``guard_ring`` needs a
@@ -610,15 +619,31 @@ from the gate bus ``ref`` down to the drain bus ``ref``.
 Guard rings
 -----------
 
-The ring encloses the rows, their buses and their gate pads with 0.4 um of
+The ring encloses each row, with its buses and gate pads, at 0.4 um of
 clearance, so that the implants of ring and rows stay apart, and the
 columns of Stacked rows stand outside it. It is a closed ring 0.41 um
 wide (a 0.17 um contact with 0.12 um of tap enclosure on each side), with
-tap diffusion, local interconnect and metal1 over all four sides. The
-contact and mcon strips of the lower and upper sides run the full length of
-the ring. Those of the left and right sides stop short of the corners by one
-cut spacing plus the enclosure, so that the cut arrays of the sides keep
-their spacing to those of the lower and upper sides.
+tap diffusion, local interconnect and metal1 over every side. The contact
+and mcon strips of the horizontal sides run their full length. Those of the
+vertical sides stop short of the corners by one cut spacing plus the
+enclosure, so that the cut arrays keep their spacing where the sides meet.
+
+The ring follows each row's own width. Where a row is narrower than the
+row next to it, the ring's sides step in beside it, and a horizontal step
+strip joins the two sides. The strip stands 0.4 um clear of the wider row
+and lies beside the narrower one, so both rows keep 0.4 um to the ring.
+Two rows whose sides differ by less than a ring width (0.41 um) both take
+the wider side, so that no step is shorter than the ring is wide. Without
+the steps the layout check of a cascoded mirror of one-finger units failed
+(``mirror_cascode_narrow`` in ``tests/cases``, nfet_01v8 0.42 um by
+0.15 um, ``CKKKKC OROORO``): its cascode row is narrower than its mirror
+row, and the ring stood 2.04 um from the cascode dummies, past the 2 um in
+which the check takes a ring as the group's own. With the steps both of
+its groups are 0.96 um from the ring. In ``mirror_cascode`` the mirror row
+is the narrower one and was 1.945 um from the ring before. The steps are
+tested in ``tests/plan.test`` (rows narrower above and below, sides that
+differ by 0.41 um and by 0.405 um, and rows that are not centred on one
+axis, which are refused).
 
 Before the ring is drawn, every device diffusion must lie less than 15 um
 from the ring's contacts, which is how far a tap reaches under the kit's
@@ -893,17 +918,23 @@ instead of moving the axis.
        out, of the block or of a neighbouring group, does not count. The
        own ring's rectangles are rastered on a grid cut at every one of
        their edges, and the fill from the group's centre must never reach
-       the border of that raster. The figure is the ring's distance from
-       the dummies.
+       the border of that raster. The fill steps diagonally as well as
+       straight, because two tap rectangles that touch only at a corner
+       are not connected in Magic, and a ring joined only at a corner
+       point is open. The figure is the ring's distance from the dummies.
    * - Symmetry
      - The symmetry is the one the pattern picks, from the rows that hold
        the group's letters, as in Stacked rows. Every shape but the wells
        is clipped to the hole of the own ring (and to that hole's image),
-       dummies and straps included. For every layer and net, the image of
+       dummies and straps included. The shapes of the group's own nets
+       (the gate, drain and source nets of its devices) are taken whole,
+       wherever they lie in the cell, so the net columns and the runs over
+       the ring are checked as well. For every layer and net, the image of
        its shapes must be covered by shapes of the same layer and net. The
        figure is the area of the images left uncovered, exact to the 5 nm
-       grid, with the first place it occurs and whether another net's shape
-       or none lies there.
+       grid, with the first place it occurs (marked ``outside the ring``
+       when it lies there) and whether another net's shape or none lies
+       where its image lands.
    * - Centroid
      - The gate-area centroid of each device of the group must lie at
        most one grid unit (5 nm) from the group's centre. The figure is
@@ -944,6 +975,15 @@ cells from their dicts, edits them in Magic with the scripts
    * - ``layout_ring_gap``
      - one grid unit of tap cut out of the ring's upper side, on the axis
      - Ring (open)
+   * - ``layout_ring_corner``
+     - the ring's upper right corner square erased, so that the upper and
+       right sides touch only at one point
+     - Ring (open)
+   * - ``layout_column_stub``
+     - ``cross_quad`` with its outermost left net column, outside the
+       ring, drawn 0.57 um longer at its top (finding C6 of the review of
+       the third-round changes)
+     - Symmetry, 0.1482 um2 off, outside the ring
    * - ``layout_foreign_ring``
      - own ring erased, a ptap ring drawn 3 um further out
      - Ring (no ring within 2 um)
@@ -978,9 +1018,15 @@ cells from their dicts, edits them in Magic with the scripts
 The good cells are ``diff_pair_interdigitated``, ``diff_pair_centroid``
 and ``cross_quad`` as drawn, ``layout_both_rings`` (the own ring inside
 the foreign one), ``layout_centroid_3`` (3 grid units longer, 4.86 nm,
-inside the limit) and ``diff_pair_interdigitated`` placed in a wrapper
-cell, whose checked lines pass. Two figures are held to hand
-values. The moved via1 leaves a one-unit sliver on each side on via1 and
+inside the limit), ``layout_column_stubs_both`` (the stub of
+``layout_column_stub`` on the outermost column of each side),
+``mirror_cascode_narrow`` (section Guard rings) and
+``diff_pair_interdigitated`` placed in a wrapper cell, whose checked lines
+pass. ``layout_ring_corner_overlap`` erases the same corner as
+``layout_ring_corner`` and paints a 2 by 2 grid unit square of tap across
+the inner corner, which both sides overlap, and its ring line passes (its
+symmetry line fails on the square, which has no image). Three figures are
+held to hand values. The stub is 0.26 um by 0.57 um, 0.1482 um2. The moved via1 leaves a one-unit sliver on each side on via1 and
 on the metal2 bus, but on metal1 only on one side, because its metal1
 strap is exactly as wide as the via: 5 x 52 x 1 grid units, 0.0065 um2.
 The B device has four 0.5 um by 2 um fingers, and e grid units of gate

@@ -15,7 +15,8 @@ source [file join $root check layout.tcl]
 proc finger {letter x {shift 0}} {
     return [dict create kind mos box [list $x 0 [expr {$x + 10}] 100] \
         unit [list $x 0 [expr {$x + 10}] 100] area 1000 \
-        cx2 [expr {2 * $x + 10 + $shift}] cy2 100 letter $letter]
+        cx2 [expr {2 * $x + 10 + $shift}] cy2 100 letter $letter \
+        gate [list g$letter] terminals {}]
 }
 
 proc row {{shift 0} {letters {dummy A B B A dummy}}} {
@@ -67,6 +68,23 @@ test layout-fill-closed {the fill stays inside a closed ring and covers its hole
 test layout-fill-gap {a one-unit gap lets the fill out} -body {
     lindex [check::fill [lmap shape [ring 40 1] {lindex $shape 1}] 110 100] 0
 } -result open
+
+# the ring of 40 with its top side ending where the right side begins,
+# touching it at one corner point, or overlapping it by one unit square
+proc corner_ring {overlap} {
+    set shapes [ring 40]
+    lset shapes 0 1 [list -60 140 [expr {150 + $overlap}] 160]
+    lset shapes 3 1 [list 150 -40 170 [expr {140 + $overlap}]]
+    return [lmap shape $shapes {lindex $shape 1}]
+}
+
+test layout-fill-corner {sides that touch only at a corner point let the fill out} -body {
+    lindex [check::fill [corner_ring 0] 110 100] 0
+} -result open
+
+test layout-fill-corner-overlap {sides that overlap by one unit square keep it in} -body {
+    check::fill [corner_ring 1] 110 100
+} -result {closed {-40 -40 150 140}}
 
 test layout-worst-order {the worst is found in both orders} -body {
     list [check::worst {{0.5 A} {1.5 B}}] [check::worst {{1.5 A} {0.5 B}}]
@@ -150,9 +168,16 @@ test layout-read-missing {a .mag that does not exist} -body {
 # edit script applied, then one Magic run checks them all.
 set work [exec mktemp -d]
 
+# a library cell's dict, or else a case's
+proc dict_path {dict} {
+    set path [file join $::root cells $dict]
+    if {![file exists $path]} {set path [file join $::cases $dict]}
+    return $path
+}
+
 proc make_case {dict name {edit ""}} {
     set edit_path [expr {$edit eq "" ? "" : [file join $::cases $edit]}]
-    exec env KINDRED_CELL=[file join $::root cells $dict] KINDRED_NAME=$name \
+    exec env KINDRED_CELL=[dict_path $dict] KINDRED_NAME=$name \
         KINDRED_OUT=$::work KINDRED_EDIT=$edit_path \
         magic -dnull -noconsole -rcfile $::magicrc \
         [file join $::root tests lib layout_case.tcl] </dev/null 2>@1
@@ -197,8 +222,10 @@ set built [expr {![catch {
         case_pair diff_pair_interdigitated.tcl {}
         case_centroid diff_pair_centroid.tcl {}
         case_quad cross_quad.tcl {}
+        case_column_stubs_both cross_quad.tcl layout_column_stubs_both.tcl
+        case_cascode_narrow mirror_cascode_narrow.tcl {}
     } {
-        lappend good [list [file join $root cells $dict] [make_case $dict $name $edit]]
+        lappend good [list [dict_path $dict] [make_case $dict $name $edit]]
     }
     foreach {name dict edit} {
         case_ring_gap diff_pair_interdigitated.tcl layout_ring_gap.tcl
@@ -210,6 +237,9 @@ set built [expr {![catch {
         case_centroid_4 diff_pair_interdigitated.tcl layout_centroid_4.tcl
         case_wrong_net_mirror diff_pair_interdigitated.tcl layout_wrong_net_mirror.tcl
         case_wrong_net_rotation diff_pair_centroid.tcl layout_wrong_net_rotation.tcl
+        case_ring_corner diff_pair_interdigitated.tcl layout_ring_corner.tcl
+        case_ring_corner_overlap diff_pair_interdigitated.tcl layout_ring_corner_overlap.tcl
+        case_column_stub cross_quad.tcl layout_column_stub.tcl
     } {
         lappend bad [list [file join $root cells $dict] [make_case $dict $name $edit]]
     }
@@ -239,7 +269,7 @@ test layout-cases-drawn {every case cell was drawn} -body {set built} -result 1
 test layout-good-cells {the good cells pass every line} -body {
     lassign [run_check $good] code lines
     list $code [lindex $lines end]
-} -result {0 {layout check: PASS, 16 lines}}
+} -result {0 {layout check: PASS, 28 lines}}
 
 lassign [run_check [concat $good $bad]] checked_code checked
 test layout-exit {any failing case fails the run} -body {
@@ -258,6 +288,32 @@ test layout-good-rules {the pattern picks mirror for ABBA and the quad, rotation
 test layout-ring-gap {a one-grid-unit gap in the ring} -body {
     case_line case_ring_gap Ring
 } -result {FAIL {open, the fill from the centre leaves the ring 0.960 um from the dummies}}
+
+test layout-ring-corner {a ring whose top and right sides touch only at a corner point} -body {
+    case_line case_ring_corner Ring
+} -result {FAIL {open, the fill from the centre leaves the ring 0.960 um from the dummies}}
+
+test layout-ring-corner-overlap {the same ring with a 2 x 2 unit square across the corner} -body {
+    case_line case_ring_corner_overlap Ring
+} -result {PASS {closed, 0.960 um from the dummies}}
+
+# Finding C6 of the review of the primitives. The stub is 0.26 x 0.57 um,
+# 0.1482 um2, and its mirror image lands on nothing.
+test layout-column-stub {a one-sided metal1 stub on a quad net column outside the ring} -body {
+    set line [case_line case_column_stub Symmetry]
+    list [lindex $line 0] [string match {mirror, 0.148200 um2 off, first metal1 of * outside the ring at*lands on no metal1} [lindex $line 1]]
+} -result {FAIL 1}
+
+test layout-column-stub-alone {the stub fails only the symmetry line} -body {
+    lmap check {Ring Centroid Dummies} {lindex [case_line case_column_stub $check] 0}
+} -result {PASS PASS PASS}
+
+test layout-cascode-narrow {a cascode row narrower than its mirror row has the ring as close} -body {
+    lmap line $checked {
+        if {[lindex $line 0] ne "case_cascode_narrow" || [lindex $line 2] ne "Ring"} continue
+        lrange $line 1 end
+    }
+} -result {{mirror Ring PASS closed, 0.960 um from the dummies} {cascode Ring PASS closed, 0.960 um from the dummies}}
 
 test layout-foreign-ring {own ring removed inside a ring 3 um further out (R8)} -body {
     lindex [case_line case_foreign_ring Ring] 0

@@ -139,4 +139,27 @@ test bus-tracks-plain {without wider buses the tracks keep their pitch} -body {
     kindred::assign_tracks {{a up} {b up} {c down}} 1000 -1000 600
 } -result {a {1000 up} b {1600 up} c {-1000 down}}
 
+# Guard-ring bands: a ring side is 0.41 um wide and stands 0.4 um clear of
+# each row's own box
+foreach {case boxes result} {
+    narrow-top    {{1000 5000 9000 8000} {0 0 10000 4000}}
+                  {{600 9400 4400 8400} {-400 10400 -400 4400}}
+    narrow-bottom {{0 5000 10000 8000} {1000 0 9000 4000}}
+                  {{-400 10400 4600 8400} {600 9400 -400 4600}}
+    step-past     {{410 5000 9590 8000} {0 0 10000 4000}}
+                  {{10 9990 4400 8400} {-400 10400 -400 4400}}
+    step-inside   {{405 5000 9595 8000} {0 0 10000 4000}}
+                  {{-400 10400 4500 8400} {-400 10400 -400 4500}}
+    equal         {{0 5000 10000 8000} {0 0 10000 4000}}
+                  {{-400 10400 4500 8400} {-400 10400 -400 4500}}
+} {
+    test ring-bands-$case "ring bands around rows $boxes" -body {
+        kindred::ring_bands $boxes 400
+    } -result $result
+}
+
+test ring-bands-off-axis {rows narrower on one side and wider on the other are refused} -body {
+    kindred::ring_bands {{1000 5000 10500 8000} {0 0 10000 4000}} 400
+} -returnCodes error -result {kindred: rows 1 and 2 are not centred on one axis}
+
 cleanupTests

@@ -36,7 +36,7 @@ proc changed {changes {primitive diff_pair}} {
     set params [dict merge $::base $changes]
     verdict {
         kindred::${primitive}_check \
-            [kindred::validate $params [kindred::${primitive}_defaults]]
+            [kindred::validate $params [kindred::${primitive}_defaults] "" 0 $primitive]
     }
 }
 
@@ -142,9 +142,13 @@ test validator-dummies-no-ring {end dummies tie to the ring, so guard none refus
     changed {guard none}
 } -result dummies
 
-test validator-no-ring-no-dummies {guard none with dummies 0 is accepted} -body {
-    changed {guard none dummies 0}
+test validator-no-ring-no-dummies {guard none with dummies 0 and no groups is accepted} -body {
+    changed {guard none dummies 0 groups {}}
 } -result ok
+
+test validator-no-ring-groups {guard none with a group is refused, the layout check needs its ring} -body {
+    message {kindred::validate [dict merge $::base {guard none dummies 0}] [kindred::diff_pair_defaults]}
+} -result {groups: guard none leaves pair without the ring that the layout check measures a group against, so it needs groups {} or a ptap or ntap ring}
 
 # Patterns in several rows
 test validator-rotation {AB over BA is common-centroid and drawn by rotation} -body {
@@ -261,7 +265,7 @@ set cascode [kindred::read_cell [file join $root cells mirror_cascode.tcl]]
 
 proc mirror {base changes} {
     set params [dict merge $base $changes]
-    verdict {kindred::mirror_check [kindred::validate $params [kindred::mirror_defaults] "" 1]}
+    verdict {kindred::mirror_check [kindred::validate $params [kindred::mirror_defaults] "" 1 mirror]}
 }
 
 test validator-mirror-simple {the 1:2 mirror cell is accepted} -body {
@@ -271,6 +275,11 @@ test validator-mirror-simple {the 1:2 mirror cell is accepted} -body {
 test validator-mirror-cascode {the cascoded mirror cell is accepted} -body {
     mirror $cascode {}
 } -result ok
+
+test validator-mirror-third-letter {a third letter is refused by the mirror's own letter check} -body {
+    message {kindred::mirror_check [kindred::validate [dict merge $::simple \
+        {pattern ORREERRO multiplier {R 4 O 2 E 2}}] [kindred::mirror_defaults] "" 1 mirror]}
+} -result {pattern: a mirror uses R and O, with C and K for a cascode, not E O R}
 
 foreach {case base changes key} [list \
     ratio-pattern   $simple  {multiplier {R 2 O 2}}                                multiplier \
@@ -305,17 +314,21 @@ set gilbert {A.d outp C.d outp B.d outn D.d outn A.g inp D.g inp B.g inn C.g inn
 
 proc quad {changes} {
     set params [dict merge $::quad $changes]
-    verdict {kindred::cross_quad_check [kindred::validate $params [kindred::cross_quad_defaults]]}
+    verdict {kindred::cross_quad_check [kindred::validate $params [kindred::cross_quad_defaults] "" 0 cross_quad]}
 }
 
 proc quad_message {changes} {
     set params [dict merge $::quad $changes]
-    message {kindred::cross_quad_check [kindred::validate $params [kindred::cross_quad_defaults]]}
+    message {kindred::cross_quad_check [kindred::validate $params [kindred::cross_quad_defaults] "" 0 cross_quad]}
 }
 
 test validator-quad {the cross-quad cell is accepted} -body {
     quad {}
 } -result ok
+
+test validator-quad-fifth-letter {a fifth letter is refused by the quad's own letter check} -body {
+    quad_message {pattern {ABBA DCCD EE CDDC BAAB} multiplier {A 4 B 4 C 4 D 4 E 2}}
+} -result {pattern: a cross-quad uses exactly the devices A, B, C and D, not A B C D E}
 
 # Crossed sources are refused by the region rule, because A and B share a
 # source region.
@@ -367,7 +380,7 @@ set resistors [kindred::read_cell [file join $root cells resistor_array.tcl]]
 proc resistors {changes} {
     set params [dict merge $::resistors $changes]
     verdict {kindred::resistor_array_check \
-        [kindred::validate $params [kindred::resistor_array_defaults]]}
+        [kindred::validate $params [kindred::resistor_array_defaults] "" 0 resistor_array]}
 }
 
 test validator-resistors {the resistor array cell is accepted} -body {
@@ -386,7 +399,8 @@ foreach {case changes key} {
     l-at-max        {l 100}                                                  ok
     fingers         {fingers 2}                                              fingers
     ntap            {guard ntap}                                             guard
-    no-ring         {guard none dummies 0}                                   ok
+    no-ring         {guard none dummies 0 groups {}}                         ok
+    no-ring-group   {guard none dummies 0}                                   groups
     transistor      {device nfet_01v8 w 1 l 1}                               device
     primitive       {primitive resistors}                                    primitive
     mos-primitive   {primitive mirror}                                       device

@@ -8,7 +8,7 @@ proc kindred::make_cell {primitive params} {
     # empty message, so the magic namespace is named
     set kit [expr {[llength [info commands ::magic::tech]] ? [magic::tech name] : ""}]
     set allowed [expr {[info exists islands($primitive)] && $islands($primitive)}]
-    set params [validate $params [${primitive}_defaults] $kit $allowed]
+    set params [validate $params [${primitive}_defaults] $kit $allowed $primitive]
     set params [${primitive}_check $params]
     return [${primitive}_draw $params]
 }
@@ -66,7 +66,7 @@ proc kindred::place_rows {params} {
         set tx [expr {($widest - $width) / 2}]
         set ty [expr {-$k * $pitch}]
         set xform [list 1 1 $tx $ty]
-        lappend rows [draw_row $params $plan 0]
+        lappend rows [draw_boxed_row $params $plan]
         lappend offsets [list $tx $ty]
         incr k
     }
@@ -75,11 +75,25 @@ proc kindred::place_rows {params} {
         for {set k [expr {$drawn - 1}]} {$k >= 0} {incr k -1} {
             lassign [lindex $offsets $k] tx ty
             set xform [list -1 -1 [expr {$widest - $tx}] [expr {$centre2 - $ty}]]
-            lappend rows [draw_row $params [lindex $plans $k] 0]
+            lappend rows [draw_boxed_row $params [lindex $plans $k]]
         }
     }
     set xform {1 1 0 0}
     return [list $widest $rows]
+}
+
+# Draw one row through the current transform. Returns what draw_row
+# returns, with the box of the row's own shapes.
+proc kindred::draw_boxed_row {params plan} {
+    variable extent
+    set outside $extent
+    set extent {}
+    set row [draw_row $params $plan 0]
+    dict set row box $extent
+    if {$outside ne ""} {
+        set extent [bbox_of [list $outside $extent]]
+    }
+    return $row
 }
 
 # Height of a row's core, the span that a turned row takes the place of
@@ -152,12 +166,20 @@ proc kindred::draw_cell {params} {
     set y1 [expr {$ey1 + $clear}]
     set ring {}
     set edge [expr {min($ex0, $axis2 - $ex1)}]
+    set sides [lmap row $rows {list $x0 $x1}]
     if {$guard ne "none"} {
+        # the ring follows each row, so that it stands as close to a
+        # narrow row as to a wide one
         check_reach $diffusion $x0 $y0 $x1 $y1
-        set ring [ring_draw $guard $x0 $y0 $x1 $y1]
-        if {[dict exists $terminals $rail]} {
-            set half [expr {[dict get $ring width] / 2}]
-            run_terminals [dict get $terminals $rail] [expr {$x0 - $half}] [expr {$x1 + $half}]
+        set ring [ring_draw $guard [ring_bands [lmap row $rows {dict get $row box}] $clear]]
+        set sides [lmap band [dict get $ring bands] {lrange $band 0 1}]
+        set half [expr {[dict get $ring width] / 2}]
+        foreach row $rows side $sides {
+            set own [row_terminals [list $row]]
+            if {[dict exists $own $rail]} {
+                lassign $side sx0 sx1
+                run_terminals [dict get $own $rail] [expr {$sx0 - $half}] [expr {$sx1 + $half}]
+            }
         }
         lassign [dict get $ring outer] ox0 oy0 ox1 oy1
         set edge [expr {min($ox0, $axis2 - $ox1)}]
@@ -183,7 +205,8 @@ proc kindred::draw_cell {params} {
     # dummy gates and rail regions tie to the ring on li, from each side of
     # the ring in to the innermost tie point of that half of the row
     set c [expr {[rule contact] / 2}]
-    foreach row $rows {
+    foreach row $rows side $sides {
+        lassign $side x0 x1
         set left {}
         set right {}
         foreach point [dict get $row ties] {

@@ -7,16 +7,18 @@ proc kindred::cross_quad_defaults {} {
         dummies 1 pattern {ABBA DCCD CDDC BAAB} guard ptap groups {quad {A B C D}}}
 }
 
+proc kindred::cross_quad_letters {letters} {
+    if {$letters ne {A B C D}} {
+        fail pattern "a cross-quad uses exactly the devices A, B, C and D, not $letters"
+    }
+}
+
 proc kindred::cross_quad_check {params} {
     if {[dict get [dict get $params info] kind] ne "mos"} {
         fail device "a cross-quad needs a transistor, not [dict get $params device]"
     }
     if {[dict get $params primitive] ne "cross_quad"} {
         fail primitive "'[dict get $params primitive]' given to cross_quad"
-    }
-    if {[dict get $params letters] ne {A B C D}} {
-        fail pattern "a cross-quad uses exactly the devices A, B, C and D, not\
-            [dict get $params letters]"
     }
     set counts [dict get $params counts]
     if {[lsort -unique [dict values $counts]] ne [list [dict get $counts A]]} {

@@ -5,6 +5,12 @@ proc kindred::diff_pair_defaults {} {
         dummies 1 pattern {ABBA} guard ptap groups {pair {A B}}}
 }
 
+proc kindred::diff_pair_letters {letters} {
+    if {$letters ne {A B}} {
+        fail pattern "a pair uses exactly the devices A and B, not $letters"
+    }
+}
+
 proc kindred::diff_pair_check {params} {
     set info [dict get $params info]
     if {[dict get $info kind] ne "mos"} {
@@ -12,9 +18,6 @@ proc kindred::diff_pair_check {params} {
     }
     if {[dict get $params primitive] ne "diff_pair"} {
         fail primitive "'[dict get $params primitive]' given to diff_pair"
-    }
-    if {[dict get $params letters] ne {A B}} {
-        fail pattern "a pair uses exactly the devices A and B, not [dict get $params letters]"
     }
     set counts [dict get $params counts]
     if {[dict get $counts A] != [dict get $counts B]} {

@@ -1,9 +1,11 @@
 # Guard rings: closed tap rings with contacts up to metal1
 
-# Draw a closed ring whose inner edge is the box x0 y0 x1 y1. Returns the
-# outer and inner boxes, the width of a side and the metal1 rectangle that
-# carries the ring's label.
-proc kindred::ring_draw {kind x0 y0 x1 y1} {
+# Draw a closed ring around a stack of bands, top band first. Each band is
+# {x0 x1 y0 y1}, the ring's inner edges beside one row, and each band's y0
+# is the next band's y1. Where one band is narrower than the next, a step
+# strip joins their sides. Returns the outer box, the bands, the width of
+# a side and the metal1 rectangle that carries the ring's label.
+proc kindred::ring_draw {kind bands} {
     if {$kind eq "ptap"} {
         set tap psd
         set cont psc
@@ -13,33 +15,155 @@ proc kindred::ring_draw {kind x0 y0 x1 y1} {
     }
     set e [rule tap_cont_enclosure]
     set t [expr {[rule contact] + 2 * $e}]
-    set ox0 [expr {$x0 - $t}]
-    set oy0 [expr {$y0 - $t}]
-    set ox1 [expr {$x1 + $t}]
-    set oy1 [expr {$y1 + $t}]
-    set sides [list \
-        [list $ox0 $oy0 $ox1 $y0] [list $ox0 $y1 $ox1 $oy1] \
-        [list $ox0 $y0 $x0 $y1] [list $x1 $y0 $ox1 $y1]]
-    foreach layer [list $tap li m1] {
-        foreach side $sides {
-            paint_rect $layer {*}$side
+    set last [expr {[llength $bands] - 1}]
+    for {set k 1} {$k <= $last} {incr k} {
+        if {[lindex $bands $k-1 2] != [lindex $bands $k 3]} {
+            error "kindred: ring band [expr {$k + 1}] does not meet band $k"
         }
     }
 
-    # cuts stop short of the corners, so that the vertical strips keep
-    # their spacing to the horizontal ones
+    # top and bottom strips, then a step strip wherever two bands differ;
+    # horizontal strips own the corners
+    lassign [lindex $bands 0] x0 x1 y0 y1
+    set horizontal [list [list [expr {$x0 - $t}] $y1 [expr {$x1 + $t}] [expr {$y1 + $t}]]]
+    lassign [lindex $bands end] x0 x1 y0 y1
+    set label [list [expr {$x0 - $t}] [expr {$y0 - $t}] [expr {$x1 + $t}] $y0]
+    lappend horizontal $label
+
+    # vertical runs of each side, {x bottom top} with x the inner edge
+    set vertical {}
+    foreach index {0 1} sign {1 -1} {
+        set runs {}
+        for {set k 0} {$k <= $last} {incr k} {
+            set x [lindex $bands $k $index]
+            lassign [lindex $bands $k] - - by0 by1
+            set top $by1
+            if {$k > 0 && $sign * ($x - [lindex $bands $k-1 $index]) > 0} {
+                # under a step strip of the wider band above
+                set top [expr {$by1 - $t}]
+            }
+            set bottom $by0
+            if {$k < $last} {
+                set below [lindex $bands $k+1 $index]
+                set inner [expr {$sign * ($x - $below)}]
+                if {$inner > 0} {
+                    # narrower than the band below: its step under this run
+                    set bottom [expr {$by0 + $t}]
+                    set a [expr {$below - $sign * $t}]
+                    lappend horizontal [list [expr {min($a, $x)}] $by0 [expr {max($a, $x)}] $bottom]
+                } elseif {$inner < 0} {
+                    # wider than the band below: its step over that run
+                    set a [expr {$x - $sign * $t}]
+                    lappend horizontal [list [expr {min($a, $below)}] [expr {$by0 - $t}] \
+                        [expr {max($a, $below)}] $by0]
+                }
+            }
+            if {$top < $bottom} {
+                error "kindred: ring band [expr {$k + 1}] is too short for its steps"
+            }
+            if {[llength $runs] && [lindex $runs end 0] == $x && [lindex $runs end 1] == $top} {
+                lset runs end 1 $bottom
+            } else {
+                lappend runs [list $x $bottom $top]
+            }
+        }
+        foreach run $runs {
+            lassign $run x bottom top
+            set a [expr {$x - $sign * $t}]
+            lappend vertical [list [expr {min($a, $x)}] $bottom [expr {max($a, $x)}] $top]
+        }
+    }
+    foreach layer [list $tap li m1] {
+        foreach rect [concat $horizontal $vertical] {
+            paint_rect $layer {*}$rect
+        }
+    }
+
+    # cuts of the vertical runs stop short of the horizontal strips, so that
+    # the two keep their spacing
     set gap [expr {[rule contact_space] + $e}]
     set mgap [expr {[rule mcon_space] + $e}]
     foreach {layer space} [list $cont $gap mcon $mgap] {
-        paint_rect $layer [expr {$ox0 + $e}] [expr {$oy0 + $e}] [expr {$ox1 - $e}] [expr {$y0 - $e}]
-        paint_rect $layer [expr {$ox0 + $e}] [expr {$y1 + $e}] [expr {$ox1 - $e}] [expr {$oy1 - $e}]
-        paint_rect $layer [expr {$ox0 + $e}] [expr {$y0 + $space}] [expr {$x0 - $e}] [expr {$y1 - $space}]
-        paint_rect $layer [expr {$x1 + $e}] [expr {$y0 + $space}] [expr {$ox1 - $e}] [expr {$y1 - $space}]
+        foreach rect $horizontal {
+            lassign $rect a b c d
+            paint_rect $layer [expr {$a + $e}] [expr {$b + $e}] [expr {$c - $e}] [expr {$d - $e}]
+        }
+        foreach rect $vertical {
+            lassign $rect a b c d
+            if {$d - $b - 2 * $space < [rule contact]} continue
+            paint_rect $layer [expr {$a + $e}] [expr {$b + $space}] [expr {$c - $e}] [expr {$d - $space}]
+        }
     }
+    set outer [bbox_of [concat $horizontal $vertical]]
     if {$kind eq "ntap"} {
         set w [rule nwell_diff_enclosure]
+        lassign $outer ox0 oy0 ox1 oy1
         paint_rect nwell [expr {$ox0 - $w}] [expr {$oy0 - $w}] [expr {$ox1 + $w}] [expr {$oy1 + $w}]
     }
-    return [dict create outer [list $ox0 $oy0 $ox1 $oy1] inner [list $x0 $y0 $x1 $y1] \
-        width $t label [lindex $sides 0]]
+    return [dict create outer $outer bands $bands width $t label $label]
+}
+
+# Bands of a ring around rows, top row first, each row given by its own
+# box: the ring stands clear of each row by the same clearance. Where two
+# neighbouring rows' sides differ by less than a ring width, both take the
+# wider side, so that no step is shorter than the ring is wide. A step
+# strip lies beside the narrower row, clear of the wider one.
+proc kindred::ring_bands {boxes clear} {
+    set t [expr {[rule contact] + 2 * [rule tap_cont_enclosure]}]
+    set lefts [lmap box $boxes {expr {[lindex $box 0] - $clear}}]
+    set rights [lmap box $boxes {expr {[lindex $box 2] + $clear}}]
+    set last [expr {[llength $boxes] - 1}]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        for {set k 0} {$k < $last} {incr k} {
+            foreach name {lefts rights} pick {min max} {
+                set a [lindex [set $name] $k]
+                set b [lindex [set $name] $k+1]
+                if {$a != $b && abs($a - $b) < $t} {
+                    set side [expr {$pick eq "min" ? min($a, $b) : max($a, $b)}]
+                    lset $name $k $side
+                    lset $name $k+1 $side
+                    set changed 1
+                }
+            }
+        }
+    }
+
+    set edges [list [expr {[lindex $boxes 0 3] + $clear}]]
+    for {set k 0} {$k < $last} {incr k} {
+        set upper [expr {[lindex $lefts $k] - [lindex $lefts $k+1]}]
+        set upper_right [expr {[lindex $rights $k+1] - [lindex $rights $k]}]
+        if {($upper > 0) != ($upper_right > 0) || ($upper < 0) != ($upper_right < 0)} {
+            error "kindred: rows [expr {$k + 1}] and [expr {$k + 2}] are not centred on one axis"
+        }
+        set above [lindex $boxes $k 1]
+        set below [lindex $boxes $k+1 3]
+        if {$upper > 0} {
+            # the upper row is narrower: the step stands clear of the lower row
+            lappend edges [expr {$below + $clear}]
+        } elseif {$upper < 0} {
+            lappend edges [expr {$above - $clear}]
+        } else {
+            lappend edges [on_grid [expr {($above + $below) / 2.0}]]
+        }
+    }
+    lappend edges [expr {[lindex $boxes end 1] - $clear}]
+    set bands {}
+    for {set k 0} {$k <= $last} {incr k} {
+        lappend bands [list [lindex $lefts $k] [lindex $rights $k] [lindex $edges $k+1] [lindex $edges $k]]
+    }
+    return $bands
+}
+
+proc kindred::bbox_of {rects} {
+    lassign [lindex $rects 0] a b c d
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set a [expr {min($a, $x0)}]
+        set b [expr {min($b, $y0)}]
+        set c [expr {max($c, $x1)}]
+        set d [expr {max($d, $y1)}]
+    }
+    return [list $a $b $c $d]
 }

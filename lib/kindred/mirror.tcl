@@ -8,6 +8,12 @@ proc kindred::mirror_defaults {} {
         dummies 1 pattern {ORRO} guard ptap groups {mirror {R O}}}
 }
 
+proc kindred::mirror_letters {letters} {
+    if {$letters ni {{O R} {C K O R}}} {
+        fail pattern "a mirror uses R and O, with C and K for a cascode, not $letters"
+    }
+}
+
 proc kindred::mirror_check {params} {
     if {[dict get [dict get $params info] kind] ne "mos"} {
         fail device "a mirror needs a transistor, not [dict get $params device]"
@@ -17,13 +23,7 @@ proc kindred::mirror_check {params} {
     }
     set letters [dict get $params letters]
     set rows [dict get $params rows]
-    if {$letters eq {O R}} {
-        set cascode 0
-    } elseif {$letters eq {C K O R}} {
-        set cascode 1
-    } else {
-        fail pattern "a mirror uses R and O, with C and K for a cascode, not $letters"
-    }
+    set cascode [expr {$letters eq {C K O R}}]
 
     # rows: the cascode row over the mirror row
     if {$cascode} {

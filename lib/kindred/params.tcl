@@ -458,8 +458,9 @@ proc kindred::plan_units {row fingers pins islands {sofar {}}} {
 
 # Merge over defaults and check every key. Returns the merged dict with
 # derived values: wn and ln (nm), rows, letters, plans. A primitive whose
-# rows may break into diffusion islands passes islands 1.
-proc kindred::validate {params defaults {kit ""} {islands 0}} {
+# rows may break into diffusion islands passes islands 1. A primitive named
+# in the call has its own letter check run before the pins are looked up.
+proc kindred::validate {params defaults {kit ""} {islands 0} {primitive ""}} {
     variable keys
     variable devices
     variable kit_name
@@ -492,10 +493,10 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
     }
     set info [dict get $devices $device]
     variable kinds
-    set primitive [dict get $params primitive]
-    if {[info exists kinds($primitive)] && $kinds($primitive) ne [dict get $info kind]} {
-        set wanted [dict get {mos "a transistor" res "a resistor"} $kinds($primitive)]
-        fail device "$primitive draws $wanted, not $device"
+    set named [dict get $params primitive]
+    if {[info exists kinds($named)] && $kinds($named) ne [dict get $info kind]} {
+        set wanted [dict get {mos "a transistor" res "a resistor"} $kinds($named)]
+        fail device "$named draws $wanted, not $device"
     }
     set wn [to_nm w [dict get $params w]]
     set ln [to_nm l [dict get $params l]]
@@ -535,6 +536,9 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
     set rows [pattern_rows [dict get $params pattern]]
     set centroids [check_centroid $rows]
     set letters [dict keys $centroids]
+    if {$primitive ne "" && [llength [info commands ::kindred::${primitive}_letters]]} {
+        ${primitive}_letters $letters
+    }
     set counts [unit_counts $params $letters]
     foreach letter $letters {
         set units 0
@@ -560,6 +564,11 @@ proc kindred::validate {params defaults {kit ""} {islands 0}} {
     set groups [dict get $params groups]
     if {[catch {dict size $groups}]} {
         fail groups "'$groups' is not a dict"
+    }
+    if {$guard eq "none" && [dict size $groups] > 0} {
+        fail groups "guard none leaves [join [dict keys $groups] {, }] without the ring\
+            that the layout check measures a group against, so it needs groups {}\
+            or a ptap or ntap ring"
     }
     dict for {group members} $groups {
         if {![is_net $group]} {

@@ -6,6 +6,12 @@ proc kindred::resistor_array_defaults {} {
         dummies 1 pattern {ABBA} guard ptap groups {resistors {A B}}}
 }
 
+proc kindred::resistor_array_letters {letters} {
+    if {[llength $letters] < 2} {
+        fail pattern "a resistor array matches two or more resistors, not $letters"
+    }
+}
+
 proc kindred::resistor_array_check {params} {
     if {[dict get $params info kind] ne "res"} {
         fail device "a resistor array needs a resistor, not [dict get $params device]"
@@ -17,11 +23,7 @@ proc kindred::resistor_array_check {params} {
         fail fingers "a resistor unit is one strip, so fingers must be 1, not\
             [dict get $params fingers]"
     }
-    set letters [dict get $params letters]
-    if {[llength $letters] < 2} {
-        fail pattern "a resistor array matches two or more resistors, not $letters"
-    }
-    check_shared_centroid $params $letters
+    check_shared_centroid $params [dict get $params letters]
     return $params
 }
 
