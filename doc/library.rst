@@ -950,18 +950,26 @@ without a hole to clip to, and it fails as well. A missing or garbled
 pattern, pins or dummies and a group letter with no finger in the layout
 each fail, with a line that says why.
 
-In ``.ci/run`` on a clean clone of commit ``22e0ae5`` every cell with
+In ``.ci/run`` on a clean clone of commit ``2ba9582`` every cell with
 groups passes all four lines. The rings stand 0.96 um from the dummies in
-the transistor cells and 0.48 um in ``resistor_array``.
-The ``mirror`` group of ``mirror_cascode`` is 1.945 um from its ring,
-because its row is narrower than the cascode row above it and the ring
-follows the wider row.
+the transistor cells, both groups of ``mirror_cascode`` included, and
+0.48 um in ``resistor_array``.
+
+A random size sweep at that commit, by a script kept outside the
+repository, drew 150 dicts that the validator accepts (28 pairs, 18 simple and 55 cascoded mirrors, 20
+quads, 15 resistor arrays and 14 ring cells, seed 16), with widths from
+0.42 um to 5 um, lengths from 0.15 um to 2 um and one to four fingers. In
+18 of the cascoded mirrors the cascode row is the narrower one. Every cell
+was clean in Magic's full DRC and passed every line of the layout check.
+LVS, extraction and the benches were not run on the sweep.
 
 The check is tested in ``tests/layout_check.test``. The first part feeds
 the geometry procedures made-up rows and rings: a ring 2.000 um from the
-dummies is the group's own and one at 2.005 um is not, a device 5.00 nm
-off the centre passes and one 5.05 nm off fails, and the nearest ring and
-the worst device are found whichever comes first. The second part draws
+dummies is the group's own and one at 2.005 um is not, a ring whose upper
+and right sides meet only at a corner point is open and one whose sides
+overlap by one grid unit square is closed, a device 5.00 nm off the centre
+passes and one 5.05 nm off fails, and the nearest ring and the worst
+device are found whichever comes first. The second part draws
 cells from their dicts, edits them in Magic with the scripts
 ``tests/cases/layout_*.tcl`` and checks them all in one Magic run:
 
@@ -1208,7 +1216,7 @@ Test cells
 Every test cell below passes DRC, LVS, extraction and its row in
 ``signoff run signoff/primitives.toml``, and the verdict of that run is
 ``SIGNOFF PASS``. The figures are from that run in ``.ci/run`` on a clean
-clone of commit ``22e0ae5``. The area is the cell's bounding box, and
+clone of commit ``2ba9582``. The area is the cell's bounding box, and
 the wiring capacitance is the total that the extraction adds. Every cell
 but the two ring cells is extracted with wire resistance
 (``parasitics = "rc"``), and the count of wire resistors is given beside
@@ -1307,7 +1315,7 @@ Mirrors, ``mirror_error`` at 20 uA (limit 0.1 %):
      - 1:1
      - ``KCCK ORRO``
      - 316.13
-     - 74.32 (911)
+     - 73.24 (923)
      - 0.0034 to 0.0035
 
 Both mirrors have two-finger units and one end dummy at each end of every

@@ -16,7 +16,7 @@ The cells drawn so far are the two guard-ring test cells, five differential pair
 
 `signoff run signoff/primitives.toml` judges every primitive test cell. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something else failed. What is not met or not built yet is listed in `signoff/pending`, one row an item with its reason. `make` and CI accept `SIGNOFF OPEN` as well as `SIGNOFF PASS`, and CI prints the pending list. Every primitive test cell now passes, and `signoff run signoff/primitives.toml` ends with `SIGNOFF PASS`. The pending list still holds the block, its faults, the studies and the views.
 
-`make check-layout` runs the matched-group layout check (`check/matched.tcl`, in Magic) on every cell that declares matched groups: whether each group's own guard ring is closed, whether every shape inside it lands on a shape of its own net under the group's mirror or rotation, whether each device's gate-area centroid sits on the group's centre, and whether every row ends in its dummies. It is not part of the build, and `make test` runs it after the sign-off. The faults `dropped_dummy` and `removed_ring` in `signoff/primitives.toml` run it on a patched copy.
+`make check-layout` runs the matched-group layout check (`check/matched.tcl`, in Magic) on every cell that declares matched groups: whether each group's own guard ring is closed, whether every shape inside it, and every shape of the group's own nets outside it, lands on a shape of its own net under the group's mirror or rotation, whether each device's gate-area centroid sits on the group's centre, and whether every row ends in its dummies. It is not part of the build, and `make test` runs it after the sign-off. The faults `dropped_dummy` and `removed_ring` in `signoff/primitives.toml` run it on a patched copy.
 
 ## Commands
 
