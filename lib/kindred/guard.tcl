@@ -1,5 +1,10 @@
 # Guard rings: closed tap rings with contacts up to metal1
 
+# Width of a ring side: one contact with its tap enclosure on each side
+proc kindred::ring_width {} {
+    return [expr {[rule contact] + 2 * [rule tap_cont_enclosure]}]
+}
+
 # Draw a closed ring around a stack of bands, top band first. Each band is
 # {x0 x1 y0 y1}, the ring's inner edges beside one row, and each band's y0
 # is the next band's y1. Where one band is narrower than the next, a step
@@ -14,7 +19,7 @@ proc kindred::ring_draw {kind bands} {
         set cont nsc
     }
     set e [rule tap_cont_enclosure]
-    set t [expr {[rule contact] + 2 * $e}]
+    set t [ring_width]
     set last [expr {[llength $bands] - 1}]
     for {set k 1} {$k <= $last} {incr k} {
         if {[lindex $bands $k-1 2] != [lindex $bands $k 3]} {
@@ -109,7 +114,7 @@ proc kindred::ring_draw {kind bands} {
 # wider side, so that no step is shorter than the ring is wide. A step
 # strip lies beside the narrower row, clear of the wider one.
 proc kindred::ring_bands {boxes clear} {
-    set t [expr {[rule contact] + 2 * [rule tap_cont_enclosure]}]
+    set t [ring_width]
     set lefts [lmap box $boxes {expr {[lindex $box 0] - $clear}}]
     set rights [lmap box $boxes {expr {[lindex $box 2] + $clear}}]
     set last [expr {[llength $boxes] - 1}]
@@ -154,16 +159,4 @@ proc kindred::ring_bands {boxes clear} {
         lappend bands [list [lindex $lefts $k] [lindex $rights $k] [lindex $edges $k+1] [lindex $edges $k]]
     }
     return $bands
-}
-
-proc kindred::bbox_of {rects} {
-    lassign [lindex $rects 0] a b c d
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        set a [expr {min($a, $x0)}]
-        set b [expr {min($b, $y0)}]
-        set c [expr {max($c, $x1)}]
-        set d [expr {max($d, $y1)}]
-    }
-    return [list $a $b $c $d]
 }

@@ -49,10 +49,20 @@ proc kindred::paint_rect {layer x0 y0 x1 y1} {
     if {$extent eq ""} {
         set extent [list $x0 $y0 $x1 $y1]
     } else {
-        lassign $extent a b c d
-        set extent [list [expr {min($a, $x0)}] [expr {min($b, $y0)}] \
-            [expr {max($c, $x1)}] [expr {max($d, $y1)}]]
+        set extent [bbox_of [list $extent [list $x0 $y0 $x1 $y1]]]
     }
+}
+
+proc kindred::bbox_of {rects} {
+    lassign [lindex $rects 0] a b c d
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set a [expr {min($a, $x0)}]
+        set b [expr {min($b, $y0)}]
+        set c [expr {max($c, $x1)}]
+        set d [expr {max($d, $y1)}]
+    }
+    return [list $a $b $c $d]
 }
 
 proc kindred::on_grid {value} {
@@ -431,7 +441,6 @@ proc kindred::draw_row {params plan y0} {
     set buses {}
     set e [rule m1_mcon_side]
     set m [rule m1_mcon_end]
-    set v [expr {[rule via1] / 2 + [rule m_via1_end]}]
     foreach strip $strips {
         lassign $strip net side xs my0 my1
         set ty [lindex [dict get $tracks $net] 0]
@@ -439,9 +448,9 @@ proc kindred::draw_row {params plan y0} {
         set sx1 [expr {[lindex $xs end] + $c + $e}]
         # the strip covers its via1 landings, so that two leave no notch
         if {$side eq "up"} {
-            paint_rect m1 $sx0 [expr {$my0 - $m}] $sx1 [expr {$ty + $v}]
+            paint_rect m1 $sx0 [expr {$my0 - $m}] $sx1 [expr {$ty + $landing}]
         } else {
-            paint_rect m1 $sx0 [expr {$ty - $v}] $sx1 [expr {$my1 + $m}]
+            paint_rect m1 $sx0 [expr {$ty - $landing}] $sx1 [expr {$my1 + $m}]
         }
         foreach x $xs {
             via1_pad $x $ty
