@@ -1,8 +1,13 @@
-* quad: input offset of each pair of each cross-quad cell
+* quad: input offset of each pair and input capacitance of each input of each
+* cross-quad cell
 
 .param search_steps=4
 .param nfet_drain={0.6*vdd}
 .param nfet_gate={0.6*vdd}
+* the detector's operating point for cin: inputs at the block's common mode,
+* drains at the level the loads leave them
+.param cin_gate=1.3
+.param cin_drain=1.5
 
 * tail_ua comes from the row. signoff puts its .param ahead of the deck,
 * and a .param here would override it, so the deck has no default.
@@ -39,6 +44,16 @@ vgaten2 gaten2 cm2 dc 0
 itail2 tail2 0 {tail_ua*1e-6}
 iothertail2 othertail2 0 {tail_ua*1e-6}
 .csparam sense2=1
+
+* cross_quad, input capacitance: inp and inn in antiphase, each pair's
+* source on its tail sink
+xdut3 cdrain cdrain cdrain cdrain cinp cinn ctaila ctailb 0 cross_quad
+vcdrain cdrain 0 {cin_drain}
+vccm ccm 0 {cin_gate}
+vcinp cinp ccm dc 0 ac 1
+vcinn cinn ccm dc 0 ac 1 180
+ictaila ctaila 0 {tail_ua*1e-6}
+ictailb ctailb 0 {tail_ua*1e-6}
 
 .control
 set num_threads=1
@@ -119,5 +134,10 @@ foreach dut 1 2
   print offset_uv
 end
 .endc
+
+.control
+set cin_inputs = ( cinp cinn )
+.endc
+.include $ROOT/benches/lib/cin.sp
 
 .end

@@ -1,6 +1,8 @@
 # Deck assembly and batch ngspice runs for the bench method tests
 
-namespace eval spice {}
+namespace eval spice {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
 
 proc spice::read_text {path} {
     set channel [open $path r]
@@ -27,23 +29,64 @@ proc spice::library {corner} {
     return ".lib $path $corner"
 }
 
-# Everything after the title line
+# Everything after the title line, with the project's files read in
 proc spice::body {path} {
     set text [read_text $path]
     set end [string first \n $text]
     if {$end < 0 || [string trim [string range $text $end end]] eq ""} {
         error "$path has no body"
     }
-    return [string range $text [expr {$end + 1}] end]
+    return [inline [string range $text [expr {$end + 1}] end]]
 }
 
-# Swaps a body's control block for another, for operating-point runs
+# Reads in each .include of a file under $ROOT, as signoff does. Plain
+# ngspice knows no $ROOT and stops on such a line.
+proc spice::inline {text} {
+    variable root
+    set lines {}
+    foreach line [split $text \n] {
+        set pattern {^\s*\.inc(?:lude)?\s+["']?\$(?:ROOT\M|\{ROOT\})([^"'\s]*)["']?\s*$}
+        if {![regexp -nocase $pattern $line -> tail]} {
+            lappend lines $line
+            continue
+        }
+        set path $root$tail
+        if {![file readable $path]} {
+            error "no file at $path for '$line'"
+        }
+        lappend lines [inline [read_text $path]]
+    }
+    return [join $lines \n]
+}
+
+# Swaps a body's control blocks, its included ones as well, for one other,
+# for operating-point runs
 proc spice::replace_control {body control} {
-    set pattern {(?n)^\.control$(?:.|\n)*^\.endc$}
-    if {[regsub $pattern $body [string map {\\ \\\\ & \\&} $control] result] != 1} {
+    set lines {}
+    set blocks 0
+    set inside 0
+    foreach line [split $body \n] {
+        set word [string tolower [string trim $line]]
+        if {$inside} {
+            if {$word eq ".endc"} {
+                set inside 0
+            }
+        } elseif {$word eq ".control"} {
+            set inside 1
+            if {[incr blocks] == 1} {
+                lappend lines $control
+            }
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$blocks == 0} {
         error "no control block to replace"
     }
-    return $result
+    if {$inside} {
+        error "a control block has no .endc"
+    }
+    return [join $lines \n]
 }
 
 # The conditions that the locked rows of a bench set with at, as a dict.
