@@ -162,4 +162,73 @@ test ring-bands-off-axis {rows narrower on one side and wider on the other are r
     kindred::ring_bands {{1000 5000 10500 8000} {0 0 10000 4000}} 400
 } -returnCodes error -result {kindred: rows 1 and 2 are not centred on one axis}
 
+
+# Rows that share their gates
+
+proc quad_params {changes} {
+    set params [dict merge {name q primitive cross_quad
+        pins {A.d da B.d db C.d dc D.d dd A.g inp D.g inp B.g inn C.g inn
+            A.s sa B.s sa C.s sb D.s sb b vss}} $changes]
+    kindred::cross_quad_check [kindred::validate $params [kindred::cross_quad_defaults] "" 0 cross_quad]
+}
+
+test shared-quad {the four-row quad is drawn on shared gates} -body {
+    dict get [quad_params {}] shared
+} -result 1
+
+test shared-quad-eight-rows {an eight-row quad shares its rows two by two} -body {
+    dict get [quad_params {multiplier 8 pattern {ABBA DCCD CDDC BAAB ABBA DCCD CDDC BAAB}}] shared
+} -result 1
+
+test shared-quad-gates-differ {rows whose fingers carry other gate nets do not share} -body {
+    dict get [quad_params {pattern {ABBA CDDC DCCD BAAB}}] shared
+} -result 0
+
+test shared-units-sides {the upper pair's inner bars face down, the lower pair's up} -body {
+    lmap unit [kindred::shared_units {a b c d}] {dict get $unit inner}
+} -result {bottom top}
+
+test shared-units-four {with four pairs the upper two face down} -body {
+    lmap unit [kindred::shared_units {a b c d e f g h}] {dict get $unit inner}
+} -result {bottom bottom top top}
+
+# strips {net side xs my0 my1}, the row above first
+set above {{sb down 100 0 0} {dd down 200 0 0} {dc down 300 0 0} {sb down 400 0 0}}
+set below {{sb up 100 0 0} {dc up 200 0 0} {dd up 300 0 0} {sb up 400 0 0}}
+
+test middle-plan {a source runs through, swapped drains take three tracks} -body {
+    kindred::middle_plan $above $below
+} -result {{sb dd.above dc dd.below} dd sb {}}
+
+test middle-plan-order {the joined drain is the one reaching the row end from above} -body {
+    set flipped {{sb down 100 0 0} {dc down 200 0 0} {dd down 300 0 0} {sb down 400 0 0}}
+    set swapped {{sb up 100 0 0} {dd up 200 0 0} {dc up 300 0 0} {sb up 400 0 0}}
+    kindred::middle_plan $flipped $swapped
+} -result {{sb dc.above dd dc.below} dc sb {}}
+
+test middle-plan-own {a net of one row only keeps a track of its own} -body {
+    kindred::middle_plan {{sb down 100 0 0} {x down 200 0 0}} {{sb up 100 0 0} {y up 200 0 0}}
+} -result {{sb x y} {} sb {x y}}
+
+# terminals {kind shape}: gate pads at the heights given
+proc pads {args} {
+    lmap y $args {list gate [list [list 0 [expr {$y - 10}] 10 [expr {$y + 10}]] [list 90 [expr {$y - 10}] 100 [expr {$y + 10}]]]}
+}
+
+test crossing-fits {upper run of the first above the second's, lower below} -body {
+    kindred::crossing_fits [dict create p [pads 900 -300] q [pads 300 -900]] {p q} 0
+} -result 1
+
+test crossing-fits-swapped {the same nets named the other way round do not fit} -body {
+    kindred::crossing_fits [dict create p [pads 900 -300] q [pads 300 -900]] {q p} 0
+} -result 0
+
+test crossing-fits-interleaved {interleaved terminals in one half do not fit} -body {
+    kindred::crossing_fits [dict create p [pads 900 300 -300 -900] q [pads 600 100 -100 -600]] {p q} 0
+} -result 0
+
+test crossing-fits-one-half {a net with terminals in one half only does not fit} -body {
+    kindred::crossing_fits [dict create p [pads 900 500] q [pads 300 -900]] {p q} 0
+} -result 0
+
 cleanupTests

@@ -120,14 +120,23 @@ proc kindred::row_terminals {rows} {
 }
 
 # Run every terminal of one net out to x_left and x_right, each at its own
-# height. Returns the heights reached.
-proc kindred::run_terminals {terminals x_left x_right} {
+# height. Returns the heights reached. A gate pad runs on metal2 over the
+# ring, or on thin metal1 through a window in the ring's metal1 where the
+# ring was drawn with one at its height.
+proc kindred::run_terminals {terminals x_left x_right {through 0}} {
     set heights {}
     foreach terminal $terminals {
         lassign $terminal kind shape
         if {$kind eq "bus"} {
             lappend heights [run_out $shape $x_left]
             run_out $shape $x_right
+        } elseif {$through} {
+            foreach pad $shape x [list $x_left $x_right] {
+                lassign $pad x0 y0 x1 y1
+                set yc [expr {($y0 + $y1) / 2}]
+                thin_wire m1 [expr {($x0 + $x1) / 2}] $yc $x $yc
+            }
+            lappend heights [terminal_height $terminal]
         } else {
             lassign $shape left right
             lappend heights [run_out [lift_pad $left] $x_left]
@@ -149,10 +158,26 @@ proc kindred::draw_cell {params} {
     load $name -silent
     set extent {}
     set diffusion {}
-    lassign [place_rows $params] axis2 rows
+    if {[dict exists $params shared] && [dict get $params shared]} {
+        lassign [place_shared_units $params] axis2 rows
+    } else {
+        lassign [place_rows $params] axis2 rows
+    }
     set terminals [row_terminals $rows]
     set guard [dict get $params guard]
     set rail [net_of [dict get $params pins] [lindex [dict get $params letters] 0] b]
+
+    # the order of the columns, and which two gate nets cross over
+    set nets {}
+    dict for {net list} $terminals {
+        if {$net eq $rail && $guard ne "none"} continue
+        if {[llength $list] < 2} continue
+        lappend nets $net
+    }
+    set crossed {}
+    if {[dict exists $params shared] && [dict get $params shared]} {
+        lassign [column_order $terminals $nets $rows] nets crossed
+    }
 
     # ring close around the rows, so that it is the group's own
     set clear [rule ring_clearance]
@@ -171,7 +196,13 @@ proc kindred::draw_cell {params} {
         # the ring follows each row, so that it stands as close to a
         # narrow row as to a wide one
         check_reach $diffusion $x0 $y0 $x1 $y1
-        set ring [ring_draw $guard [ring_bands [lmap row $rows {dict get $row box}] $clear]]
+        set windows {}
+        foreach net $crossed {
+            foreach terminal [dict get $terminals $net] {
+                lappend windows [terminal_height $terminal]
+            }
+        }
+        set ring [ring_draw $guard [ring_bands [lmap row $rows {dict get $row box}] $clear] $windows]
         set sides [lmap band [dict get $ring bands] {lrange $band 0 1}]
         set half [expr {[dict get $ring width] / 2}]
         foreach row $rows side $sides {
@@ -190,11 +221,17 @@ proc kindred::draw_cell {params} {
     set first [expr {$edge - [rule column_clearance] - [rule via1] / 2}]
     set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
     set index 0
-    dict for {net list} $terminals {
-        if {$net eq $rail && $guard ne "none"} continue
-        if {[llength $list] < 2} continue
+    foreach net $nets {
+        if {$net in $crossed} {
+            if {$net eq [lindex $crossed 0]} {
+                set x_left [expr {$first - $index * [rule column_pitch]}]
+                crossed_columns $terminals $crossed $x_left $axis2 [centre_y $rows]
+                incr index 3
+            }
+            continue
+        }
         set x_left [expr {$first - $index * [rule column_pitch]}]
-        set heights [run_terminals $list $x_left [expr {$axis2 - $x_left}]]
+        set heights [run_terminals [dict get $terminals $net] $x_left [expr {$axis2 - $x_left}]]
         set y_low [expr {[tcl::mathfunc::min {*}$heights] - $landing}]
         set y_high [expr {[tcl::mathfunc::max {*}$heights] + $landing}]
         column $x_left $y_low $y_high
@@ -276,4 +313,161 @@ proc kindred::write_views {cell out} {
     gds write [file normalize [file join $out gds $cell.gds]]
     # save renames the cell after its path, so it comes last
     save [file normalize [file join $out mag $cell]]
+}
+
+# Height of a terminal's run: the middle of its bus or gate pad
+proc kindred::terminal_height {terminal} {
+    lassign $terminal kind shape
+    if {$kind eq "gate"} {
+        set shape [lindex $shape 0]
+    }
+    lassign $shape x0 y0 x1 y1
+    return [expr {($y0 + $y1) / 2}]
+}
+
+proc kindred::centre_y {rows} {
+    set boxes [lmap row $rows {dict get $row box}]
+    lassign [bbox_of $boxes] x0 y0 x1 y1
+    return [on_grid [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Column order of gate-sharing rows: the shortest span nearest the ring,
+# so that a run seldom crosses another net's column. Two gate nets that
+# each reach both halves of the cell would run side by side over the
+# middle; they are returned as crossed, the one whose upper run is higher
+# first.
+proc kindred::column_order {terminals nets rows} {
+    set centre [centre_y $rows]
+    set keyed {}
+    set gate_nets {}
+    foreach net $nets {
+        set heights [lmap terminal [dict get $terminals $net] {terminal_height $terminal}]
+        lappend keyed [list [expr {[tcl::mathfunc::max {*}$heights] - [tcl::mathfunc::min {*}$heights]}] $net]
+        set kinds [lsort -unique [lmap terminal [dict get $terminals $net] {lindex $terminal 0}]]
+        if {$kinds eq "gate"
+            && [tcl::mathfunc::max {*}$heights] > $centre
+            && [tcl::mathfunc::min {*}$heights] < $centre} {
+            lappend gate_nets [list [tcl::mathfunc::max {*}$heights] $net]
+        }
+    }
+    set order [lmap pair [lsort -integer -index 0 $keyed] {lindex $pair 1}]
+    set crossed {}
+    if {[llength $gate_nets] == 2} {
+        set pair [lmap item [lsort -integer -decreasing -index 0 $gate_nets] {lindex $item 1}]
+        if {[crossing_fits $terminals $pair $centre]} {
+            set crossed $pair
+            set first [lsearch -exact $order [lindex $crossed 0]]
+            set second [lsearch -exact $order [lindex $crossed 1]]
+            set at [expr {min($first, $second)}]
+            set order [lsearch -all -inline -not -exact $order [lindex $crossed 0]]
+            set order [lsearch -all -inline -not -exact $order [lindex $crossed 1]]
+            set order [linsert $order $at {*}$crossed]
+        }
+    }
+    return [list $order $crossed]
+}
+
+# Whether two gate nets can cross over once at the centre with no run of
+# one meeting a column of the other: every upper terminal of the first
+# above every upper terminal of the second, and every lower terminal of
+# the second below every lower terminal of the first.
+proc kindred::crossing_fits {terminals pair centre} {
+    foreach net $pair {
+        set high($net) {}
+        set low($net) {}
+        foreach terminal [dict get $terminals $net] {
+            set y [terminal_height $terminal]
+            if {$y > $centre} {
+                lappend high($net) $y
+            } else {
+                lappend low($net) $y
+            }
+        }
+        if {$high($net) eq "" || $low($net) eq ""} {return 0}
+    }
+    lassign $pair first second
+    return [expr {[tcl::mathfunc::min {*}$high($first)] > [tcl::mathfunc::max {*}$high($second)]
+        && [tcl::mathfunc::min {*}$low($first)] > [tcl::mathfunc::max {*}$low($second)]}]
+}
+
+# Two gate nets crossed over in the middle of the cell, in three columns
+# each side from x_left outwards: inner, middle and outer. The first net
+# takes the outer column above the centre and the inner one below it,
+# stepping across on metal1 through the middle column; the second takes
+# the inner column above and the outer one below, and crosses the first
+# on metal2 at the centre. Each net then runs as far as the other and
+# never beside it.
+proc kindred::crossed_columns {terminals crossed x_left axis2 centre} {
+    set pitch [rule column_pitch]
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set thin [expr {[rule m1_width] / 2}]
+    set step [expr {$landing + [rule m1_space] + $thin}]
+    set inner $x_left
+    set middle [expr {$x_left - $pitch}]
+    set outer [expr {$x_left - 2 * $pitch}]
+    lassign $crossed first second
+    foreach net $crossed {
+        set high {}
+        set low {}
+        foreach terminal [dict get $terminals $net] {
+            if {[terminal_height $terminal] > $centre} {
+                lappend high $terminal
+            } else {
+                lappend low $terminal
+            }
+        }
+        if {$net eq $first} {
+            set upper $outer
+            set lower $inner
+        } else {
+            set upper $inner
+            set lower $outer
+        }
+        set up_heights [run_terminals $high $upper [expr {$axis2 - $upper}] 1]
+        set down_heights [run_terminals $low $lower [expr {$axis2 - $lower}] 1]
+        set top [tcl::mathfunc::max {*}$up_heights]
+        set bottom [tcl::mathfunc::min {*}$down_heights]
+        foreach sign {1 -1} {
+            set mirror [expr {$sign < 0}]
+            set x_up [expr {$mirror ? $axis2 - $upper : $upper}]
+            set x_down [expr {$mirror ? $axis2 - $lower : $lower}]
+            set x_mid [expr {$mirror ? $axis2 - $middle : $middle}]
+            if {$net eq $first} {
+                set y_up [expr {$centre + $step}]
+                set y_down [expr {$centre - $step}]
+                thin_wire m1 $x_up $y_up $x_up $top
+                # the column below steps onto metal2 and back, so that this
+                # net carries as many via1 landings as the other one's
+                # crossing and the two weigh the same
+                if {$y_down - $bottom < $pitch} {
+                    error "kindred: the gate columns' crossing needs [expr {$pitch / 1000.0}] um\
+                        below it, not [expr {($y_down - $bottom) / 1000.0}] um"
+                }
+                set hop [on_grid [expr {($bottom + $y_down) / 2.0}]]
+                set hop_low [expr {$hop - $pitch / 2}]
+                set hop_high [expr {$hop_low + $pitch}]
+                thin_wire m1 $x_down $bottom $x_down $hop_low
+                thin_wire m1 $x_down $hop_high $x_down $y_down
+                via1_pad $x_down $hop_low
+                via1_pad $x_down $hop_high
+                thin_wire m2 $x_down $hop_low $x_down $hop_high
+                thin_wire m1 $x_mid $y_down $x_mid $y_up
+                thin_wire m1 $x_up $y_up $x_mid $y_up
+                thin_wire m1 $x_down $y_down $x_mid $y_down
+            } else {
+                thin_wire m1 $x_up $centre $x_up $top
+                thin_wire m1 $x_down $bottom $x_down $centre
+                via1_pad $x_up $centre
+                via1_pad $x_down $centre
+                thin_wire m2 $x_up $centre $x_down $centre
+            }
+        }
+    }
+}
+
+# A wire of the layer's least width from one point to another on one axis
+proc kindred::thin_wire {layer x0 y0 x1 y1} {
+    set half [expr {[rule ${layer}_width] / 2}]
+    paint_rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
 }

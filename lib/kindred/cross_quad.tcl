@@ -37,6 +37,7 @@ proc kindred::cross_quad_check {params} {
         }
     }
     check_shared_centroid $params {A B C D}
+    dict set params shared [can_share_rows $params]
 
     # gates crossed, one common source a pair
     set pins [dict get $params pins]

@@ -5,12 +5,13 @@ proc kindred::ring_width {} {
     return [expr {[rule contact] + 2 * [rule tap_cont_enclosure]}]
 }
 
-# Draw a closed ring around a stack of bands, top band first. Each band is
+# Draw a closed ring around a stack of bands, top band first. Windows are
+# heights where the sides' metal1 opens for a metal1 run. Each band is
 # {x0 x1 y0 y1}, the ring's inner edges beside one row, and each band's y0
 # is the next band's y1. Where one band is narrower than the next, a step
 # strip joins their sides. Returns the outer box, the bands, the width of
 # a side and the metal1 rectangle that carries the ring's label.
-proc kindred::ring_draw {kind bands} {
+proc kindred::ring_draw {kind bands {windows {}}} {
     if {$kind eq "ptap"} {
         set tap psd
         set cont psc
@@ -97,6 +98,24 @@ proc kindred::ring_draw {kind bands} {
             lassign $rect a b c d
             if {$d - $b - 2 * $space < [rule contact]} continue
             paint_rect $layer [expr {$a + $e}] [expr {$b + $space}] [expr {$c - $e}] [expr {$d - $space}]
+        }
+    }
+
+    # windows in the sides' metal1, where thin metal1 gate runs cross
+    set half [expr {[rule m1_width] / 2 + [rule m1_space]}]
+    set end [rule m1_mcon_end]
+    foreach y $windows {
+        foreach rect $vertical {
+            lassign $rect a b c d
+            if {$y - $half - [rule contact] - $end < $b || $y + $half + [rule contact] + $end > $d} {
+                error "kindred: a gate run at y = $y nm meets a corner or step of the ring"
+            }
+            # a contact erased takes its metal1 with it, so the margins are
+            # painted again
+            erase_rect mcon $a [expr {$y - $half - $end}] $c [expr {$y + $half + $end}]
+            erase_rect m1 $a [expr {$y - $half}] $c [expr {$y + $half}]
+            paint_rect m1 $a [expr {$y - $half - $end}] $c [expr {$y - $half}]
+            paint_rect m1 $a [expr {$y + $half}] $c [expr {$y + $half + $end}]
         }
     }
     set outer [bbox_of [concat $horizontal $vertical]]

@@ -53,6 +53,15 @@ proc kindred::paint_rect {layer x0 y0 x1 y1} {
     }
 }
 
+# Erase one layer from a rectangle, through the current transform
+proc kindred::erase_rect {layer x0 y0 x1 y1} {
+    variable dry
+    if {$dry} return
+    lassign [xf_rect $x0 $y0 $x1 $y1] x0 y0 x1 y1
+    box values [expr {$x0 / 5}]i [expr {$y0 / 5}]i [expr {$x1 / 5}]i [expr {$y1 / 5}]i
+    erase $layer
+}
+
 proc kindred::bbox_of {rects} {
     lassign [lindex $rects 0] a b c d
     foreach rect $rects {
@@ -285,59 +294,48 @@ proc kindred::draw_buses {buses tracks width {half {}} {halves {}}} {
     return $placed
 }
 
-# Draw one row with its origin at (0, y0), island by island. Returns a dict
-# of what the ring and the ports need: bus rectangles, gate pads and the
-# dummy ties.
-proc kindred::draw_row {params plan y0} {
-    set info [dict get $params info]
-    if {[dict get $info kind] eq "res"} {
-        return [draw_res_row $params $plan $y0]
-    }
-    set wn [dict get $params wn]
-    set ln [dict get $params ln]
-    set top [expr {$y0 + $wn}]
-
-    # diffusion islands and fingers, flattened left to right
-    set regions {}
-    set sides {}
-    set feeds {}
-    set fingers {}
-    set columns {}
-    set region_spans {}
-    set finger_spans {}
+# Regions and fingers of a planned row, flattened left to right, with the
+# x span of each: regions sides feeds fingers columns region_spans
+# finger_spans, the island boxes in x and the row's width.
+proc kindred::row_spans {plan ln} {
+    set row [dict create regions {} sides {} feeds {} fingers {} columns {} \
+        region_spans {} finger_spans {} islands {}]
     set cursor 0
     foreach island [dict get $plan islands] {
         set geometry [row_geometry $island $ln]
         set width [dict get $geometry width]
-        paint_rect [dict get $info diff] $cursor $y0 [expr {$cursor + $width}] $top
+        dict lappend row islands [list $cursor [expr {$cursor + $width}]]
         foreach span [dict get $geometry regions] {
-            lappend region_spans [list [expr {[lindex $span 0] + $cursor}] [expr {[lindex $span 1] + $cursor}]]
+            dict lappend row region_spans [list [expr {[lindex $span 0] + $cursor}] [expr {[lindex $span 1] + $cursor}]]
         }
         foreach span [dict get $geometry fingers] {
-            lappend finger_spans [list [expr {[lindex $span 0] + $cursor}] [expr {[lindex $span 1] + $cursor}]]
+            dict lappend row finger_spans [list [expr {[lindex $span 0] + $cursor}] [expr {[lindex $span 1] + $cursor}]]
         }
-        lappend regions {*}[dict get $island regions]
-        lappend sides {*}[dict get $island sides]
-        lappend feeds {*}[dict get $island feeds]
-        lappend fingers {*}[dict get $island fingers]
-        lappend columns {*}[dict get $island columns]
+        foreach key {regions sides feeds fingers columns} {
+            dict lappend row $key {*}[dict get $island $key]
+        }
         set cursor [expr {$cursor + $width + [rule diff_space]}]
     }
-    set width [expr {$cursor - [rule diff_space]}]
-    set endcap [rule poly_endcap]
-    foreach span $finger_spans {
-        lassign $span fx0 fx1
-        paint_rect poly $fx0 [expr {$y0 - $endcap}] $fx1 [expr {$top + $endcap}]
-        paint_rect [dict get $info gate] $fx0 $y0 $fx1 $top
-    }
+    dict set row width [expr {$cursor - [rule diff_space]}]
+    return $row
+}
 
-    # region contacts, local interconnect, mcon and metal1 strips
+# Region contacts, local interconnect and mcon of one row whose diffusion
+# spans y0 to y0 + wn. Rail regions stop at their contacts. Returns the
+# strips {net side xs my0 my1} for the buses, side taken from direction
+# where given, else from the plan.
+proc kindred::row_contacts {params spans y0 {direction {}}} {
+    set info [dict get $params info]
+    set wn [dict get $params wn]
     set full [region_cuts $wn 2]
-    set widest [tcl::mathfunc::max {*}$feeds]
+    set widest [tcl::mathfunc::max {*}[dict get $spans feeds]]
     set yc [on_grid [expr {$y0 + $wn / 2.0}]]
-    set strips {}
     set c [expr {[rule contact] / 2}]
-    foreach net $regions side $sides feed $feeds span $region_spans count $columns {
+    set e [rule li_cont_enclosure]
+    set strips {}
+    foreach net [dict get $spans regions] side [dict get $spans sides] \
+            feed [dict get $spans feeds] span [dict get $spans region_spans] \
+            count [dict get $spans columns] {
         lassign $span rx0 rx1
         set xc [expr {($rx0 + $rx1) / 2}]
         set xs {}
@@ -348,12 +346,10 @@ proc kindred::draw_row {params plan y0} {
         set ch [expr {(2 * $cuts - 1) * [rule contact]}]
         set cy0 [on_grid [expr {$yc - $ch / 2.0}]]
         set cy1 [expr {$cy0 + $ch}]
-        set e [rule li_cont_enclosure]
         foreach x $xs {
             paint_rect [dict get $info dcont] [expr {$x - $c}] $cy0 [expr {$x + $c}] $cy1
             paint_rect li [expr {$x - $c}] [expr {$cy0 - $e}] [expr {$x + $c}] [expr {$cy1 + $e}]
         }
-        # rail regions reach the ring through the dummy tie on li
         if {$side eq "rail"} continue
         set mcuts [mcon_cuts $cuts $full]
         set mh [expr {$mcuts * [rule mcon] + ($mcuts - 1) * [rule mcon_space]}]
@@ -362,83 +358,32 @@ proc kindred::draw_row {params plan y0} {
         foreach x $xs {
             paint_rect mcon [expr {$x - $c}] $my0 [expr {$x + $c}] $my1
         }
+        if {$direction ne ""} {
+            set side $direction
+        }
         lappend strips [list $net $side $xs $my0 $my1]
     }
+    return $strips
+}
 
-    # gate nets on top, one level each
-    set pc_pitch [expr {2 * ([rule contact] / 2 + [rule pc_poly_enclosure]) + [rule poly_space]}]
-    set levels {}
-    set groups [finger_groups $fingers]
-    foreach group $groups {
-        lassign $group key members
-        lassign $key kind net
-        if {$kind eq "device" && $net ni $levels} {lappend levels $net}
-    }
-    set gate_y {}
-    set level 0
-    foreach net $levels {
-        dict set gate_y $net [expr {$top + [rule pc_center] + $level * $pc_pitch}]
-        incr level
-    }
-    set half_bar [expr {[rule contact] / 2 + [rule pc_poly_enclosure]}]
-    set ties {}
-    foreach group $groups {
-        lassign $group key members
-        lassign $key kind net
-        set fx0 [lindex $finger_spans [lindex $members 0] 0]
-        set fx1 [lindex $finger_spans [lindex $members end] 1]
-        if {$kind eq "device"} {
-            set gy [dict get $gate_y $net]
-            foreach member $members {
-                lassign [lindex $finger_spans $member] a b
-                paint_rect poly $a $top $b [expr {$gy + $half_bar}]
-            }
-            gate_bar $fx0 $fx1 $gy $width
-        } else {
-            set gy [expr {$y0 - [rule pc_center]}]
-            foreach member $members {
-                lassign [lindex $finger_spans $member] a b
-                paint_rect poly $a [expr {$gy + $half_bar}] $b $y0
-            }
-            lappend ties [gate_bar $fx0 $fx1 $gy $width]
+# Metal1 strips from the contacts to one metal2 track a net, nearest first,
+# source-side tracks from up_base upwards and drain-side tracks from
+# down_base downwards. Source nets get the wider bus that their reach
+# needs. Returns the bus rectangles in cell coordinates.
+proc kindred::row_buses {strips sources up_base down_base width} {
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set reach {}
+    foreach strip $strips {
+        lassign $strip net side xs
+        if {$net in $sources} {
+            lappend reach [list $net up $xs]
         }
     }
-
-    # rail regions drop to the dummy level, where the ring's tie runs
-    set tie_y [expr {$y0 - [rule pc_center]}]
-    foreach side $sides span $region_spans {
-        if {$side ne "rail"} continue
-        set rc [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
-        paint_rect li [expr {$rc - $c}] [expr {$tie_y - $c}] [expr {$rc + $c}] $yc
-        lappend ties $rc
-    }
-
-    # gate li buses run past both row ends to a metal1 pad at each end
-    set pad_x [expr {[rule li_space] + [rule contact] / 2 + [rule m1_mcon_end] + 100}]
-    set gates {}
-    set c [expr {[rule contact] / 2}]
-    foreach net $levels {
-        set gy [dict get $gate_y $net]
-        set left [expr {-$pad_x}]
-        set right [expr {$width + $pad_x}]
-        paint_rect li [expr {$left - $c}] [expr {$gy - $c}] [expr {$right + $c}] [expr {$gy + $c}]
-        mcon_pad $left $gy
-        mcon_pad $right $gy
-        set e [expr {$c + [rule m1_mcon_end]}]
-        dict set gates $net [list \
-            [list [expr {$left - $e}] [expr {$gy - $e}] [expr {$left + $e}] [expr {$gy + $e}]] \
-            [list [expr {$right - $e}] [expr {$gy - $e}] [expr {$right + $e}] [expr {$gy + $e}]]]
-    }
-
-    # source-side nets go up, drain-side nets down, each to its metal2 bus
-    set gate_top [expr {$top + [rule pc_center] + max(0, [llength $levels] - 1) * $pc_pitch + $half_bar}]
-    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
-    set up_base [expr {$gate_top + [rule m1_space] + [rule contact] + $landing}]
-    set down_base [expr {$y0 - [rule pc_center] - $half_bar - [rule m1_space] - $landing}]
-    set halves [source_bus_halves $strips $width]
+    set halves [source_bus_halves $reach $width]
     set extras [dict map {net half} $halves {expr {$half - $landing}}]
     set tracks [assign_tracks $strips $up_base $down_base {} $extras]
     set buses {}
+    set c [expr {[rule contact] / 2}]
     set e [rule m1_mcon_side]
     set m [rule m1_mcon_end]
     foreach strip $strips {
@@ -457,14 +402,139 @@ proc kindred::draw_row {params plan y0} {
             dict lappend buses $net $x
         }
     }
-    set placed_buses [draw_buses $buses $tracks $width {} $halves]
+    return [draw_buses $buses $tracks $width {} $halves]
+}
 
-    # everything returned is in cell coordinates, after the transform
+# Source nets of a planned row
+proc kindred::row_sources {spans} {
+    set sources {}
+    foreach net [dict get $spans regions] side [dict get $spans sides] {
+        if {$side eq "up" && $net ni $sources} {
+            lappend sources $net
+        }
+    }
+    return $sources
+}
+
+# A gate li bus at height gy from a metal1 pad left of the row to one
+# right of it, x_left and x_right being where the li ends when the bus is
+# split (the innermost contact on each side). Returns the two pad
+# rectangles.
+proc kindred::gate_pads {gy width {x_left {}} {x_right {}}} {
+    set pad_x [expr {[rule li_space] + [rule contact] / 2 + [rule m1_mcon_end] + 100}]
+    set c [expr {[rule contact] / 2}]
+    set left [expr {-$pad_x}]
+    set right [expr {$width + $pad_x}]
+    if {$x_left eq ""} {
+        paint_rect li [expr {$left - $c}] [expr {$gy - $c}] [expr {$right + $c}] [expr {$gy + $c}]
+    } else {
+        paint_rect li [expr {$left - $c}] [expr {$gy - $c}] [expr {$x_left + $c}] [expr {$gy + $c}]
+        paint_rect li [expr {$x_right - $c}] [expr {$gy - $c}] [expr {$right + $c}] [expr {$gy + $c}]
+    }
+    mcon_pad $left $gy
+    mcon_pad $right $gy
+    set e [expr {$c + [rule m1_mcon_end]}]
+    return [list \
+        [list [expr {$left - $e}] [expr {$gy - $e}] [expr {$left + $e}] [expr {$gy + $e}]] \
+        [list [expr {$right - $e}] [expr {$gy - $e}] [expr {$right + $e}] [expr {$gy + $e}]]]
+}
+
+# What a drawn row returns, in cell coordinates
+proc kindred::row_result {width buses gates ties} {
     set placed_gates {}
     dict for {net pads} $gates {
         set pads [lmap pad $pads {xf_rect {*}$pad}]
         dict set placed_gates $net [lsort -integer -index 0 $pads]
     }
-    set points [lmap x $ties {xf_point $x $tie_y}]
-    return [dict create width $width buses $placed_buses gates $placed_gates ties $points]
+    set points [lmap point $ties {xf_point {*}$point}]
+    return [dict create width $width buses $buses gates $placed_gates ties $points]
+}
+
+# Draw one row with its origin at (0, y0), island by island. Returns a dict
+# of what the ring and the ports need: bus rectangles, gate pads and the
+# dummy ties.
+proc kindred::draw_row {params plan y0} {
+    set info [dict get $params info]
+    if {[dict get $info kind] eq "res"} {
+        return [draw_res_row $params $plan $y0]
+    }
+    set wn [dict get $params wn]
+    set ln [dict get $params ln]
+    set top [expr {$y0 + $wn}]
+    set spans [row_spans $plan $ln]
+    set width [dict get $spans width]
+    foreach island [dict get $spans islands] {
+        paint_rect [dict get $info diff] [lindex $island 0] $y0 [lindex $island 1] $top
+    }
+    set finger_spans [dict get $spans finger_spans]
+    set endcap [rule poly_endcap]
+    foreach span $finger_spans {
+        lassign $span fx0 fx1
+        paint_rect poly $fx0 [expr {$y0 - $endcap}] $fx1 [expr {$top + $endcap}]
+        paint_rect [dict get $info gate] $fx0 $y0 $fx1 $top
+    }
+    set strips [row_contacts $params $spans $y0]
+
+    # gate nets on top, one level each
+    set pc_pitch [expr {2 * ([rule contact] / 2 + [rule pc_poly_enclosure]) + [rule poly_space]}]
+    set levels {}
+    set groups [finger_groups [dict get $spans fingers]]
+    foreach group $groups {
+        lassign $group key members
+        lassign $key kind net
+        if {$kind eq "device" && $net ni $levels} {lappend levels $net}
+    }
+    set gate_y {}
+    set level 0
+    foreach net $levels {
+        dict set gate_y $net [expr {$top + [rule pc_center] + $level * $pc_pitch}]
+        incr level
+    }
+    set half_bar [expr {[rule contact] / 2 + [rule pc_poly_enclosure]}]
+    set tie_y [expr {$y0 - [rule pc_center]}]
+    set ties {}
+    foreach group $groups {
+        lassign $group key members
+        lassign $key kind net
+        set fx0 [lindex $finger_spans [lindex $members 0] 0]
+        set fx1 [lindex $finger_spans [lindex $members end] 1]
+        if {$kind eq "device"} {
+            set gy [dict get $gate_y $net]
+            foreach member $members {
+                lassign [lindex $finger_spans $member] a b
+                paint_rect poly $a $top $b [expr {$gy + $half_bar}]
+            }
+            gate_bar $fx0 $fx1 $gy $width
+        } else {
+            foreach member $members {
+                lassign [lindex $finger_spans $member] a b
+                paint_rect poly $a [expr {$tie_y + $half_bar}] $b $y0
+            }
+            lappend ties [list [gate_bar $fx0 $fx1 $tie_y $width] $tie_y]
+        }
+    }
+
+    # rail regions drop to the dummy level, where the ring's tie runs
+    set c [expr {[rule contact] / 2}]
+    set yc [on_grid [expr {$y0 + $wn / 2.0}]]
+    foreach side [dict get $spans sides] span [dict get $spans region_spans] {
+        if {$side ne "rail"} continue
+        set rc [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
+        paint_rect li [expr {$rc - $c}] [expr {$tie_y - $c}] [expr {$rc + $c}] $yc
+        lappend ties [list $rc $tie_y]
+    }
+
+    # gate li buses run past both row ends to a metal1 pad at each end
+    set gates {}
+    foreach net $levels {
+        dict set gates $net [gate_pads [dict get $gate_y $net] $width]
+    }
+
+    # source-side nets go up, drain-side nets down, each to its metal2 bus
+    set gate_top [expr {$top + [rule pc_center] + max(0, [llength $levels] - 1) * $pc_pitch + $half_bar}]
+    set landing [expr {[rule via1] / 2 + [rule m_via1_end]}]
+    set up_base [expr {$gate_top + [rule m1_space] + [rule contact] + $landing}]
+    set down_base [expr {$tie_y - $half_bar - [rule m1_space] - $landing}]
+    set buses [row_buses $strips [row_sources $spans] $up_base $down_base $width]
+    return [row_result $width $buses $gates $ties]
 }

@@ -41,6 +41,7 @@ namespace eval kindred {
         nwell_width        840 \
         bus_width          320 \
         bus_pitch          600 \
+        middle_pitch       460 \
         row_gap            400 \
         column_clearance   300 \
         column_pitch       460 \
@@ -57,6 +58,8 @@ namespace eval kindred {
     ]
     # bus_width holds a via1 with m1 and m2 end enclosure (via.5a, met2.5).
     # ring_clearance keeps the implants of ring and row apart.
+    # middle_pitch spaces the landing-high buses between two rows that share
+    # their tracks (met2.2).
     # column_pitch keeps the metal2 landings of neighbouring columns apart.
     # res_head holds one 2 um contact slot (licon.1c); the extracted length
     # of a res_xhigh_po body is its drawn length plus res_length_delta.

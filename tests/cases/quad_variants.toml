@@ -1,0 +1,7 @@
+# Cross-quad variants that tests/quad_variants.test draws into build/quad_variants
+include = "signoff/primitives.limits.toml"
+
+[library]
+cells = ["quad_pfet", "quad_long", "quad_wide", "quad_tall"]
+layout = "build/quad_variants/mag/{cell}.mag"
+schematic = "tests/cases/{cell}.spice"
