@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 MAGS := $(CELLS:%=build/mag/%.mag)
 LIB := $(wildcard lib/kindred/*.tcl)
 
-.PHONY: all cells signoff check-layout test tests clean
+.PHONY: all cells signoff check-layout devices test tests clean
 .DELETE_ON_ERROR:
 
 all: cells signoff
@@ -38,6 +38,10 @@ check-layout: cells
 		$(MAGIC) check/matched.tcl </dev/null >build/check-layout.log 2>&1; \
 		status=$$?; cat build/check-layout.txt 2>/dev/null; \
 		[ $$status -eq 0 ] && tail -n 1 build/check-layout.txt | grep -q '^layout check: PASS'
+
+# The cross-quad's wiring fit for the block's sizing, drawn and extracted anew
+devices:
+	PDK_ROOT=$(PDK_ROOT) tclsh tools/quad_fit.tcl
 
 tests:
 	tclsh tests/all.tcl
