@@ -231,4 +231,25 @@ test crossing-fits-one-half {a net with terminals in one half only does not fit}
     kindred::crossing_fits [dict create p [pads 900 500] q [pads 300 -900]] {p q} 0
 } -result 0
 
+# draw_middle in a dry run: only the extent moves, nothing is painted
+proc middle_dry {above below} {
+    set kindred::dry 1
+    try {
+        kindred::draw_middle $above $below 0 1000 {}
+    } finally {
+        set kindred::dry 0
+        set kindred::extent {}
+    }
+}
+
+test middle-strips-meet {three nets that rotate between the rows meet and are refused} -body {
+    catch {middle_dry {{a down 100 0 0} {b down 200 0 0} {c down 300 0 0}} \
+        {{b up 100 0 0} {c up 200 0 0} {a up 300 0 0}}} message
+    set message
+} -result {kindred: strips from the rows above and below meet at x = 300 nm}
+
+test middle-strips-swapped {two drains that swap between the rows are drawn} -body {
+    refusal {middle_dry {{x down 100 0 0} {y down 200 0 0}} {{y up 100 0 0} {x up 200 0 0}}}
+} -result ok
+
 cleanupTests

@@ -179,8 +179,8 @@ proc kindred::draw_shared_unit {params unit y0} {
 # drains) take three tracks, the first net above and below the second, so
 # that no strip from above meets one from below; the first net's two
 # tracks are joined by metal1 over the rail regions. Any other net keeps a
-# track of its own. Returns the tracks, the joined net and the through
-# nets.
+# track of its own. Returns the tracks, the joined net, the through nets
+# and the nets with a track of their own.
 proc kindred::middle_plan {above below} {
     set from_above {}
     set from_below {}
@@ -223,8 +223,8 @@ proc kindred::middle_plan {above below} {
     return [list $tracks $joined $through $own]
 }
 
-# Draw the buses between two pairs: tracks from y_top down at the bus
-# pitch. Returns the buses, one rectangle a net.
+# Draw the buses between two pairs: tracks from y_top down at the middle
+# pitch. Returns the buses, one rectangle a net, and the track count.
 proc kindred::draw_middle {above below y_top width rails} {
     lassign [middle_plan $above $below] tracks joined through own
     set pitch [rule middle_pitch]
@@ -235,6 +235,27 @@ proc kindred::draw_middle {above below y_top width rails} {
         dict set y $track [expr {$y_top - $k * $pitch}]
         incr k
     }
+    # a strip from above must end above any strip from below at its x
+    set reach {}
+    foreach strip $above {
+        lassign $strip net side xs
+        if {$net in $through} continue
+        set track [expr {$net eq $joined ? "$net.above" : $net}]
+        foreach x $xs {
+            dict set reach $x [lsearch -exact $tracks $track]
+        }
+    }
+    foreach strip $below {
+        lassign $strip net side xs
+        if {$net in $through} continue
+        set track [expr {$net eq $joined ? "$net.below" : $net}]
+        foreach x $xs {
+            if {[dict exists $reach $x] && [dict get $reach $x] >= [lsearch -exact $tracks $track]} {
+                error "kindred: strips from the rows above and below meet at x = $x nm"
+            }
+        }
+    }
+
     set c [expr {[rule contact] / 2}]
     set e [rule m1_mcon_side]
     set m [rule m1_mcon_end]
