@@ -18,12 +18,16 @@ what the project does about each one. A size sweep of the primitives found
 four more cases, P1 to P4, which are given here.
 
 In this release the project holds the ``kindred`` package (parameter
-validation, rule table, row drawer, stacked rows, guard rings, pairs in one
-or two rows, simple and cascoded mirrors, the cross-quad and resistor
-arrays), eleven cells for which ``signoff run signoff/primitives.toml`` ends
-with ``SIGNOFF PASS``, the ``pair``, ``mirror``, ``quad`` and ``resistor``
-benches with their method tests, the validator and build tests, and the
-matched-group layout check (``make check-layout``) with its cases. The
+validation, rule table, row drawer, stacked rows, rows on shared gates,
+guard rings, pairs in one or two rows, simple and cascoded mirrors, the
+cross-quad and resistor arrays), eleven cells for which ``signoff run
+signoff/primitives.toml`` ends with ``SIGNOFF PASS``, the ``pair``,
+``mirror``, ``quad`` and ``resistor`` benches with their method tests, the
+input-capacitance method (printed by the ``quad`` bench and by the
+row-less ``pair_cin`` bench), the cross-quad wiring fit of ``make
+devices``, the validator and build tests, four cross-quad variants through
+DRC, LVS and the layout check, and the matched-group layout check (``make
+check-layout``) with its cases. The
 cells are ``guard_ring_ptap``, ``guard_ring_ntap``,
 ``diff_pair_interdigitated``, ``diff_pair_single_finger``,
 ``diff_pair_centroid``, ``diff_pair_minimum``, ``diff_pair_long``,
@@ -413,34 +417,46 @@ Review of the third-round changes
      - The sizing adds the quad's source-net wiring to the common-source
        node, and the common-source nodes leave the pairwise matched-net
        comparison.
-     - Not covered yet. The sizing script's predicted drift against the
-       ``drift`` bench, and the ``zero_phase_drift`` row after extraction.
+     - Partly covered. The lean cross-quad carries 17.31 fF on ``sa`` and
+       ``sb`` together (library guide, Cross-quad), and ``make devices``
+       fits the source-net wiring by finger width for the sizing
+       (``blocks/gilbert_pd/quad_wiring.tcl``, held against an unfitted
+       quad in ``tests/quad_fit.test``). Not covered yet: the sizing's
+       predicted drift against the ``drift`` bench, and the
+       ``zero_phase_drift`` row after extraction (issues 10, 11 and 19).
    * - C2
      - A wiring ratio taken from one finger geometry does not carry to
        another.
      - The sizing fits the quad's wiring to a term a finger and a term a
        row from quads drawn at three or more finger widths.
-     - Not covered yet. The sizing script's predicted input capacitance
-       against the ``cin`` bench.
+     - Partly covered. ``make devices`` fits both terms at nine finger
+       widths of four-row quads and interpolates between them, and
+       ``tests/quad_fit.test`` holds a 1.5 um quad that the fit did not
+       use within 10 % (0.3 % on the gate net, 0.2 % on the source nets).
+       Not covered yet: the sizing's predicted input capacitance against
+       the ``cin`` bench on the extracted block (issues 10 and 19).
    * - C3
      - The block's quad and the primitive test cell would both be written
        to ``build/mag/cross_quad.mag``.
      - The block's subcells are named after the block, and the build
        refuses a clashing generated name.
-     - Not covered yet. A build test with a clashing name
-       (``kindred:block:gilbert_pd``).
+     - Not covered yet. A build test with a clashing name, with the block
+       layout (issue 18, ``kindred:block:gilbert_pd``).
    * - C4
      - A datasheet staleness test could not both run and fail.
      - Datasheets go to ``build/datasheets/`` and are compared after both
        sign-offs.
-     - Not covered yet (``kindred:view:datasheet``).
+     - Not covered yet. A stale committed datasheet in a test case, with
+       the views of the primitive cells (issue 22,
+       ``kindred:view:datasheet``).
    * - C5
      - The sign-off's value table holds no cell's own figure and no
        mismatch sample.
      - Every bench prints the cell's name beside its figures, and the
        datasheet reads the run logs.
-     - Not covered yet (``kindred:view:datasheet``). The primitive benches
-       do not print the cell's name yet.
+     - Not covered yet. The primitive benches do not print the cell's name
+       yet. A datasheet test with two cells of one primitive whose figures
+       differ comes with issue 22 (``kindred:view:datasheet``).
    * - C6
      - The net columns stand outside the ring, and the symmetry line saw
        only the ring's hole. A one-sided metal1 stub of 0.26 um by 0.57 um

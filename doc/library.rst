@@ -571,7 +571,9 @@ Rows differ in height (a row with two gate nets and three buses is taller
 than one with one of each), and a single pitch keeps the diffusion of the
 rows evenly spaced, so that a centroid counted in rows is a centroid in
 nanometres. Every row is centred on one vertical axis, the cell's axis,
-and the widest row starts at x = 0.
+and the widest row starts at x = 0. A cross-quad whose rows can share their gates is
+stacked two rows at a time instead, with the tracks that facing rows share
+between the pairs (section Cross-quad).
 
 The symmetry is chosen from the pattern, as the layout check judges it.
 Where every row reads the same both ways (``ABBA``, ``ORRO``, ``KCCK ORRO``)
@@ -600,7 +602,9 @@ the net's buses is run out on metal2, over the ring, to both columns and
 lands there on a via1. Each gate pad gets a via1 and a metal2 run to the
 column on its own side. The first column lies 0.3 um outside the ring and
 each further net one column pitch (0.46 um) further out, in the order the
-nets first appear from the top. The metal2 runs cross the ring and the
+nets first appear from the top. Rows drawn on shared gates order their
+columns by span instead, the shortest first, and may cross two gate nets
+over (section Cross-quad). The metal2 runs cross the ring and the
 columns of other nets without a via.
 Two nets never run out at the same height, because their buses sit on
 separate tracks. The rail is the exception, because the ring already goes
@@ -662,6 +666,12 @@ cases were 4.575 um and 4.565 um until the source buses of long rows grew
 wider, which made every row of those quads taller. Up to
 commit ``75e1d76`` the reach was counted from the inner edge of the
 contacts, 0.085 um short of what Magic counts, which no cell came near.
+
+Where gate pads run out to their columns on thin metal1 (section
+Cross-quad), the ring's vertical sides leave a window in their metal1 and
+mcon strips, 0.42 um high, at each such run's height. The tap diffusion and
+the local interconnect stay closed, and a window that would meet a corner
+or a step stops the drawing.
 
 A ``ptap`` ring ties the substrate of nfet rows. An ``ntap`` ring is drawn
 with an n-well that covers the ring and everything inside it and reaches
@@ -747,11 +757,157 @@ each pair. The test cell's dict is::
 Each row holds one pair. Every row reads the same both ways, so the cell is
 mirrored about its axis (not rotated, which would map A onto B), and each
 device has units in two rows the same distance above and below the centre,
-so all four devices share the group's centre. Each row is an ordinary
-transistor row, with the pair's common source between the units and the
-end dummies on it, and the nets that appear in several rows are joined by
-pairs of metal1 columns as described in Stacked rows. With one drain pin a
-device, as in the test cell, that makes eight column pairs.
+so all four devices share the group's centre.
+
+The quad's wiring is part of the detector's input capacitance, so the
+cross-quad is drawn lean. In ``ABBA`` over ``DCCD`` every finger of the
+upper row sits above a finger of the same gate net (A over D at the ends, B
+over C in the middle), and the same holds for ``CDDC`` over ``BAAB``. The
+rows are therefore drawn two by two on shared gates: each poly finger runs
+through both diffusions of a pair of rows, and one bar joins a group's
+fingers in both rows. The net of the end units has its bars in the 0.64 um
+gap between the two diffusions, and its local interconnect runs only from
+each side's pad in to that side's contact, so it never lies beside the
+other gate net. The net of the middle units has its bars on the side of
+the pair that faces the middle of the cell, with one li bus from pad to
+pad, and the dummy bars sit on the outer side. The rail regions at the row
+ends tie sideways to the ring at the middle of their diffusion. The upper
+row of a pair takes its buses above it and the lower row below it.
+
+Between the two pairs, the lower row of the upper pair (``DCCD``) faces
+the upper row of the lower pair (``CDDC``). Their common source ``sb``
+sits at the same regions in both, so its strips run straight through from
+row to row. Their drains swap places between the rows, so ``dd`` takes a
+track above and one below ``dc``, no strip from above meets one from
+below, and the two ``dd`` tracks are joined by metal1 over the rail
+regions. These four tracks at a 0.46 um pitch replace six buses and the
+three column pairs of ``sb``, ``dc`` and ``dd``.
+
+The two gate nets each reach both halves of the cell, ``inp`` in the
+upper pair's gap and by the lower pair's middle bars, ``inn`` the other
+way round. Their columns would run side by side over the middle of the
+cell, so they cross over once instead. Each side has three columns next to
+the ring: ``inp`` takes the outer one above the centre and the inner one
+below it, stepping across on metal1 through the middle column, and ``inn``
+takes the inner one above and the outer one below, crossing ``inp`` on
+metal2 at the centre. ``inp``'s lower column steps onto metal2 and back,
+so that both nets carry four via1 landings. The gate pads reach these
+columns on thin metal1 through windows in the ring's metal1, with no via.
+The other nets' columns follow, shortest span first. This is drawn for
+every mirror pattern whose rows pair up this way and whose two gate nets'
+terminals allow one crossing (a four-row pattern). An eight-row quad is
+drawn on shared gates as well, but its gate nets, whose terminals
+interleave, get plain columns with metal2 runs over the ring.
+
+The steps were tried one at a time on the working tree before commit
+``0a574af``, each extracted with ``signoff extract signoff/primitives.toml
+cross_quad``. The shared gates, the crossing and the shared middle tracks
+each took off a few femtofarads, thin metal for the gate columns and the
+crossing about 0.4 fF, and the metal1 runs through the ring, which drop
+two via1 landings a run, about 0.45 fF an input. A metal1 shield between
+the gate columns, tied to the ring, moved about as much capacitance to
+ground as it took from the coupling and was not kept. Spreading the gate
+columns by one or two more pitches changed the coupling by less than
+0.1 fF, because Magic's sidewall coupling falls off only slowly with
+distance and reaches across several micrometres.
+
+The input capacitance is measured by the ``quad`` bench (section Benches)
+at ff, where the devices' own capacitance is smallest against the wiring.
+On the schematic each input reads the devices alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - ``cin_ff`` (fF), ``inp`` / ``inn``
+     - ff, -10 C
+     - ff, 85 C
+     - Extracted / schematic, -10 C
+     - Extracted / schematic, 85 C
+   * - schematic
+     - 25.09 / 25.09
+     - 24.50 / 24.50
+     -
+     -
+   * - extracted, before (``0fe96bc``)
+     - 51.26 / 51.22
+     - 50.69 / 50.65
+     - 2.04
+     - 2.07
+   * - extracted, lean (``0a574af``)
+     - 32.10 / 32.25
+     - 31.53 / 31.68
+     - 1.29
+     - 1.29
+
+The schematic figures are from ``signoff sim signoff/primitives.toml quad
+--schematic --corner ff_cold`` (and ``ff_hot``) and the extracted ones from
+the same command without ``--schematic``, run on the tree of commit
+``0a574af``. The figures before are from the same commands on the drawer
+of commit ``0fe96bc`` with the benches of commit ``8a5d3a7``. The worst
+ratio is 32.25 / 25.09 = 1.286 at ff, -10 C and 31.68 / 24.50 = 1.293 at
+ff, 85 C. ``inn`` reads 0.16 fF more than ``inp``. Most of that is its
+longer outer column below the crossing, beside the ``sa`` column, and the
+via1 landings of the crossing.
+
+The extracted wiring of the two gate nets, from ``signoff extract`` at the
+same commits (totals of every capacitor on the net, all pieces added):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Wiring (fF)
+     - Before
+     - Lean
+     - Unit
+   * - between ``inp`` and ``inn``
+     - 7.58
+     - 1.21
+     - fF
+   * - ``inp`` to everything else
+     - 11.08
+     - 4.68
+     - fF
+   * - ``inn`` to everything else
+     - 11.05
+     - 4.85
+     - fF
+   * - ``sa`` and ``sb`` together
+     - 22.16
+     - 17.31
+     - fF
+   * - area
+     - 318.91
+     - 204.48
+     - um2
+
+Part of the coupling left lies inside the ring. Where a unit of
+one input meets a unit of the other, an ``inp`` finger and an ``inn``
+finger run 0.29 um apart through the gap, and the two inner li buses face
+each other across the middle tracks. The rest is in the runs beside the
+ring, the columns and the crossing itself.
+
+The block's quad is drawn at other sizes, and its wiring scales with its
+fingers and rows rather than with its gate area (Design review of the
+architecture, C2). ``make devices`` therefore draws four-row quads of
+nfet_01v8_lvt at 0.25 um over a range of finger widths and finger counts,
+extracts each with ``signoff extract`` and fits, at each finger width, the
+gate-net wiring of one input and the source-net wiring of ``sa`` and
+``sb`` together to a term a finger and a term a row. It writes the fit
+and the proc ``quad_wiring_at WIDTH FINGERS ROWS``, which interpolates
+both terms linearly between the two nearest fitted widths, to the
+generated ``blocks/gilbert_pd/quad_wiring.tcl``. The drawer adds contact
+cuts to a region at 0.63, 1.31 and 1.99 um, and the wiring steps there,
+so a fitted width stands on each side of every step and ``make devices``
+fails if a step falls between two fitted widths. Eight-row quads (drawn
+without the crossing) and ``ABBAABBA`` rows (more wiring a finger) are
+left out, and the fit refuses a row count other than four.
+``tests/quad_fit.test`` draws and extracts a quad that the fit did not
+use, 1.5 um fingers with two fingers a unit, and holds both figures
+within 10 % of the interpolated ones. On the tree of commit ``9d30b36``
+it measured 6.373 fF on the gate net against 6.391 fF predicted and
+20.653 fF on the source nets against 20.609 fF.
 
 A unit of one pair beside a unit of the other would share a diffusion
 region across the two common sources (Design review of the architecture,
@@ -1095,6 +1251,27 @@ current that is more than 0.1 % off the test current, which means that
 some of it leaks out of the cell, or a resistance that is not positive
 stops the bench with an error.
 
+The ``quad`` bench also prints ``cin_ff`` for ``inp`` and then ``inn`` of
+each cross-quad cell, from a third copy of the cell at the detector's
+operating point: both inputs at 1.3 V, all four drains at 1.5 V and each
+pair's source on a sink of the row's tail current. An AC run at 500 MHz
+drives the two inputs in antiphase (``ac 1`` and ``ac 1 180``), as the
+line drives them, so the capacitance between them counts twice, and each
+input reads the imaginary part of its own admittance, -i(v)/v, over
+2 pi f. A value that is not positive, an input without AC drive or an AC
+run that did not happen stops the bench with an error. The method is in
+``benches/lib/cin.sp``, which the block's ``cin`` bench will include as
+well. The deck names its inputs in ``cin_inputs`` before the include. In
+an included file ngspice drops any word that starts with ``$`` after a
+blank, so the method writes every expansion as ``{$name}``.
+
+The ``pair_cin`` bench measures the pair cells' inputs the same way, at
+the ``pair`` bench's levels with a 40 uA tail. No row uses it, so it only
+runs from ``signoff sim signoff/primitives.toml pair_cin``, and it sets
+its own tail current. ``diff_pair_long`` is left out: its 1.6 pF of gate
+sits behind the gate wiring's resistance, and at 500 MHz one of its
+extracted inputs reads below zero, so it is no capacitance there.
+
 Every bench checks that its operating point converged, by the fresh plot
 that ``op`` leaves and by ngspice's ``sim_status``, because a failed
 ``op`` can still leave a plot of empty vectors behind. The condition that
@@ -1173,6 +1350,24 @@ figure. The cases are in ``tests/pair_bench.test``,
 ``tests/mirror_bench.test``, ``tests/quad_bench.test`` and
 ``tests/resistor_bench.test``, each within 10 % of its hand value.
 
+The input-capacitance method is tested in ``tests/cin_bench.test``, with
+the figures below from that file on the tree of commit ``8a5d3a7``.
+Through ``benches/lib/cin.sp`` alone, 20 fF from ``inp`` to ground and
+10 fF from ``inp`` to ``inn`` read 40.000 fF at ``inp`` and 20.000 fF at
+``inn``, and stand-ins with 30 fF on one input and 70 fF on the other read
+back in both orders. Through the ``quad`` bench, the same parts added to
+the ``cross_quad`` schematic on ``inp`` raise ``inp`` by 40.000 fF and
+``inn`` by 20.000 fF, and on ``inn`` the other way round, so a swapped
+input, a missing factor of two or a wrong sign fails. At tt the plain
+schematic reads 24.599 fF on each input, against a hand value of
+24.648 fF, the sum over the input's two devices of ``cgg`` and the
+overlaps ``cgso`` and ``cgdo`` at the operating point, which the test
+reads from ngspice. Because both tails sit at AC
+ground, the coupling to the other input shows there as part of each
+gate's capacitance to its source. A negative capacitor on either input, an
+input without drive, a stand-in that does not parse and two inputs tied
+together each stop the deck with its own reason.
+
 The pair bench's own guards are each tested just past and just inside
 their limits. The search must end within 0.1 uV of its zero. Two stand-ins
 made of ideal sources give a drain-current difference of g (x - x0) +
@@ -1216,7 +1411,7 @@ Test cells
 Every test cell below passes DRC, LVS, extraction and its row in
 ``signoff run signoff/primitives.toml``, and the verdict of that run is
 ``SIGNOFF PASS``. The figures are from that run in ``.ci/run`` on a clean
-clone of commit ``2ba9582``. The area is the cell's bounding box, and
+clone of commit ``9d30b36``. The area is the cell's bounding box, and
 the wiring capacitance is the total that the extraction adds. Every cell
 but the two ring cells is extracted with wire resistance
 (``parasitics = "rc"``), and the count of wire resistors is given beside
@@ -1276,6 +1471,47 @@ Differential pairs, ``pair_offset`` at 40 uA (limit 50 uV):
      - 1361.26
      - 80.29 (401)
      - 6.86 to 6.89
+
+Input capacitance of the pair cells at ff, ``inp`` / ``inn`` in fF, from
+``signoff sim signoff/primitives.toml pair_cin --corner ff_cold`` (and
+``ff_hot``), with and without ``--schematic``, on the tree of commit
+``0a574af``. The pair layouts are the same as at commit ``0fe96bc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - Schematic, -10 C
+     - Extracted, -10 C
+     - Schematic, 85 C
+     - Extracted, 85 C
+   * - ``diff_pair_interdigitated``
+     - 24.48
+     - 27.82 / 28.24
+     - 23.59
+     - 26.95 / 27.36
+   * - ``diff_pair_single_finger``
+     - 12.63
+     - 14.68 / 14.93
+     - 12.24
+     - 14.29 / 14.54
+   * - ``diff_pair_centroid``
+     - 22.58
+     - 34.51 / 35.36
+     - 21.28
+     - 33.25 / 34.10
+   * - ``diff_pair_minimum``
+     - 1.79
+     - 4.35 / 4.54
+     - 1.77
+     - 4.34 / 4.53
+
+The one-row pairs keep both gate buses over the row, and their wiring adds
+14 to 19 % at ff. The pfet pair in two rows adds 53 to 60 %, because its
+``AB BA`` rows carry different gate nets above each other and cannot share
+their gates, and its gate nets run out to plain columns. The smallest pair
+is mostly wiring.
 
 All five pairs have two units a device, one end dummy at each end of every
 row and the ports outp outn inp inn tail and the body. The nfet pairs sit in
@@ -1343,24 +1579,26 @@ Cross-quad, ``quad_offset`` at 40 uA in each pair (limit 50 uV):
      - 1.0 / 0.25
      - 2
      - ``ABBA DCCD CDDC BAAB``
-     - 318.91
-     - 62.39 (710)
-     - pair a 4.76 to 4.81, pair b 4.78 to 4.83
+     - 204.48
+     - 37.52 (553)
+     - pair a 4.74 to 4.79, pair b 1.00 to 1.17
 
 Each device of ``cross_quad`` has four two-finger units, 8 um of width in
 all, the smallest quad of the planning trial. The ports are da db dc dd
-inp inn sa sb and ``vss``, with a ptap ring. Both pairs read about 4.8 uV
-at every corner, and the source wiring accounts for it. On the layout of
-commit ``2388f42``, with the columns still inside the ring, we solved the
+inp inn sa sb and ``vss``, with a ptap ring. Its input capacitance at ff
+is given in section Cross-quad. Pair a reads about 4.8 uV at every corner,
+as it did before the rows shared their gates, and the source wiring
+accounts for it. On the layout of commit ``2388f42`` we solved the
 extracted network of ``sa`` and ``sb`` alone, with 2.5 uA drawn from the
-source of every finger and the tail fed at the port. A's fingers then sit
-4.22 uV below B's on average, and D's 4.22 uV below C's, which times
-1 + gmb/gm (1.13 at tt) is the 4.78 uV the bench reads at tt. The port of
-each source net is its label on the first bus, in the top row of the pair,
-and the pair's other row is fed through the columns at the ends of its bus.
-B's units (C's in pair b) sit in the middle of the top row and at the ends
-of the other row, so in both rows they may sit nearer the feed than A's
-(D's). We have not tried another feed point.
+source of every finger and the tail fed at the port, and A's fingers sat
+4.22 uV below B's on average, which times 1 + gmb/gm (1.13 at tt) is the
+4.78 uV the bench read at tt. ``sa`` still has a bus above the top row and
+one below the bottom row, joined by columns, and its port is the label on
+the upper bus, so one row is fed through the columns. Pair b now reads
+about 1.1 uV. Its ``sb`` strips run straight through from the row above
+the middle tracks to the row below, so both rows reach the tail alike,
+which is the likely reason, but we have not solved the new network by
+hand.
 
 Resistor arrays, ``resistor_error`` at 10 uA (limit 0.1 %):
 
