@@ -158,7 +158,7 @@ proc kindred::draw_cell {params} {
     load $name -silent
     set extent {}
     set diffusion {}
-    if {[dict exists $params shared] && [dict get $params shared]} {
+    if {[shares_rows $params]} {
         lassign [place_shared_units $params] axis2 rows
     } else {
         lassign [place_rows $params] axis2 rows
@@ -175,7 +175,7 @@ proc kindred::draw_cell {params} {
         lappend nets $net
     }
     set crossed {}
-    if {[dict exists $params shared] && [dict get $params shared]} {
+    if {[shares_rows $params]} {
         lassign [column_order $terminals $nets $rows] nets crossed
     }
 

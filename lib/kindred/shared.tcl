@@ -32,6 +32,10 @@ proc kindred::can_share_rows {params} {
     return 1
 }
 
+proc kindred::shares_rows {params} {
+    return [expr {[dict exists $params shared] && [dict get $params shared]}]
+}
+
 # Fold the row plans two by two. The gate net of a row's end units keeps
 # its bars between the two diffusions; the other gate net's bars face the
 # middle of the cell, and the dummy bars face its edge.
@@ -224,7 +228,7 @@ proc kindred::middle_plan {above below} {
 }
 
 # Draw the buses between two pairs: tracks from y_top down at the middle
-# pitch. Returns the buses, one rectangle a net, and the track count.
+# pitch. Returns the buses, one rectangle a net.
 proc kindred::draw_middle {above below y_top width rails} {
     lassign [middle_plan $above $below] tracks joined through own
     set pitch [rule middle_pitch]
@@ -319,7 +323,7 @@ proc kindred::draw_middle {above below y_top width rails} {
             dict set buses $net $rect
         }
     }
-    return [list $buses [llength $tracks]]
+    return $buses
 }
 
 # Track count between a drawn pair's lower row and the next pair, whose
@@ -351,8 +355,8 @@ proc kindred::place_shared_units {params} {
     set wn [dict get $params wn]
     set height [expr {2 * $wn + 2 * [rule pc_center]}]
 
-    # the middle track count sets the distance between pairs; a dry run of
-    # each pair gives its strips
+    # the middle track count sets the distance between pairs, so the next
+    # pair's upper strips are planned before it is placed
     set y0 0
     set drawn {}
     set last [expr {[llength $units] - 1}]
@@ -390,9 +394,9 @@ proc kindred::place_shared_units {params} {
                 [dict get $drawn_unit sources] 0 $down_base $width]]
         } else {
             set below [lindex $drawn $k+1]
-            lassign [draw_middle [dict get $drawn_unit lower] [dict get $below upper] \
+            set middle [draw_middle [dict get $drawn_unit lower] [dict get $below upper] \
                 [expr {[dict get $drawn_unit low0] - $clear}] $width \
-                [dict get $drawn_unit rails]] middle
+                [dict get $drawn_unit rails]]
             set buses [dict merge $buses $middle]
         }
         dict set result buses $buses
