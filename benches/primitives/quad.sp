@@ -1,5 +1,5 @@
-* quad: input offset of each pair and input capacitance of each input of each
-* cross-quad cell
+* quad: input offset of each pair, input capacitance of each input and gate
+* delay of each input of each cross-quad cell
 
 .param search_steps=4
 .param nfet_drain={0.6*vdd}
@@ -139,5 +139,6 @@ end
 set cin_inputs = ( cinp cinn )
 .endc
 .include $ROOT/benches/lib/cin.sp
+.include $ROOT/benches/lib/gate_ac.sp
 
 .end
