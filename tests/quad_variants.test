@@ -7,7 +7,7 @@ namespace eval quad_variants {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases]
     variable out [file join $root build quad_variants]
-    variable cells {quad_pfet quad_long quad_wide quad_tall}
+    variable cells {quad_pfet quad_long quad_wide quad_tall quad_no_dummies quad_outer_pairs}
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable magic [list magic -dnull -noconsole \
         -rcfile [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]]
@@ -74,17 +74,20 @@ foreach cell $quad_variants::cells {
     } -result 0
 }
 
+set quad_variants::count [llength $quad_variants::cells]
+
 test quad-variants-drc {every variant is clean in the kit's Magic and KLayout decks} -body {
     quad_variants::verdict drc
-} -result {PASS {4 of 4 items passed}}
+} -result [list PASS "$quad_variants::count of $quad_variants::count items passed"]
 
 test quad-variants-lvs {every variant matches its schematic} -body {
     quad_variants::verdict lvs
-} -result {PASS {4 of 4 items passed}}
+} -result [list PASS "$quad_variants::count of $quad_variants::count items passed"]
 
+# four lines a cell: Ring, Symmetry, Centroid and Dummies
 test quad-variants-layout {every line of the layout check passes on every variant} -body {
     lassign [dict get $quad_variants::results check] status text
     list $status [lindex [split [string trim $text] \n] end]
-} -result {0 {layout check: PASS, 16 lines}}
+} -result [list 0 "layout check: PASS, [expr {4 * $quad_variants::count}] lines"]
 
 cleanupTests

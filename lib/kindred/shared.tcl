@@ -36,16 +36,43 @@ proc kindred::shares_rows {params} {
     return [expr {[dict exists $params shared] && [dict get $params shared]}]
 }
 
+# Gate nets of a pair of rows from its lower row's plan: the net of the
+# outermost device finger, whose bars take the gap, and the other one
+proc kindred::unit_gate_nets {plan} {
+    set gap ""
+    set inner ""
+    foreach island [dict get $plan islands] {
+        foreach finger [dict get $island fingers] {
+            if {[dict get $finger kind] ne "device"} continue
+            set net [dict get $finger net]
+            if {$gap eq ""} {
+                set gap $net
+            } elseif {$net ne $gap} {
+                set inner $net
+            }
+        }
+    }
+    return [list $gap $inner]
+}
+
 # Fold the row plans two by two. The gate net of a row's end units keeps
 # its bars between the two diffusions; the other gate net's bars face the
-# middle of the cell, and the dummy bars face its edge.
+# middle of the cell, and the dummy bars face its edge. A gap net's li
+# stops at the outermost bars on each side, and its two halves are joined
+# by its own inner bars in another pair of rows. Where it has none
+# (ABBA DCCD DCCD ABBA), its gap li runs whole from pad to pad.
 proc kindred::shared_units {plans} {
     set units {}
     set count [expr {[llength $plans] / 2}]
+    set inner_nets {}
+    foreach {upper lower} $plans {
+        lappend inner_nets [lindex [unit_gate_nets $lower] 1]
+    }
     set k 0
     foreach {upper lower} $plans {
         set inner [expr {2 * $k < $count ? "bottom" : "top"}]
-        lappend units [dict create upper $upper lower $lower inner $inner]
+        set whole [expr {[lindex [unit_gate_nets $lower] 0] ni $inner_nets}]
+        lappend units [dict create upper $upper lower $lower inner $inner whole $whole]
         incr k
     }
     return $units
@@ -86,16 +113,9 @@ proc kindred::draw_shared_unit {params unit y0} {
         paint_rect [dict get $info diff] $x0 $high0 $x1 $high1
     }
 
-    # the net of the outermost device finger keeps the gap
     set fingers [dict get $lower fingers]
     set spans [dict get $lower finger_spans]
-    set gap_net ""
-    foreach finger $fingers {
-        if {[dict get $finger kind] eq "device"} {
-            set gap_net [dict get $finger net]
-            break
-        }
-    }
+    set gap_net [lindex [unit_gate_nets [dict get $unit lower]] 0]
     if {[dict get $unit inner] eq "bottom"} {
         set inner_y [expr {$low0 - $pc}]
         set dummy_y [expr {$high1 + $pc}]
@@ -151,8 +171,12 @@ proc kindred::draw_shared_unit {params unit y0} {
     if {$left eq "" || $right eq ""} {
         error "kindred: gate net $gap_net has no contact on one side of the axis"
     }
-    set gates [dict create $gap_net [gate_pads $gap_y $width \
-        [tcl::mathfunc::max {*}$left] [tcl::mathfunc::min {*}$right]]]
+    if {[dict get $unit whole]} {
+        set gates [dict create $gap_net [gate_pads $gap_y $width]]
+    } else {
+        set gates [dict create $gap_net [gate_pads $gap_y $width \
+            [tcl::mathfunc::max {*}$left] [tcl::mathfunc::min {*}$right]]]
+    }
     if {$inner_net ne ""} {
         dict set gates $inner_net [gate_pads $inner_y $width]
     }
@@ -298,11 +322,19 @@ proc kindred::draw_middle {above below y_top width rails} {
         }
     }
 
-    # the joined net's two tracks meet over the rail regions
+    # the joined net's two tracks meet over the rail regions, or beyond the
+    # outermost strips where the rows have none (no dummies)
     if {$joined ne ""} {
         set top [dict get $y $joined.above]
         set bottom [dict get $y $joined.below]
-        foreach x $rails {
+        set joins $rails
+        if {$joins eq ""} {
+            set edge [tcl::mathfunc::min {*}[lmap strip [concat $above $below] {lindex $strip 2 0}]]
+            set reach [expr {max($c + $e, [rule via1] / 2)}]
+            set x [expr {$edge - $reach - [rule m1_space] - [rule via1] / 2}]
+            set joins [list $x [expr {$width - $x}]]
+        }
+        foreach x $joins {
             foreach track [list $joined.above $joined.below] {
                 via1_pad $x [dict get $y $track]
                 dict lappend xs_of $track $x

@@ -2,6 +2,6 @@
 include = "signoff/primitives.limits.toml"
 
 [library]
-cells = ["quad_pfet", "quad_long", "quad_wide", "quad_tall"]
+cells = ["quad_pfet", "quad_long", "quad_wide", "quad_tall", "quad_no_dummies", "quad_outer_pairs"]
 layout = "build/quad_variants/mag/{cell}.mag"
 schematic = "tests/cases/{cell}.spice"
