@@ -184,13 +184,77 @@ test shared-quad-gates-differ {rows whose fingers carry other gate nets do not s
     dict get [quad_params {pattern {ABBA CDDC DCCD BAAB}}] shared
 } -result 0
 
+proc units {changes key} {
+    lmap unit [kindred::shared_units [dict get [quad_params $changes] plans]] {dict get $unit $key}
+}
+
 test shared-units-sides {the upper pair's inner bars face down, the lower pair's up} -body {
-    lmap unit [kindred::shared_units {a b c d}] {dict get $unit inner}
+    units {} inner
 } -result {bottom top}
 
 test shared-units-four {with four pairs the upper two face down} -body {
-    lmap unit [kindred::shared_units {a b c d e f g h}] {dict get $unit inner}
+    units {multiplier 8 pattern {ABBA DCCD CDDC BAAB ABBA DCCD CDDC BAAB}} inner
 } -result {bottom bottom top top}
+
+test shared-units-gate-nets {each pair of rows names its gap net and its inner net} -body {
+    lmap unit [kindred::shared_units [dict get [quad_params {}] plans]] {
+        kindred::unit_gate_nets [dict get $unit lower]
+    }
+} -result {{inp inn} {inn inp}}
+
+test shared-units-split {each gap net is joined by its inner bars in the other pair} -body {
+    units {} whole
+} -result {0 0}
+
+test shared-units-whole {a net that holds both gaps and no inner bars runs its gap whole} -body {
+    units {pattern {ABBA DCCD DCCD ABBA}} whole
+} -result {1 1}
+
+test shared-units-whole-eight {in eight rows each gap net has inner bars elsewhere} -body {
+    units {multiplier 8 pattern {ABBA DCCD CDDC BAAB ABBA DCCD CDDC BAAB}} whole
+} -result {0 0 0 0}
+
+# The block's quad keeps one drain pin a device and joins A with C and B
+# with D outside its ring, so that it is drawn lean at every size the block
+# may use: rows on shared gates, the middle rows on shared tracks with the
+# common source run through and the drains joined, and the gate nets
+# crossed. Magic's painting is stubbed, so the placement runs in tclsh.
+proc box {args} {}
+proc paint {args} {}
+
+proc lean {changes} {
+    set params [quad_params $changes]
+    if {![dict get $params shared]} {
+        return "rows not shared"
+    }
+    set ln [dict get $params ln]
+    lassign [kindred::shared_units [dict get $params plans]] first second
+    set above [kindred::row_contacts $params [kindred::row_spans [dict get $first lower] $ln] 0 down]
+    set below [kindred::row_contacts $params [kindred::row_spans [dict get $second upper] $ln] 0 up]
+    lassign [kindred::middle_plan $above $below] tracks joined through own
+    try {
+        lassign [kindred::place_shared_units $params] axis2 rows
+    } finally {
+        set kindred::extent {}
+    }
+    set terminals [kindred::row_terminals $rows]
+    set nets [lmap {net list} $terminals {expr {$net ne "vss" && [llength $list] > 1 ? $net : [continue]}}]
+    lassign [kindred::column_order $terminals $nets $rows] order crossed
+    return [list $tracks $crossed]
+}
+
+foreach l {0.15 0.25} {
+    foreach {w fingers} {0.42 4 0.5 4 1.0 1 1.0 2 1.5 3 2.0 2 2.0 3 3.0 2} {
+        test lean-block-$l-$w-$fingers "a block quad of $fingers $w/$l fingers a unit is drawn lean" -body {
+            lean [list w $w l $l fingers $fingers]
+        } -result {{sb dd.above dc dd.below} {inp inn}}
+    }
+}
+
+test lean-block-joined-drains {with A joined to C and B to D inside the cell the rows are plain} -body {
+    lean {pins {A.d outp C.d outp B.d outn D.d outn A.g inp D.g inp B.g inn C.g inn
+        A.s sa B.s sa C.s sb D.s sb b vss}}
+} -result {rows not shared}
 
 # strips {net side xs my0 my1}, the row above first
 set above {{sb down 100 0 0} {dd down 200 0 0} {dc down 300 0 0} {sb down 400 0 0}}
