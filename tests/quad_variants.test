@@ -7,7 +7,9 @@ namespace eval quad_variants {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases]
     variable out [file join $root build quad_variants]
-    variable cells {quad_pfet quad_long quad_wide quad_tall quad_no_dummies quad_outer_pairs}
+    variable cells {quad_pfet quad_long quad_wide quad_tall quad_no_dummies quad_outer_pairs
+        quad_pfet_no_dummies quad_pfet_outer_pairs quad_eight_outer_pairs quad_eight_no_dummies
+        quad_eight_mixed}
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable magic [list magic -dnull -noconsole \
         -rcfile [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]]

@@ -105,11 +105,12 @@ proc kindred::row_core {params} {
 }
 
 # Every bus and gate of the drawn rows, by net in order of appearance:
-# {bus RECT} or {gate {LEFT_PAD RIGHT_PAD}}.
+# {bus RECT} or {gate {LEFT_PAD RIGHT_PAD}}. A row's buses may name a net
+# more than once.
 proc kindred::row_terminals {rows} {
     set terminals {}
     foreach row $rows {
-        dict for {net rect} [dict get $row buses] {
+        foreach {net rect} [dict get $row buses] {
             dict lappend terminals $net [list bus $rect]
         }
         dict for {net pads} [dict get $row gates] {
@@ -265,7 +266,7 @@ proc kindred::draw_cell {params} {
     # ports: one label a net, on its first bus or its first left gate pad
     set labelled {}
     foreach row $rows {
-        dict for {net rect} [dict get $row buses] {
+        foreach {net rect} [dict get $row buses] {
             if {$net in $labelled || ($net eq $rail && $ring ne "")} continue
             port_label $net m2 {*}$rect
             lappend labelled $net

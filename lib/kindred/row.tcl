@@ -320,6 +320,17 @@ proc kindred::row_spans {plan ln} {
     return $row
 }
 
+# x of each contact column of a region
+proc kindred::column_xs {span count} {
+    lassign $span x0 x1
+    set xc [expr {($x0 + $x1) / 2}]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {$xc + (2 * $k + 1 - $count) * [rule region_column_pitch] / 2}]
+    }
+    return $xs
+}
+
 # Region contacts, local interconnect and mcon of one row whose diffusion
 # spans y0 to y0 + wn. Rail regions stop at their contacts. Returns the
 # strips {net side xs my0 my1} for the buses, side taken from direction
@@ -336,12 +347,7 @@ proc kindred::row_contacts {params spans y0 {direction {}}} {
     foreach net [dict get $spans regions] side [dict get $spans sides] \
             feed [dict get $spans feeds] span [dict get $spans region_spans] \
             count [dict get $spans columns] {
-        lassign $span rx0 rx1
-        set xc [expr {($rx0 + $rx1) / 2}]
-        set xs {}
-        for {set k 0} {$k < $count} {incr k} {
-            lappend xs [expr {$xc + (2 * $k + 1 - $count) * [rule region_column_pitch] / 2}]
-        }
+        set xs [column_xs $span $count]
         set cuts [region_cuts $wn $feed $widest]
         set ch [expr {(2 * $cuts - 1) * [rule contact]}]
         set cy0 [on_grid [expr {$yc - $ch / 2.0}]]
@@ -416,12 +422,17 @@ proc kindred::row_sources {spans} {
     return $sources
 }
 
+# Distance from a row end to the centre of its gate pads
+proc kindred::pad_offset {} {
+    return [expr {[rule li_space] + [rule contact] / 2 + [rule m1_mcon_end] + 100}]
+}
+
 # A gate li bus at height gy from a metal1 pad left of the row to one
 # right of it, x_left and x_right being where the li ends when the bus is
 # split (the innermost contact on each side). Returns the two pad
 # rectangles.
 proc kindred::gate_pads {gy width {x_left {}} {x_right {}}} {
-    set pad_x [expr {[rule li_space] + [rule contact] / 2 + [rule m1_mcon_end] + 100}]
+    set pad_x [pad_offset]
     set c [expr {[rule contact] / 2}]
     set left [expr {-$pad_x}]
     set right [expr {$width + $pad_x}]

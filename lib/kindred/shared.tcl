@@ -149,6 +149,7 @@ proc kindred::draw_shared_unit {params unit y0} {
     # bars, one a group of neighbouring fingers
     set ties {}
     set gap_contacts {}
+    set inner_contacts {}
     set inner_net ""
     foreach group [finger_groups $fingers] {
         lassign $group key members
@@ -161,24 +162,20 @@ proc kindred::draw_shared_unit {params unit y0} {
             lappend gap_contacts [gate_bar $fx0 $fx1 $gap_y $width]
         } else {
             set inner_net $net
-            gate_bar $fx0 $fx1 $inner_y $width
+            lappend inner_contacts [gate_bar $fx0 $fx1 $inner_y $width]
         }
     }
 
-    # gap li: from each side's pad in to that side's innermost contact
-    set left [lmap x $gap_contacts {expr {2 * $x <= $width ? $x : [continue]}}]
-    set right [lmap x $gap_contacts {expr {2 * $x >= $width ? $x : [continue]}}]
-    if {$left eq "" || $right eq ""} {
-        error "kindred: gate net $gap_net has no contact on one side of the axis"
-    }
-    if {[dict get $unit whole]} {
-        set gates [dict create $gap_net [gate_pads $gap_y $width]]
-    } else {
-        set gates [dict create $gap_net [gate_pads $gap_y $width \
-            [tcl::mathfunc::max {*}$left] [tcl::mathfunc::min {*}$right]]]
-    }
+    # The gap holds no metal1, so the gap net's metal1 runs from each pad
+    # onto its bars' contacts. The inner net's li is crossed by the strips
+    # of the row beside it, so its metal1 stops short of the first strip.
+    set gates [dict create $gap_net [gate_feeds $gap_y $width $gap_contacts [dict get $unit whole]]]
     if {$inner_net ne ""} {
-        dict set gates $inner_net [gate_pads $inner_y $width]
+        set feed [inner_feed $lower [tcl::mathfunc::min {*}$inner_contacts]]
+        set c [expr {[rule contact] / 2}]
+        paint_rect li [expr {$feed - $c}] [expr {$inner_y - $c}] \
+            [expr {$width - $feed + $c}] [expr {$inner_y + $c}]
+        dict set gates $inner_net [gate_feeds $inner_y $width [list $feed [expr {$width - $feed}]] 0]
     }
 
     # rail regions tie sideways at the middle of their diffusion
@@ -198,6 +195,55 @@ proc kindred::draw_shared_unit {params unit y0} {
         rails [lmap side [dict get $lower sides] span [dict get $lower region_spans] {
             expr {$side eq "rail" ? ([lindex $span 0] + [lindex $span 1]) / 2 : [continue]}
         }]]
+}
+
+# Gate pads at both ends of a pair of rows, each joined on thin metal1 to
+# an mcon landing at every feed point on its side of the axis, or with
+# whole, one wire from pad to pad. Returns the two pad rectangles.
+proc kindred::gate_feeds {gy width feeds whole} {
+    set left [lmap x $feeds {expr {2 * $x <= $width ? $x : [continue]}}]
+    set right [lmap x $feeds {expr {2 * $x >= $width ? $x : [continue]}}]
+    if {$left eq "" || $right eq ""} {
+        error "kindred: a gate net at y = $gy nm has no feed on one side of the axis"
+    }
+    set c [expr {[rule contact] / 2}]
+    set side [expr {$c + [rule m1_mcon_side]}]
+    set end [expr {$c + [rule m1_mcon_end]}]
+    foreach x $feeds {
+        paint_rect mcon [expr {$x - $c}] [expr {$gy - $c}] [expr {$x + $c}] [expr {$gy + $c}]
+        paint_rect m1 [expr {$x - $end}] [expr {$gy - $side}] [expr {$x + $end}] [expr {$gy + $side}]
+    }
+    set x_left [expr {-[pad_offset]}]
+    set x_right [expr {$width + [pad_offset]}]
+    if {$whole} {
+        thin_wire m1 $x_left $gy $x_right $gy
+    } else {
+        thin_wire m1 $x_left $gy [tcl::mathfunc::max {*}$left] $gy
+        thin_wire m1 [tcl::mathfunc::min {*}$right] $gy $x_right $gy
+    }
+    set t [expr {[rule m1_width] / 2}]
+    return [lmap x [list $x_left $x_right] {
+        list [expr {$x - $t}] [expr {$gy - $t}] [expr {$x + $t}] [expr {$gy + $t}]
+    }]
+}
+
+# Left feed point of an inner gate net: an mcon landing one metal1 space
+# short of the first strip that crosses its li, not beyond the pad and
+# not past its leftmost contact
+proc kindred::inner_feed {spans contact} {
+    set c [expr {[rule contact] / 2}]
+    set first ""
+    foreach side [dict get $spans sides] span [dict get $spans region_spans] \
+            count [dict get $spans columns] {
+        if {$side eq "rail"} continue
+        set first [lindex [column_xs $span $count] 0]
+        break
+    }
+    if {$first eq ""} {
+        error "kindred: a row without strips has no inner gate feed"
+    }
+    set x [expr {$first - $c - [rule m1_mcon_side] - [rule m1_space] - [rule m1_mcon_end] - $c}]
+    return [expr {min(max($x, -[pad_offset]), $contact)}]
 }
 
 # Tracks between the lower row of one pair (strips down) and the upper row
@@ -378,7 +424,9 @@ proc kindred::middle_tracks {params lower next} {
 # takes its buses above it, its lower row below it, and the lower row of
 # one pair shares its tracks with the upper row of the next. Returns twice
 # the axis and one row result a pair, the middle buses with the pair
-# above them.
+# above them. A net of the top row can have a middle track as well (rows
+# two and three of eight from different pairs), so a result's buses are
+# net and rectangle pairs in which a net may appear twice.
 proc kindred::place_shared_units {params} {
     variable extent
     set units [shared_units [dict get $params plans]]
@@ -422,14 +470,14 @@ proc kindred::place_shared_units {params} {
         }
         if {$k == $last} {
             set down_base [expr {[dict get $drawn_unit low0] - $clear}]
-            set buses [dict merge $buses [row_buses [dict get $drawn_unit lower] \
+            set buses [concat $buses [row_buses [dict get $drawn_unit lower] \
                 [dict get $drawn_unit sources] 0 $down_base $width]]
         } else {
             set below [lindex $drawn $k+1]
             set middle [draw_middle [dict get $drawn_unit lower] [dict get $below upper] \
                 [expr {[dict get $drawn_unit low0] - $clear}] $width \
                 [dict get $drawn_unit rails]]
-            set buses [dict merge $buses $middle]
+            set buses [concat $buses $middle]
         }
         dict set result buses $buses
         dict set result box $extent

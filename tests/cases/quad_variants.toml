@@ -2,6 +2,8 @@
 include = "signoff/primitives.limits.toml"
 
 [library]
-cells = ["quad_pfet", "quad_long", "quad_wide", "quad_tall", "quad_no_dummies", "quad_outer_pairs"]
+cells = ["quad_pfet", "quad_long", "quad_wide", "quad_tall", "quad_no_dummies", "quad_outer_pairs",
+    "quad_pfet_no_dummies", "quad_pfet_outer_pairs", "quad_eight_outer_pairs", "quad_eight_no_dummies",
+    "quad_eight_mixed"]
 layout = "build/quad_variants/mag/{cell}.mag"
 schematic = "tests/cases/{cell}.spice"
