@@ -501,8 +501,10 @@ proc check::rows {fingers} {
 }
 
 # The four lines of one group: {CHECK PASS|FAIL TEXT} each. shapes holds
-# {TYPE RECT NET}, and each finger carries a letter.
-proc check::group {letters symmetry dummies shapes fingers} {
+# {TYPE RECT NET}, and each finger carries a letter. Where the pattern's
+# row count is given, a row whose fingers are none of the group's devices
+# (a row cut off from its nets) fails the dummy line.
+proc check::group {letters symmetry dummies shapes fingers {pattern_rows {}}} {
     variable ring_reach
     variable centroid_limit
     variable wells
@@ -663,8 +665,11 @@ proc check::group {letters symmetry dummies shapes fingers} {
 
     # dummies
     set problem {}
+    if {$pattern_rows ne "" && [llength $mine] != $pattern_rows} {
+        set problem "[llength $mine] rows hold the group's devices, the pattern has $pattern_rows"
+    }
     set number 0
-    foreach row $mine {
+    foreach row [expr {$problem eq "" ? $mine : {}}] {
         incr number
         set kinds [lmap m $row {dict get [lindex $fingers $m] letter}]
         set unknown [lsearch -exact $kinds unknown]

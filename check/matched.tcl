@@ -140,17 +140,17 @@ proc check::cell {dict_path layout only forced scratch} {
     set lines {}
     foreach name $only {
         set members [dict get $groups $name]
-        set symmetry $forced
-        if {$symmetry eq ""} {
-            set kept_rows {}
-            foreach row $rows {
-                foreach letter $row {
-                    if {$letter in $members} {
-                        lappend kept_rows $row
-                        break
-                    }
+        set kept_rows {}
+        foreach row $rows {
+            foreach letter $row {
+                if {$letter in $members} {
+                    lappend kept_rows $row
+                    break
                 }
             }
+        }
+        set symmetry $forced
+        if {$symmetry eq ""} {
             if {[catch {kindred::pattern_symmetry $kept_rows} symmetry]} {
                 set why "cannot run: $symmetry"
                 foreach check {Ring Symmetry Centroid Dummies} {
@@ -159,7 +159,8 @@ proc check::cell {dict_path layout only forced scratch} {
                 continue
             }
         }
-        foreach line [group $members $symmetry [dict get $params dummies] $shapes $fingers] {
+        foreach line [group $members $symmetry [dict get $params dummies] $shapes $fingers \
+                [llength $kept_rows]] {
             lappend lines [list $name {*}$line]
         }
     }

@@ -240,6 +240,7 @@ set built [expr {![catch {
         case_ring_corner diff_pair_interdigitated.tcl layout_ring_corner.tcl
         case_ring_corner_overlap diff_pair_interdigitated.tcl layout_ring_corner_overlap.tcl
         case_column_stub cross_quad.tcl layout_column_stub.tcl
+        case_cut_row cross_quad.tcl layout_cut_row.tcl
     } {
         lappend bad [list [file join $root cells $dict] [make_case $dict $name $edit]]
     }
@@ -307,6 +308,12 @@ test layout-column-stub {a one-sided metal1 stub on a quad net column outside th
 test layout-column-stub-alone {the stub fails only the symmetry line} -body {
     lmap check {Ring Centroid Dummies} {lindex [case_line case_column_stub $check] 0}
 } -result {PASS PASS PASS}
+
+# An eight-row quad whose top row floated passed the dummy line with seven
+# rows, because a row of unknown fingers counts for no group
+test layout-cut-row {a quad whose top row is cut off from its nets fails the dummy line} -body {
+    case_line case_cut_row Dummies
+} -result {FAIL {3 rows hold the group's devices, the pattern has 4}}
 
 test layout-cascode-narrow {a cascode row narrower than its mirror row has the ring as close} -body {
     lmap line $checked {

@@ -19,7 +19,7 @@
 # The drawer adds contacts to a region at 0.63, 1.31 and 1.99 um and the wiring
 # steps there, so a fitted width stands on each side of every step.
 #
-# gate is the total of inp. inn differs from it by at most 0.19 fF over the points,
+# gate is the total of inp. inn differs from it by at most 0.16 fF over the points,
 # and gate_coupling is the part of each that lies between the two. source is the
 # totals of sa and sb added, as the common-source nodes enter by their sum.
 # Residuals are the measured figure minus the fit at the point's own width;
@@ -34,44 +34,44 @@
 set ::quad_wiring {
     rows {4}
     widths {
-        0.5   {gate {per_finger 0.21732 per_row 0.7581} source {per_finger 0.91897 per_row 0.0130}}
-        0.625 {gate {per_finger 0.21617 per_row 0.7623} source {per_finger 0.86680 per_row 0.6682}}
-        0.63  {gate {per_finger 0.15008 per_row 0.8632} source {per_finger 0.63753 per_row 1.3432}}
-        1.0   {gate {per_finger 0.14960 per_row 0.8738} source {per_finger 0.63509 per_row 1.7728}}
-        1.305 {gate {per_finger 0.15064 per_row 0.8902} source {per_finger 0.65875 per_row 1.8974}}
-        1.31  {gate {per_finger 0.17618 per_row 0.8797} source {per_finger 0.78829 per_row 1.8633}}
-        1.985 {gate {per_finger 0.17652 per_row 0.9261} source {per_finger 0.83826 per_row 2.1454}}
-        1.99  {gate {per_finger 0.20454 per_row 0.9139} source {per_finger 0.99979 per_row 2.1256}}
-        2.0   {gate {per_finger 0.20440 per_row 0.9148} source {per_finger 1.00033 per_row 2.1301}}
+        0.5   {gate {per_finger 0.22083 per_row 0.7540} source {per_finger 0.91982 per_row 0.0280}}
+        0.625 {gate {per_finger 0.21923 per_row 0.7607} source {per_finger 0.86747 per_row 0.6770}}
+        0.63  {gate {per_finger 0.15146 per_row 0.8656} source {per_finger 0.63784 per_row 1.3531}}
+        1.0   {gate {per_finger 0.15075 per_row 0.8788} source {per_finger 0.63532 per_row 1.7772}}
+        1.305 {gate {per_finger 0.15160 per_row 0.8957} source {per_finger 0.65887 per_row 1.9015}}
+        1.31  {gate {per_finger 0.17696 per_row 0.8888} source {per_finger 0.78836 per_row 1.8696}}
+        1.985 {gate {per_finger 0.17725 per_row 0.9325} source {per_finger 0.83837 per_row 2.1498}}
+        1.99  {gate {per_finger 0.20522 per_row 0.9245} source {per_finger 0.99978 per_row 2.1322}}
+        2.0   {gate {per_finger 0.20509 per_row 0.9252} source {per_finger 1.00033 per_row 2.1366}}
     }
     points {
-        quad_fit_w0500_f4_m4_r4 {w 0.5 device 8.00 fingers 32 rows 4 gate 9.990 gate_inn 10.167 gate_coupling 1.482 source 30.065 gate_residual 0.003 source_residual 0.606}
-        quad_fit_w0500_f8_m4_r4 {w 0.5 device 16.00 fingers 64 rows 4 gate 16.935 gate_inn 17.119 gate_coupling 2.013 source 57.655 gate_residual -0.006 source_residual -1.212}
-        quad_fit_w0500_f12_m4_r4 {w 0.5 device 24.00 fingers 96 rows 4 gate 23.899 gate_inn 24.091 gate_coupling 2.546 source 88.879 gate_residual 0.003 source_residual 0.606}
-        quad_fit_w0625_f4_m4_r4 {w 0.625 device 10.00 fingers 32 rows 4 gate 9.967 gate_inn 10.142 gate_coupling 1.451 source 30.566 gate_residual 0.001 source_residual 0.156}
-        quad_fit_w0625_f6_m4_r4 {w 0.625 device 15.00 fingers 48 rows 4 gate 13.424 gate_inn 13.602 gate_coupling 1.711 source 43.967 gate_residual -0.001 source_residual -0.312}
-        quad_fit_w0625_f8_m4_r4 {w 0.625 device 20.00 fingers 64 rows 4 gate 16.885 gate_inn 17.067 gate_coupling 1.972 source 58.304 gate_residual 0.001 source_residual 0.156}
-        quad_fit_w0630_f4_m4_r4 {w 0.63 device 10.08 fingers 32 rows 4 gate 8.255 gate_inn 8.426 gate_coupling 1.441 source 25.865 gate_residual 0.000 source_residual 0.091}
-        quad_fit_w0630_f6_m4_r4 {w 0.63 device 15.12 fingers 48 rows 4 gate 10.657 gate_inn 10.829 gate_coupling 1.628 source 35.792 gate_residual -0.000 source_residual -0.183}
-        quad_fit_w0630_f8_m4_r4 {w 0.63 device 20.16 fingers 64 rows 4 gate 13.058 gate_inn 13.232 gate_coupling 1.815 source 46.266 gate_residual 0.000 source_residual 0.091}
-        quad_fit_w1000_f2_m4_r4 {w 1.0 device 8.00 fingers 16 rows 4 gate 5.888 gate_inn 6.051 gate_coupling 1.206 source 17.314 gate_residual -0.001 source_residual 0.061}
-        quad_fit_w1000_f4_m4_r4 {w 1.0 device 16.00 fingers 32 rows 4 gate 8.284 gate_inn 8.449 gate_coupling 1.388 source 27.291 gate_residual 0.001 source_residual -0.122}
-        quad_fit_w1000_f6_m4_r4 {w 1.0 device 24.00 fingers 48 rows 4 gate 10.675 gate_inn 10.842 gate_coupling 1.570 source 37.636 gate_residual -0.001 source_residual 0.061}
-        quad_fit_w1305_f2_m4_r4 {w 1.305 device 10.44 fingers 16 rows 4 gate 5.970 gate_inn 6.129 gate_coupling 1.179 source 18.191 gate_residual -0.001 source_residual 0.061}
-        quad_fit_w1305_f4_m4_r4 {w 1.305 device 20.88 fingers 32 rows 4 gate 8.383 gate_inn 8.544 gate_coupling 1.358 source 28.547 gate_residual 0.002 source_residual -0.123}
-        quad_fit_w1305_f6_m4_r4 {w 1.305 device 31.32 fingers 48 rows 4 gate 10.790 gate_inn 10.954 gate_coupling 1.539 source 39.271 gate_residual -0.001 source_residual 0.061}
-        quad_fit_w1310_f2_m4_r4 {w 1.31 device 10.48 fingers 16 rows 4 gate 6.337 gate_inn 6.496 gate_coupling 1.179 source 20.124 gate_residual -0.001 source_residual 0.058}
-        quad_fit_w1310_f4_m4_r4 {w 1.31 device 20.96 fingers 32 rows 4 gate 9.158 gate_inn 9.319 gate_coupling 1.358 source 32.562 gate_residual 0.001 source_residual -0.116}
-        quad_fit_w1310_f6_m4_r4 {w 1.31 device 31.44 fingers 48 rows 4 gate 11.975 gate_inn 12.138 gate_coupling 1.538 source 45.349 gate_residual -0.001 source_residual 0.058}
-        quad_fit_w1985_f2_m4_r4 {w 1.985 device 15.88 fingers 16 rows 4 gate 6.528 gate_inn 6.681 gate_coupling 1.140 source 22.055 gate_residual -0.001 source_residual 0.061}
-        quad_fit_w1985_f4_m4_r4 {w 1.985 device 31.76 fingers 32 rows 4 gate 9.355 gate_inn 9.510 gate_coupling 1.317 source 35.284 gate_residual 0.002 source_residual -0.121}
-        quad_fit_w1985_f6_m4_r4 {w 1.985 device 47.64 fingers 48 rows 4 gate 12.176 gate_inn 12.333 gate_coupling 1.495 source 48.879 gate_residual -0.001 source_residual 0.061}
-        quad_fit_w1990_f2_m4_r4 {w 1.99 device 15.92 fingers 16 rows 4 gate 6.928 gate_inn 7.081 gate_coupling 1.140 source 24.556 gate_residual -0.001 source_residual 0.057}
-        quad_fit_w1990_f4_m4_r4 {w 1.99 device 31.84 fingers 32 rows 4 gate 10.202 gate_inn 10.358 gate_coupling 1.317 source 40.381 gate_residual 0.001 source_residual -0.114}
-        quad_fit_w1990_f6_m4_r4 {w 1.99 device 47.76 fingers 48 rows 4 gate 13.473 gate_inn 13.630 gate_coupling 1.494 source 56.550 gate_residual -0.001 source_residual 0.057}
-        quad_fit_w2000_f2_m4_r4 {w 2.0 device 16.00 fingers 16 rows 4 gate 6.929 gate_inn 7.082 gate_coupling 1.140 source 24.583 gate_residual -0.001 source_residual 0.057}
-        quad_fit_w2000_f4_m4_r4 {w 2.0 device 32.00 fingers 32 rows 4 gate 10.201 gate_inn 10.356 gate_coupling 1.316 source 40.416 gate_residual 0.001 source_residual -0.115}
-        quad_fit_w2000_f6_m4_r4 {w 2.0 device 48.00 fingers 48 rows 4 gate 13.470 gate_inn 13.626 gate_coupling 1.494 source 56.594 gate_residual -0.001 source_residual 0.057}
+        quad_fit_w0500_f4_m4_r4 {w 0.5 device 8.00 fingers 32 rows 4 gate 10.086 gate_inn 10.237 gate_coupling 1.492 source 30.152 gate_residual 0.004 source_residual 0.606}
+        quad_fit_w0500_f8_m4_r4 {w 0.5 device 16.00 fingers 64 rows 4 gate 17.142 gate_inn 17.299 gate_coupling 1.966 source 57.769 gate_residual -0.007 source_residual -1.212}
+        quad_fit_w0500_f12_m4_r4 {w 0.5 device 24.00 fingers 96 rows 4 gate 24.219 gate_inn 24.384 gate_coupling 2.443 source 89.021 gate_residual 0.004 source_residual 0.606}
+        quad_fit_w0625_f4_m4_r4 {w 0.625 device 10.00 fingers 32 rows 4 gate 10.059 gate_inn 10.207 gate_coupling 1.461 source 30.641 gate_residual 0.001 source_residual 0.174}
+        quad_fit_w0625_f6_m4_r4 {w 0.625 device 15.00 fingers 48 rows 4 gate 13.564 gate_inn 13.716 gate_coupling 1.695 source 43.999 gate_residual -0.002 source_residual -0.347}
+        quad_fit_w0625_f8_m4_r4 {w 0.625 device 20.00 fingers 64 rows 4 gate 17.075 gate_inn 17.230 gate_coupling 1.930 source 58.400 gate_residual 0.001 source_residual 0.174}
+        quad_fit_w0630_f4_m4_r4 {w 0.63 device 10.08 fingers 32 rows 4 gate 8.309 gate_inn 8.452 gate_coupling 1.473 source 25.933 gate_residual -0.000 source_residual 0.110}
+        quad_fit_w0630_f6_m4_r4 {w 0.63 device 15.12 fingers 48 rows 4 gate 10.733 gate_inn 10.879 gate_coupling 1.647 source 35.810 gate_residual 0.001 source_residual -0.219}
+        quad_fit_w0630_f8_m4_r4 {w 0.63 device 20.16 fingers 64 rows 4 gate 13.155 gate_inn 13.302 gate_coupling 1.821 source 46.344 gate_residual -0.000 source_residual 0.110}
+        quad_fit_w1000_f2_m4_r4 {w 1.0 device 8.00 fingers 16 rows 4 gate 5.928 gate_inn 6.064 gate_coupling 1.243 source 17.321 gate_residual 0.001 source_residual 0.047}
+        quad_fit_w1000_f4_m4_r4 {w 1.0 device 16.00 fingers 32 rows 4 gate 8.338 gate_inn 8.476 gate_coupling 1.415 source 27.344 gate_residual -0.001 source_residual -0.095}
+        quad_fit_w1000_f6_m4_r4 {w 1.0 device 24.00 fingers 48 rows 4 gate 10.752 gate_inn 10.892 gate_coupling 1.588 source 37.652 gate_residual 0.001 source_residual 0.047}
+        quad_fit_w1305_f2_m4_r4 {w 1.305 device 10.44 fingers 16 rows 4 gate 6.009 gate_inn 6.141 gate_coupling 1.212 source 18.196 gate_residual 0.000 source_residual 0.049}
+        quad_fit_w1305_f4_m4_r4 {w 1.305 device 20.88 fingers 32 rows 4 gate 8.433 gate_inn 8.568 gate_coupling 1.383 source 28.592 gate_residual -0.001 source_residual -0.097}
+        quad_fit_w1305_f6_m4_r4 {w 1.305 device 31.32 fingers 48 rows 4 gate 10.860 gate_inn 10.996 gate_coupling 1.555 source 39.280 gate_residual 0.000 source_residual 0.049}
+        quad_fit_w1310_f2_m4_r4 {w 1.31 device 10.48 fingers 16 rows 4 gate 6.387 gate_inn 6.520 gate_coupling 1.211 source 20.131 gate_residual 0.001 source_residual 0.039}
+        quad_fit_w1310_f4_m4_r4 {w 1.31 device 20.96 fingers 32 rows 4 gate 9.217 gate_inn 9.351 gate_coupling 1.382 source 32.627 gate_residual -0.001 source_residual -0.079}
+        quad_fit_w1310_f6_m4_r4 {w 1.31 device 31.44 fingers 48 rows 4 gate 12.050 gate_inn 12.187 gate_coupling 1.555 source 45.359 gate_residual 0.001 source_residual 0.039}
+        quad_fit_w1985_f2_m4_r4 {w 1.985 device 15.88 fingers 16 rows 4 gate 6.566 gate_inn 6.692 gate_coupling 1.166 source 22.060 gate_residual 0.000 source_residual 0.047}
+        quad_fit_w1985_f4_m4_r4 {w 1.985 device 31.76 fingers 32 rows 4 gate 9.401 gate_inn 9.530 gate_coupling 1.337 source 35.333 gate_residual -0.001 source_residual -0.094}
+        quad_fit_w1985_f6_m4_r4 {w 1.985 device 47.64 fingers 48 rows 4 gate 12.238 gate_inn 12.368 gate_coupling 1.509 source 48.888 gate_residual 0.000 source_residual 0.047}
+        quad_fit_w1990_f2_m4_r4 {w 1.99 device 15.92 fingers 16 rows 4 gate 6.982 gate_inn 7.108 gate_coupling 1.166 source 24.562 gate_residual 0.001 source_residual 0.037}
+        quad_fit_w1990_f4_m4_r4 {w 1.99 device 31.84 fingers 32 rows 4 gate 10.264 gate_inn 10.392 gate_coupling 1.336 source 40.448 gate_residual -0.001 source_residual -0.074}
+        quad_fit_w1990_f6_m4_r4 {w 1.99 device 47.76 fingers 48 rows 4 gate 13.549 gate_inn 13.679 gate_coupling 1.509 source 56.555 gate_residual 0.001 source_residual 0.037}
+        quad_fit_w2000_f2_m4_r4 {w 2.0 device 16.00 fingers 16 rows 4 gate 6.983 gate_inn 7.109 gate_coupling 1.165 source 24.589 gate_residual 0.001 source_residual 0.037}
+        quad_fit_w2000_f4_m4_r4 {w 2.0 device 32.00 fingers 32 rows 4 gate 10.262 gate_inn 10.391 gate_coupling 1.336 source 40.482 gate_residual -0.001 source_residual -0.075}
+        quad_fit_w2000_f6_m4_r4 {w 2.0 device 48.00 fingers 48 rows 4 gate 13.546 gate_inn 13.676 gate_coupling 1.508 source 56.600 gate_residual 0.001 source_residual 0.037}
     }
 }
 
