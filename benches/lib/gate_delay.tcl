@@ -1,12 +1,7 @@
-# Gate delay at 500 MHz: how far each transistor gate of a net lags the
-# deck node that drives the net, read from the cell's netlist and the
-# node voltages that benches/lib/gate_ac.sp writes.
-#
+# Gate delay at 500 MHz: the lag of each transistor gate of a net behind
+# the deck node that drives it, from the cell's extracted netlist and the
+# node voltages of benches/lib/gate_ac.sp. Run as a bench's post:
 #   tclsh benches/lib/gate_delay.tcl CELL INSTANCE NET=NODE ...
-#
-# As a bench's post it reads $SIGNOFF_NETLIST and $SIGNOFF_DIR/gate_ac.raw.
-# For each NET it prints one line a device and then gate_delay_ps, the
-# mean over every gate of the net.
 
 namespace eval gate_delay {
     # a gate below this share of the drive is taken as cut off from it

@@ -428,20 +428,13 @@ proc kindred::pad_offset {} {
 }
 
 # A gate li bus at height gy from a metal1 pad left of the row to one
-# right of it, x_left and x_right being where the li ends when the bus is
-# split (the innermost contact on each side). Returns the two pad
-# rectangles.
-proc kindred::gate_pads {gy width {x_left {}} {x_right {}}} {
+# right of it. Returns the two pad rectangles.
+proc kindred::gate_pads {gy width} {
     set pad_x [pad_offset]
     set c [expr {[rule contact] / 2}]
     set left [expr {-$pad_x}]
     set right [expr {$width + $pad_x}]
-    if {$x_left eq ""} {
-        paint_rect li [expr {$left - $c}] [expr {$gy - $c}] [expr {$right + $c}] [expr {$gy + $c}]
-    } else {
-        paint_rect li [expr {$left - $c}] [expr {$gy - $c}] [expr {$x_left + $c}] [expr {$gy + $c}]
-        paint_rect li [expr {$x_right - $c}] [expr {$gy - $c}] [expr {$right + $c}] [expr {$gy + $c}]
-    }
+    paint_rect li [expr {$left - $c}] [expr {$gy - $c}] [expr {$right + $c}] [expr {$gy + $c}]
     mcon_pad $left $gy
     mcon_pad $right $gy
     set e [expr {$c + [rule m1_mcon_end]}]

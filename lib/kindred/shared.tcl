@@ -57,10 +57,10 @@ proc kindred::unit_gate_nets {plan} {
 
 # Fold the row plans two by two. The gate net of a row's end units keeps
 # its bars between the two diffusions; the other gate net's bars face the
-# middle of the cell, and the dummy bars face its edge. A gap net's li
+# middle of the cell, and the dummy bars face its edge. A gap net's metal1
 # stops at the outermost bars on each side, and its two halves are joined
 # by its own inner bars in another pair of rows. Where it has none
-# (ABBA DCCD DCCD ABBA), its gap li runs whole from pad to pad.
+# (ABBA DCCD DCCD ABBA), its gap metal1 runs whole from pad to pad.
 proc kindred::shared_units {plans} {
     set units {}
     set count [expr {[llength $plans] / 2}]
