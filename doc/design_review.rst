@@ -12,7 +12,8 @@ against the rest of the plan by one reviewer. A second review, Cases from a
 second review of the plan, found six more cases by reading the plan, and
 nothing was simulated for it. After the first primitives landed, one
 reviewer read the block plan and reported findings B1 to B7, and a review
-of the changes made after that reported C1 to C6. These findings are given
+of the changes made after that reported C1 to C6, and a review of the lean
+cross-quad and its wiring fit reported C7 to C15. These findings are given
 in full in Design review of the architecture, and this document tracks
 what the project does about each one. A size sweep of the primitives found
 four more cases, P1 to P4, which are given here.
@@ -24,9 +25,10 @@ cross-quad and resistor arrays), eleven cells for which ``signoff run
 signoff/primitives.toml`` ends with ``SIGNOFF PASS``, the ``pair``,
 ``mirror``, ``quad`` and ``resistor`` benches with their method tests, the
 input-capacitance method (printed by the ``quad`` bench and by the
-row-less ``pair_cin`` bench), the cross-quad wiring fit of ``make
-devices``, the validator and build tests, four cross-quad variants through
-DRC, LVS and the layout check, and the matched-group layout check (``make
+row-less ``pair_cin`` bench), the gate delay method (printed by the
+``quad`` bench), the cross-quad wiring fit of ``make devices``, the
+validator and build tests, eleven cross-quad variants through DRC, LVS and
+the layout check, and the matched-group layout check (``make
 check-layout``) with its cases. The
 cells are ``guard_ring_ptap``, ``guard_ring_ntap``,
 ``diff_pair_interdigitated``, ``diff_pair_single_finger``,
@@ -467,6 +469,96 @@ Review of the third-round changes
        (``tests/cases/layout_column_stub.tcl``) fails the symmetry line
        with 0.1482 um2 off, outside the ring, and the same stub on both
        outermost columns (``layout_column_stubs_both.tcl``) passes.
+
+Review of the fourth-round changes
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Finding
+     - Failing case
+     - Fix in the plan
+     - State
+   * - C7
+     - The extracted ``cross_quad`` test cell's gates lag their port by
+       8.5 ps on average at 500 MHz, 2.2 to 12.6 ps across one device's
+       fingers, and nothing predicts it.
+     - The wiring fit gives the gate-net delay, the sizing subtracts it,
+       the drift bench adds the wiring's temperature term with its sign,
+       and the drawer feeds the gate bars nearer their middle.
+     - Partly covered. The ``quad`` bench prints ``gate_delay_ps`` for
+       each input, from ``benches/lib/gate_delay.tcl``, whose method is
+       tested against atan(w R C) / w in ``tests/gate_delay.test``. The
+       test cell reads 6.82 to 7.03 ps over the corners (library guide,
+       Gate delay). Not covered yet: the fit's delay against an AC run
+       of an extracted quad, and the sizing's zero against the ``phase``
+       bench (the wiring fit's reach, and the block's sizing and rows
+       after extraction).
+   * - C8
+     - The wiring fit has no length and misses at odd finger counts.
+     - The fit spans the device table's lengths, odd and even fingers and
+       widths to the largest device, or refuses.
+     - Not covered yet (the wiring fit's reach).
+   * - C9
+     - The layout check fails every floating shape, a mirrored pair of
+       floating squares included.
+     - A floating shape must land on a floating shape.
+     - Not covered yet (the wiring fit's reach, floating shapes in the
+       layout check).
+   * - C10
+     - An unsigned hand term for the wiring's temperature coefficient can
+       take any size without a test failing.
+     - The drift bench computes the term from delays it measures, with one
+       stated coefficient.
+     - Not covered yet (the drift row's wiring term after extraction).
+       The gate delay method that the bench will use is in place.
+   * - C11
+     - The quad's term was added as a magnitude although its sign is
+       known.
+     - The quad's path narrows the span and is taken at zero unless a
+       corner's zero rises with temperature; the lower pair's path is
+       added.
+     - Not covered yet (the drift row's wiring term after extraction).
+   * - C12
+     - A delay target and the 1.3 capacitance ratio cannot both hold on
+       the test cell.
+     - No delay target. The drawer feeds each gate bar nearer its middle
+       where the rows allow, and the ratio governs.
+     - The gap net is fed on metal1 onto its bars' contacts and the middle
+       net's metal1 stops one space short of the first strip. The mean
+       delay fell from 8.47 to 6.93 ps at tt and the ratio went from
+       1.286 and 1.293 to 1.288 and 1.296 at the ff corners (library
+       guide, Cross-quad). A feed across the whole gap reached 3.7 ps at
+       1.310 and 1.318 and is drawn only where the net needs the join.
+   * - C13
+     - A quad with its drains joined as in the Gilbert cell is drawn in
+       plain rows, not lean.
+     - The block's quad keeps one drain pin a device, and the block joins
+       A with C and B with D outside the quad's ring.
+     - The lean-block cases in ``tests/plan.test`` hold the block's sizes
+       (L 0.15 and 0.25 um, four rows) to shared gates, shared middle
+       tracks and crossed gate nets, and the same dict with joined drains
+       to plain rows. Not covered yet: the block's ``cin`` bench and the
+       ratio of the block's own quad (the block's layout).
+   * - C14
+     - Without dummies, or with one gate net in both gaps, a lean quad
+       leaves a net open, DRC clean.
+     - Join what the drawing relies on, or refuse the dict.
+     - Both are drawn joined, and a third arrangement found by a size
+       sweep (an eight-row quad whose second and third rows belong to
+       different pairs lost its top row's buses) as well. Eleven quad
+       variants, nfet and pfet, four and eight rows, go through DRC, LVS
+       and the layout check in ``tests/quad_variants.test``, and the
+       layout check's dummy line now fails a row cut off from its nets
+       (``layout_cut_row``).
+   * - C15
+     - One extracted zero search would take 193 s, and the plan's benches
+       about 85 minutes on 2 cores.
+     - The benches are written for the measured cost, with step and
+       period counts from a doubling run.
+     - Not covered yet (the block's benches).
 
 Review of the primitives
 ------------------------

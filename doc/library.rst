@@ -766,13 +766,16 @@ over C in the middle), and the same holds for ``CDDC`` over ``BAAB``. The
 rows are therefore drawn two by two on shared gates: each poly finger runs
 through both diffusions of a pair of rows, and one bar joins a group's
 fingers in both rows. The net of the end units has its bars in the 0.64 um
-gap between the two diffusions, and its local interconnect runs only from
-each side's pad in to that side's contact, so it never lies beside the
-other gate net. The net of the middle units has its bars on the side of
-the pair that faces the middle of the cell, with one li bus from pad to
-pad, and the dummy bars sit on the outer side. The rail regions at the row
-ends tie sideways to the ring at the middle of their diffusion. The upper
-row of a pair takes its buses above it and the lower row below it.
+gap between the two diffusions. No metal1 strip enters the gap, so this
+net is fed on thin metal1 from each side's pad straight to an mcon on each
+of its bars' poly contacts, and it has no li bus. The net of the middle
+units has its bars on the side of the pair that faces the middle of the
+cell, on one li bus from end to end. The strips of the row beside it cross
+that bus, so its metal1 comes in from each pad only as far as one metal1
+space short of the first strip and drops onto the li there. The dummy bars
+sit on the outer side. The rail regions at the row ends tie sideways to
+the ring at the middle of their diffusion. The upper row of a pair takes
+its buses above it and the lower row below it.
 
 Between the two pairs, the lower row of the upper pair (``DCCD``) faces
 the upper row of the lower pair (``CDDC``). Their common source ``sb``
@@ -781,7 +784,10 @@ row to row. Their drains swap places between the rows, so ``dd`` takes a
 track above and one below ``dc``, no strip from above meets one from
 below, and the two ``dd`` tracks are joined by metal1 over the rail
 regions. These four tracks at a 0.46 um pitch replace six buses and the
-three column pairs of ``sb``, ``dc`` and ``dd``.
+three column pairs of ``sb``, ``dc`` and ``dd``. Rows without dummies
+(``dummies 0``) have no rail region, and the two ``dd`` tracks are then
+joined by a metal1 column on each side, one metal1 space beyond the
+outermost strips.
 
 The two gate nets each reach both halves of the cell, ``inp`` in the
 upper pair's gap and by the lower pair's middle bars, ``inn`` the other
@@ -798,6 +804,38 @@ every mirror pattern whose rows pair up this way and whose two gate nets'
 terminals allow one crossing (a four-row pattern). An eight-row quad is
 drawn on shared gates as well, but its gate nets, whose terminals
 interleave, get plain columns with metal2 runs over the ring.
+
+Each gap net's metal1 stops at the outermost bars on its side, and its two
+halves are joined by its own middle bars in the other pair of rows, whose
+li runs from end to end. In ``ABBA DCCD DCCD ABBA`` the net ``inp`` holds
+the gap of both pairs and has no middle bars, so there its gap metal1 runs
+whole from pad to pad. In an eight-row quad whose second and third rows
+belong to different pairs (``ABBA DCCD BAAB CDDC CDDC BAAB DCCD ABBA``),
+the first middle carries the same nets as the top row, and both keep their
+buses as terminals. These two arrangements and the ``dummies 0`` one
+above each left a net open in an earlier drawer while passing DRC (Design
+review of the architecture, C14). A size sweep of 106 quad dicts
+(seed 130, nfet_01v8, nfet_01v8_lvt and pfet_01v8 in an ntap ring, one to
+four fingers a unit, no to two dummies, four and eight rows, W 0.42 to
+3 um, L 0.15 to 0.35 um) was drawn on the trees of commits ``a48a5eb`` and
+``ecb9819`` and run through DRC, LVS and the layout check. It found the
+eight-row case, and no cause besides the three. It was not rerun on the
+final drawer, so the quad variants stand for it: one case of each
+arrangement, nfet and pfet, four and eight rows, goes through the drawer,
+DRC, LVS and the layout check in ``tests/quad_variants.test``.
+
+The Gilbert cell joins A with C and B with D. Joined inside the quad,
+``outp`` and ``outn`` would each sit in both rows of a pair, which then
+cannot share their gates, and the quad would be drawn in plain rows at
+about twice its schematic's input capacitance (Design review of the
+architecture, C13). The block's quad therefore keeps one drain pin a
+device, as the test cell does, and the block joins the drains by mirrored
+straps just outside the quad's ring. ``tests/plan.test`` holds quads of
+the sizes the block may use (nfet_01v8_lvt at L 0.15 and 0.25 um, four
+rows, 0.42 to 3 um fingers, one to four fingers a unit) to the lean
+drawing: shared gates, the middle tracks ``sb``, ``dd``, ``dc``, ``dd``
+and the two gate nets crossed. The same dict with the drains joined
+inside the cell is drawn in plain rows.
 
 The steps were tried one at a time on the working tree before commit
 ``0a574af``, each extracted with ``signoff extract signoff/primitives.toml
@@ -837,8 +875,13 @@ On the schematic each input reads the devices alone.
    * - extracted, lean (``0a574af``)
      - 32.10 / 32.25
      - 31.53 / 31.68
-     - 1.29
-     - 1.29
+     - 1.286
+     - 1.293
+   * - extracted, gates fed on metal1 (``356c52b``)
+     - 32.18 / 32.31
+     - 31.61 / 31.74
+     - 1.288
+     - 1.296
 
 The schematic figures are from ``signoff sim signoff/primitives.toml quad
 --schematic --corner ff_cold`` (and ``ff_hot``) and the extracted ones from
@@ -848,7 +891,78 @@ of commit ``0fe96bc`` with the benches of commit ``8a5d3a7``. The worst
 ratio is 32.25 / 25.09 = 1.286 at ff, -10 C and 31.68 / 24.50 = 1.293 at
 ff, 85 C. ``inn`` reads 0.16 fF more than ``inp``. Most of that is its
 longer outer column below the crossing, beside the ``sa`` column, and the
-via1 landings of the crossing.
+via1 landings of the crossing. The last line is the sign-off run of
+``.ci/run`` on a clean clone of commit ``356c52b``, whose schematic
+figures are unchanged. Feeding the gate bars on metal1 (section Gate delay
+below) added 0.06 fF an input.
+
+Gate delay
+~~~~~~~~~~
+
+The quad's own gate wiring delays input 2 as the block's gate resistor
+does, so the sizing must know it (Design review of the architecture, C7).
+The ``quad`` bench measures it at the detector's operating point of its
+``cin`` copy, both inputs driven in antiphase at 500 MHz. For every gate
+node of an input's net in the extracted netlist it prints the lag behind
+the input port, as a mean, least and greatest for each device, and
+``gate_delay_ps``, the mean over all the input's gates, first for ``inp``
+and then for ``inn``. No row judges it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - ``cross_quad``, tt 27 C (ps)
+     - A (``da/sa``)
+     - D (``dd/sb``)
+     - B (``db/sa``)
+     - C (``dc/sb``)
+   * - before (``ecb9819``), mean
+     - 8.53
+     - 8.32
+     - 8.62
+     - 8.41
+   * - before, least to greatest
+     - 2.57 to 11.19
+     - 2.57 to 11.19
+     - 2.16 to 12.35
+     - 2.16 to 12.58
+   * - fed on metal1 (``356c52b``), mean
+     - 7.03
+     - 6.82
+     - 7.03
+     - 6.82
+   * - fed on metal1, least to greatest
+     - 1.60 to 9.10
+     - 1.60 to 8.62
+     - 1.41 to 9.33
+     - 1.41 to 9.56
+
+``gate_delay_ps`` went from 8.42 (``inp``) and 8.51 ps (``inn``) to 6.93 ps
+for both at tt, and lies between 6.82 and 7.03 ps over the seven corners.
+Before, tt and the two ff corners gave 8.40 to 8.64 ps, and the other
+corners were not run. The figures before are from ``signoff sim
+signoff/primitives.toml quad --corner tt`` (and ``ff_cold``, ``ff_hot``)
+on the tree of commit ``ecb9819``, the last drawer that fed the bars on
+li, with the gate delay bench already in place. The figures after are from
+the sign-off run of ``.ci/run`` on a clean clone of commit ``356c52b``.
+
+The spread within a device comes mostly from where the drive enters. The
+port of ``inp`` is its left gap pad in the upper pair, so that bar's four
+gates lead. The right half of the cell is reached through the crossing and
+the lower pair's li bus, whose contact sits in its middle, and the right
+gap bar of the upper pair lags most. Each bar has one poly contact, which
+Magic's extraction counts as 152 Ohm. Feeding the gap bars on metal1 took
+the li out of their path, and the middle bars' metal1 now reaches 0.7 um
+further in, which together cut the mean by 18 %. Tried one at a time on
+the working tree before commit ``232f472``, the gap feed alone cut it by
+6 % and the middle feed alone by 11 %, each for 0.05 fF an input. We also
+tried running the gap net's metal1 across the whole gap, which joins the
+two halves of the cell on metal1. It halved the delay to 3.7 ps but added
+0.6 fF an input (ratios 1.310 and 1.318 at the ff corners), so it is drawn
+only where the net has no other join. A strap for the middle bars would
+need metal2 over the rows and a via stack between strips, which at
+L 0.25 um leave no room for a metal1 landing, and it was not tried.
 
 The extracted wiring of the two gate nets, from ``signoff extract`` at the
 same commits (totals of every capacitor on the net, all pieces added):
@@ -907,7 +1021,11 @@ left out, and the fit refuses a row count other than four.
 use, 1.5 um fingers with two fingers a unit, and holds both figures
 within 10 % of the interpolated ones. On the tree of commit ``9d30b36``
 it measured 6.373 fF on the gate net against 6.391 fF predicted and
-20.653 fF on the source nets against 20.609 fF.
+20.653 fF on the source nets against 20.609 fF. ``make devices`` was rerun
+on the drawer with metal1 gate feeds (commit ``356c52b``), and the same
+quad then measured 6.420 fF against 6.437 fF and 20.660 fF against
+20.633 fF. The fit holds no length and no delay yet (Design review of the
+architecture, C8).
 
 A unit of one pair beside a unit of the other would share a diffusion
 region across the two common sources (Design review of the architecture,
@@ -1097,7 +1215,9 @@ instead of moving the axis.
        the worst device's distance.
    * - Dummies
      - Every row of the group must begin and end with ``dummies`` dummy
-       fingers. A finger that is no device stops the line.
+       fingers. A finger that is no device stops the line, and so does a
+       count of rows holding the group's devices other than the
+       pattern's, which is how a row cut off from its nets shows.
 
 Under the chosen symmetry every device maps onto itself, so every net must
 land on itself. A ring that is open or missing leaves the symmetry line
@@ -1157,6 +1277,11 @@ cells from their dicts, edits them in Magic with the scripts
    * - ``layout_moved_via``
      - the leftmost via1 inside the ring moved right by one grid unit
      - Symmetry, 0.0065 um2 off
+   * - ``layout_cut_row``
+     - ``cross_quad`` with the metal2 runs of its top row's buses erased
+       over both sides of the ring, so that the bottom row's fingers lose
+       their nets' labels
+     - Dummies, 3 rows of the pattern's 4
    * - ``layout_centroid_4``
      - a B finger next to the axis drawn 4 grid units longer
      - Centroid, 6.49 nm
@@ -1265,6 +1390,23 @@ well. The deck names its inputs in ``cin_inputs`` before the include. In
 an included file ngspice drops any word that starts with ``$`` after a
 blank, so the method writes every expansion as ``{$name}``.
 
+The gate delay is read from the same copy. ``benches/lib/gate_ac.sp``,
+included after the ``cin`` method, runs one AC point at 500 MHz and writes
+every node voltage to ``gate_ac.raw`` in the run's folder. The bench's
+``post``, ``tclsh benches/lib/gate_delay.tcl cross_quad xdut3 inp=cinp
+inn=cinn``, then reads the extracted netlist that ``signoff`` hands it in
+``SIGNOFF_NETLIST``. Extraction with wire resistance names the pieces of
+net ``inp`` ``inp__SUFFIX``, and every transistor whose gate sits on a
+piece of ``inp`` is one of its gates. Transistors with the same drain and
+source nets, in either order, form one device, so ``da/sa`` is A. Each
+gate's delay is -arg(v(gate) / v(port)) / (2 pi f), and a schematic run,
+whose gates sit on the port itself, reads 0 ps. A gate left with less than
+half of the drive, a net that drives no gate, a gate node that the AC run
+did not write, a netlist that does not parse or lacks the cell, and a
+missing or cut raw file each stop the post with its reason, and
+``signoff`` fails the run. The block's ``drift`` bench will use the same
+method for the lower pair's gates.
+
 The ``pair_cin`` bench measures the pair cells' inputs the same way, at
 the ``pair`` bench's levels with a 40 uA tail. No row uses it, so it only
 runs from ``signoff sim signoff/primitives.toml pair_cin``, and it sets
@@ -1368,6 +1510,20 @@ gate's capacitance to its source. A negative capacitor on either input, an
 input without drive, a stand-in that does not parse and two inputs tied
 together each stop the deck with its own reason.
 
+The gate delay method is tested in ``tests/gate_delay.test``, through the
+``quad`` bench and its ``post`` run as ``signoff`` runs them, on schematics
+with a resistor and 10 pF in front of some gates. On the tree of commit
+``356c52b``, 10 Ohm in front of A read 97.008 ps against the hand value
+atan(w R C) / w = 96.892 ps (A's own gates add about 0.1 % to the
+10 pF). With A split in two halves behind 10 and 5 Ohm, A's least and
+greatest read 49.625 and 96.949 ps against 49.595 and 96.892 ps, and the
+same halves on D, listed the other way round, read the same. A gate left
+0.490 of the drive (56.6 Ohm) stops the post and one left 0.510
+(53.7 Ohm) is measured. A netlist whose input drives no gate, a gate node
+missing from the AC run, a netlist without the cell, a transistor line
+short of two nodes, a netlist cut off before ``.ends``, a folder without
+the AC file and an AC file cut short each fail.
+
 The pair bench's own guards are each tested just past and just inside
 their limits. The search must end within 0.1 uV of its zero. Two stand-ins
 made of ideal sources give a drain-current difference of g (x - x0) +
@@ -1411,7 +1567,8 @@ Test cells
 Every test cell below passes DRC, LVS, extraction and its row in
 ``signoff run signoff/primitives.toml``, and the verdict of that run is
 ``SIGNOFF PASS``. The figures are from that run in ``.ci/run`` on a clean
-clone of commit ``9d30b36``. The area is the cell's bounding box, and
+clone of commit ``9d30b36``, and those of ``cross_quad`` on a clean clone
+of commit ``356c52b``, where the other cells' GDS was unchanged. The area is the cell's bounding box, and
 the wiring capacitance is the total that the extraction adds. Every cell
 but the two ring cells is extracted with wire resistance
 (``parasitics = "rc"``), and the count of wire resistors is given beside
@@ -1579,8 +1736,8 @@ Cross-quad, ``quad_offset`` at 40 uA in each pair (limit 50 uV):
      - 1.0 / 0.25
      - 2
      - ``ABBA DCCD CDDC BAAB``
-     - 204.48
-     - 37.52 (553)
+     - 202.32
+     - 37.39 (528)
      - pair a 4.74 to 4.79, pair b 1.00 to 1.17
 
 Each device of ``cross_quad`` has four two-finger units, 8 um of width in

@@ -42,7 +42,7 @@ The own tests run from `tests/all.tcl`, which ends with `tcltest: N passed, M fa
 | `blocks/gilbert_pd/` | the detector's inputs to its sizing, so far the generated quad wiring fit |
 | `check/` | the matched-group layout check, run by `make check-layout` |
 | `benches/primitives/` | ngspice decks that `signoff` runs on the extracted cells |
-| `benches/lib/` | bench methods that several decks include, so far the input capacitance at 500 MHz |
+| `benches/lib/` | bench methods that several decks include, so far the input capacitance and the gate delay at 500 MHz |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest files run by `tests/all.tcl`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | library guide and the design review table |
