@@ -665,11 +665,8 @@ proc check::group {letters symmetry dummies shapes fingers {pattern_rows {}}} {
 
     # dummies
     set problem {}
-    if {$pattern_rows ne "" && [llength $mine] != $pattern_rows} {
-        set problem "[llength $mine] rows hold the group's devices, the pattern has $pattern_rows"
-    }
     set number 0
-    foreach row [expr {$problem eq "" ? $mine : {}}] {
+    foreach row $mine {
         incr number
         set kinds [lmap m $row {dict get [lindex $fingers $m] letter}]
         set unknown [lsearch -exact $kinds unknown]
@@ -691,6 +688,9 @@ proc check::group {letters symmetry dummies shapes fingers {pattern_rows {}}} {
             }
         }
         if {$problem ne ""} break
+    }
+    if {$problem eq "" && $pattern_rows ne "" && [llength $mine] != $pattern_rows} {
+        set problem "[llength $mine] rows hold the group's devices, the pattern has $pattern_rows"
     }
     if {$problem eq ""} {
         lappend lines [list Dummies PASS "$dummies at both ends of [llength $mine] rows"]
