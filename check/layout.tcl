@@ -8,6 +8,9 @@ namespace eval check {
     # greatest centroid offset, grid units
     variable centroid_limit 1.0
     variable wells {nwell pwell dnwell}
+    # the net of every floating piece in the Symmetry check; no label has
+    # parentheses
+    variable floating (floating)
     # internal units a lambda in sky130A, for files without magscale
     variable lambda 2
 }
@@ -505,6 +508,7 @@ proc check::rows {fingers} {
 # row count is given, a row whose fingers are none of the group's devices
 # (a row cut off from its nets) fails the dummy line.
 proc check::group {letters symmetry dummies shapes fingers {pattern_rows {}}} {
+    variable floating
     variable ring_reach
     variable centroid_limit
     variable wells
@@ -603,10 +607,19 @@ proc check::group {letters symmetry dummies shapes fingers {pattern_rows {}}} {
         lappend lines [list Symmetry FAIL "cannot run: no closed own ring bounds the group"]
     } else {
         set box [clip $hole [transform $symmetry $sx $sy $hole]]
+        # a piece with no label that reaches no device floats, and its image
+        # must land on a floating piece of its layer
+        set reached {}
+        foreach finger $fingers {
+            lappend reached {*}[dict get $finger gate] {*}[dict get $finger terminals]
+        }
         set keyed [dict create]
         foreach shape $shapes {
             lassign $shape type rect net
             if {$type in $wells} continue
+            if {[string match #* $net] && $net ni $reached} {
+                set net $floating
+            }
             set piece [expr {$net in $own ? $rect : [clip $rect $box]}]
             if {$piece ne ""} {dict lappend keyed [list $type $net] $piece}
         }
@@ -639,8 +652,9 @@ proc check::group {letters symmetry dummies shapes fingers {pattern_rows {}}} {
             }
             lassign $box bx0 by0 bx1 by1
             set side [expr {$bx0 <= $px && $px <= $bx1 && $by0 <= $py && $py <= $by1 ? "" : " outside the ring"}]
-            lappend lines [list Symmetry FAIL "$symmetry, [um2 $off] um2 off, first $type of\
-                $net$side at ([um $px], [um $py]) um lands on $where $type"]
+            set what [expr {$net eq $floating ? "floating $type" : "$type of $net"}]
+            lappend lines [list Symmetry FAIL "$symmetry, [um2 $off] um2 off, first $what$side\
+                at ([um $px], [um $py]) um lands on $where $type"]
         }
     }
 

@@ -421,35 +421,38 @@ Review of the third-round changes
        comparison.
      - Partly covered. The lean cross-quad carries 17.31 fF on ``sa`` and
        ``sb`` together (library guide, Cross-quad), and ``make devices``
-       fits the source-net wiring by finger width for the sizing
-       (``blocks/gilbert_pd/quad_wiring.tcl``, held against an unfitted
-       quad in ``tests/quad_fit.test``). Not covered yet: the sizing's
-       predicted drift against the ``drift`` bench, and the
-       ``zero_phase_drift`` row after extraction (issues 10, 11 and 19).
+       fits the source-net wiring by length, finger width and fingers for
+       the sizing (``blocks/gilbert_pd/quad_wiring.tcl``, held against six
+       unfitted quads in ``tests/quad_fit.test``). Not covered yet: the
+       sizing's predicted drift against the ``drift`` bench, and the
+       ``zero_phase_drift`` row after extraction (pending rows
+       ``kindred:study:sizing`` and ``gilbert_pd:spec:zero_phase_drift``).
    * - C2
      - A wiring ratio taken from one finger geometry does not carry to
        another.
      - The sizing fits the quad's wiring to a term a finger and a term a
        row from quads drawn at three or more finger widths.
-     - Partly covered. ``make devices`` fits both terms at nine finger
-       widths of four-row quads and interpolates between them, and
-       ``tests/quad_fit.test`` holds a 1.5 um quad that the fit did not
-       use within 10 % (0.3 % on the gate net, 0.2 % on the source nets).
-       Not covered yet: the sizing's predicted input capacitance against
-       the ``cin`` bench on the extracted block (issues 10 and 19).
+     - Partly covered. ``make devices`` fits a term a finger and a fixed
+       part, each with a width and a contact term, for each length and
+       finger parity of four-row quads, and ``tests/quad_fit.test`` holds
+       six quads that the fit did not use within 10 % (at most 1.4 % on
+       either net; library guide, Wiring fit). Not covered yet: the
+       sizing's predicted input capacitance against the ``cin`` bench on
+       the extracted block (pending rows ``kindred:study:sizing`` and
+       ``gilbert_pd:spec:input_capacitance``).
    * - C3
      - The block's quad and the primitive test cell would both be written
        to ``build/mag/cross_quad.mag``.
      - The block's subcells are named after the block, and the build
        refuses a clashing generated name.
      - Not covered yet. A build test with a clashing name, with the block
-       layout (issue 18, ``kindred:block:gilbert_pd``).
+       layout (pending row ``kindred:block:gilbert_pd``).
    * - C4
      - A datasheet staleness test could not both run and fail.
      - Datasheets go to ``build/datasheets/`` and are compared after both
        sign-offs.
      - Not covered yet. A stale committed datasheet in a test case, with
-       the views of the primitive cells (issue 22,
+       the views of the primitive cells (pending row
        ``kindred:view:datasheet``).
    * - C5
      - The sign-off's value table holds no cell's own figure and no
@@ -458,7 +461,8 @@ Review of the third-round changes
        datasheet reads the run logs.
      - Not covered yet. The primitive benches do not print the cell's name
        yet. A datasheet test with two cells of one primitive whose figures
-       differ comes with issue 22 (``kindred:view:datasheet``).
+       differ comes with the datasheets (pending row
+       ``kindred:view:datasheet``).
    * - C6
      - The net columns stand outside the ring, and the symmetry line saw
        only the ring's hole. A one-sided metal1 stub of 0.26 um by 0.57 um
@@ -492,35 +496,50 @@ Review of the fourth-round changes
        each input, from ``benches/lib/gate_delay.tcl``, whose method is
        tested against atan(w R C) / w in ``tests/gate_delay.test``. The
        test cell reads 6.82 to 7.03 ps over the corners (library guide,
-       Gate delay). Not covered yet: the fit's delay against an AC run
-       of an extracted quad, and the sizing's zero against the ``phase``
-       bench (the wiring fit's reach, and the block's sizing and rows
-       after extraction).
+       Gate delay). The wiring fit gives the delay, averaged over both
+       inputs, and ``quad_fit-bench-delay`` in ``tests/quad_fit.test``
+       holds the fit's AC run within 1 % of the ``quad`` bench and its
+       post on the same extracted quad. Not covered yet: the sizing's
+       zero against the ``phase`` bench (pending rows
+       ``kindred:study:sizing`` and ``gilbert_pd:spec:zero_phase``).
    * - C8
      - The wiring fit has no length and misses at odd finger counts.
      - The fit spans the device table's lengths, odd and even fingers and
        widths to the largest device, or refuses.
-     - Not covered yet (the wiring fit's reach).
+     - ``tests/quad_fit.test``: the fit spans 0.15 to 0.25 um, odd and
+       even fingers, finger widths of 0.63 to 6 um and devices of 8 to
+       24 um, and refuses a geometry past each bound (``quad_fit-at-
+       refused-*``). Six held-out quads, chosen before the fit and differing
+       in length (three at 0.2 um), finger parity and contacts a region
+       (10 and 12, which no fitted quad has), are judged against 10 % on
+       each figure (``quad_fit-holdout-*``; all within 1.4 % on the
+       capacitances and 4.0 % on the delay on the committed fit).
    * - C9
      - The layout check fails every floating shape, a mirrored pair of
        floating squares included.
      - A floating shape must land on a floating shape.
-     - Not covered yet (the wiring fit's reach, floating shapes in the
-       layout check).
+     - ``tests/layout_check.test``: two floating 0.3 um metal1 squares,
+       mirror images inside the ring of ``diff_pair_interdigitated``, pass
+       (``layout-floating-pair``); one of them alone fails as a floating
+       metal1 that lands on no metal1 (``layout-floating-one``); and the
+       pair with one square tied to the ring's net fails
+       (``layout-floating-tied``).
    * - C10
      - An unsigned hand term for the wiring's temperature coefficient can
        take any size without a test failing.
      - The drift bench computes the term from delays it measures, with one
        stated coefficient.
-     - Not covered yet (the drift row's wiring term after extraction).
-       The gate delay method that the bench will use is in place.
+     - Not covered yet; it belongs to the ``drift`` bench (pending row
+       ``gilbert_pd:spec:zero_phase_drift``). The gate delay method that
+       the bench will use is in place.
    * - C11
      - The quad's term was added as a magnitude although its sign is
        known.
      - The quad's path narrows the span and is taken at zero unless a
        corner's zero rises with temperature; the lower pair's path is
        added.
-     - Not covered yet (the drift row's wiring term after extraction).
+     - Not covered yet; it belongs to the ``drift`` bench (pending row
+       ``gilbert_pd:spec:zero_phase_drift``).
    * - C12
      - A delay target and the 1.3 capacitance ratio cannot both hold on
        the test cell.

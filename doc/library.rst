@@ -1002,30 +1002,124 @@ finger run 0.29 um apart through the gap, and the two inner li buses face
 each other across the middle tracks. The rest is in the runs beside the
 ring, the columns and the crossing itself.
 
+Wiring fit
+~~~~~~~~~~
+
 The block's quad is drawn at other sizes, and its wiring scales with its
 fingers and rows rather than with its gate area (Design review of the
-architecture, C2). ``make devices`` therefore draws four-row quads of
-nfet_01v8_lvt at 0.25 um over a range of finger widths and finger counts,
-extracts each with ``signoff extract`` and fits, at each finger width, the
-gate-net wiring of one input and the source-net wiring of ``sa`` and
-``sb`` together to a term a finger and a term a row. It writes the fit
-and the proc ``quad_wiring_at WIDTH FINGERS ROWS``, which interpolates
-both terms linearly between the two nearest fitted widths, to the
-generated ``blocks/gilbert_pd/quad_wiring.tcl``. The drawer adds contact
-cuts to a region at 0.63, 1.31 and 1.99 um, and the wiring steps there,
-so a fitted width stands on each side of every step and ``make devices``
-fails if a step falls between two fitted widths. Eight-row quads (drawn
-without the crossing) and ``ABBAABBA`` rows (more wiring a finger) are
-left out, and the fit refuses a row count other than four.
-``tests/quad_fit.test`` draws and extracts a quad that the fit did not
-use, 1.5 um fingers with two fingers a unit, and holds both figures
-within 10 % of the interpolated ones. On the tree of commit ``9d30b36``
-it measured 6.373 fF on the gate net against 6.391 fF predicted and
-20.653 fF on the source nets against 20.609 fF. ``make devices`` was rerun
-on the drawer with metal1 gate feeds (commit ``356c52b``), and the same
-quad then measured 6.420 fF against 6.437 fF and 20.660 fF against
-20.633 fF. The fit holds no length and no delay yet (Design review of the
-architecture, C8).
+architecture, C2). Its gate wiring also delays input 2 as the gate
+resistor does (C7). ``make devices`` (``tools/quad_fit.tcl``) therefore
+draws the quads that the block's sizing may choose, extracts each with
+``signoff extract`` (parasitics ``"rc"``) and fits three figures, which
+the sizing reads from the generated ``blocks/gilbert_pd/quad_wiring.tcl``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Figure
+     - Measured as
+     - Terms at each length and finger parity
+   * - ``gate`` (fF)
+     - the wiring of ``inp``, from ``tools/wiring.tcl``
+     - f, f w, f n, 1, w, n
+   * - ``source`` (fF)
+     - the wiring of ``sa`` and ``sb`` added
+     - f, f w, f n, 1, w, n
+   * - ``delay`` (ps)
+     - the mean gate delay of ``inp`` and of ``inn`` at 500 MHz, by the
+       method of the quad bench's ``gate_delay_ps``, averaged over the two
+     - w f\ :sup:`2`, w f, w\ :sup:`2`, f, 1
+
+Here w is the finger width in um, f the fingers a unit and n the contact
+cuts in a region that feeds two fingers. The drawer adds two cuts a region
+at 0.63, 1.31, 1.99, 2.67, 3.35, 4.03, 4.71 and 5.39 um (2 to 16), and the
+source wiring steps by 0.13 to 0.16 fF a finger there, so the contact
+count is a term of its own rather than something to interpolate across.
+The delay is that of a poly bar a unit fed at its centre, whose
+resistance and load both grow with the fingers it feeds (w f\ :sup:`2`),
+of the fingers' own poly (w\ :sup:`2`) and of the feed. Input 2 drives
+``inp`` and ``inn`` in antiphase, so its differential signal lags by the
+mean of the two delays, which is the figure. The two inputs' delays
+differ by up to 5.28 ps in the fitted quads (0.8 um by six fingers at
+0.25 um: 30.03 ps on ``inp``, 26.49 ps on ``inn``), because the gap net
+and the middle net are fed differently; their mean fits within 4.4 %,
+where either alone left 9 %.
+
+The fitted quads are every one of the finger widths 0.63, 0.8, 1.0, 1.3,
+1.5, 2.0, 2.5, 3.0, 5.0 and 6.0 um and one to nine fingers a unit whose
+device lies between 8 and 24 um, at 0.15 and 0.25 um: 62 quads of
+nfet_01v8_lvt, four units a device in ``ABBA DCCD CDDC BAAB`` with one end
+dummy. With an odd count every row ends on its outer unit's drain, and
+the schematic puts the end dummies there. The AC run is at tt, 27 C,
+inputs at 1.3 V, drains at 1.5 V and 40 uA a pair, the quad bench's cin
+point. Each of the four families (two lengths, odd and even fingers) is
+fitted by least squares. ``quad_wiring_at DEVICE LENGTH WIDTH FINGERS UNITS
+ROWS`` returns ``{gate fF source fF delay ps}``, linear in the length
+between the fitted lengths, and refuses, with the bound in its message, a
+device other than nfet_01v8_lvt, a length outside 0.15 to 0.25 um, a finger width outside 0.63 to 6 um, a device
+outside 8 to 24 um, units or rows other than four, and a length or width
+off the 5 nm grid. ``make devices`` fails if the fitted quads miss a
+corner of that band.
+
+Six held-out quads were chosen before the fit was run and are never
+fitted. None has a fitted width, three are at 0.2 um, between the fitted
+lengths, two take 10 and 12 contacts a region, which no fitted quad has,
+and both finger parities are among them. ``tests/quad_fit.test`` draws,
+extracts and runs them and holds each figure within 10 % of the committed
+fit. ``make devices`` on the tree of commit ``FITCOMMIT`` (159 s on 8
+cores, the holdouts included) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Held-out quad (l, w, f)
+     - gate, measured / fitted (fF)
+     - source (fF)
+     - delay (ps)
+   * - 0.2, 1.7, 3
+     - 7.333 / 7.346 (+0.2 %)
+     - 31.030 / 31.454 (+1.4 %)
+     - 16.054 / 16.100 (+0.3 %)
+   * - 0.2, 0.9, 4
+     - 7.792 / 7.793 (+0.0 %)
+     - 27.430 / 27.534 (+0.4 %)
+     - 13.450 / 13.993 (+4.0 %)
+   * - 0.2, 4.5, 1
+     - 6.274 / 6.277 (+0.0 %)
+     - 27.990 / 28.097 (+0.4 %)
+     - 15.185 / 15.372 (+1.2 %)
+   * - 0.15, 3.7, 1
+     - 5.617 / 5.628 (+0.2 %)
+     - 25.474 / 25.487 (+0.0 %)
+     - 11.255 / 10.989 (-2.4 %)
+   * - 0.25, 1.1, 5
+     - 9.526 / 9.519 (-0.1 %)
+     - 36.590 / 36.580 (-0.0 %)
+     - 27.803 / 28.576 (+2.8 %)
+   * - 0.15, 0.7, 6
+     - 9.167 / 9.183 (+0.2 %)
+     - 37.446 / 37.669 (+0.6 %)
+     - 17.397 / 16.706 (-4.0 %)
+
+The residuals at the fitted quads stay within 0.6 % on the gate wiring,
+1.2 % on the source wiring and 4.4 % on the delay. The fitted quad of the
+test cell's geometry (0.25 um, 1 um, two fingers) is drawn again in the
+test and run through the quad bench's deck and its ``gate_delay.tcl``
+post; the fit's AC run gives the same delays within 1 % (6.93 ps on both
+inputs), which ties the fit's operating point and drive to the bench's.
+Before this fit, quads it never drew came out with the source term 9 to
+15 % low at odd counts and the gate term 18 % high at 0.15 um (C8). The
+terms were chosen on an exploratory run, by a script kept outside the
+repository, of 98 quads at the fitted widths and 4 um, both lengths, one
+to nine fingers and devices up to 40 um; none of the holdouts was among
+them, and no quad at 0.2 um was drawn before the holdouts were fixed.
+
+Eight-row quads (drawn without the crossing), ``ABBAABBA`` rows (more
+wiring a finger) and nfet_01v8 are left out, and the fit refuses them.
+A sizing that wants the regular-threshold quad needs those quads drawn
+first.
 
 A unit of one pair beside a unit of the other would share a diffusion
 region across the two common sources (Design review of the architecture,
@@ -1204,7 +1298,10 @@ instead of moving the axis.
        (the gate, drain and source nets of its devices) are taken whole,
        wherever they lie in the cell, so the net columns and the runs over
        the ring are checked as well. For every layer and net, the image of
-       its shapes must be covered by shapes of the same layer and net. The
+       its shapes must be covered by shapes of the same layer and net. A
+       piece that carries no label and reaches no device floats, such as
+       fill, and all floating pieces count as one net, so the image of a
+       floating shape must land on a floating shape of its layer. The
        figure is the area of the images left uncovered, exact to the 5 nm
        grid, with the first place it occurs (marked ``outside the ring``
        when it lies there) and whether another net's shape or none lies
@@ -1289,6 +1386,14 @@ cells from their dicts, edits them in Magic with the scripts
      - drain buses cut on the axis, right halves labelled with the other
        drain's name
      - Symmetry, on another net's shape
+   * - ``layout_floating_one``
+     - one floating 0.3 um metal1 square inside the ring, left of the
+       axis (finding C9 of the review of the fourth-round changes)
+     - Symmetry, a floating metal1 that lands on no metal1
+   * - ``layout_floating_tied``
+     - the mirrored pair of ``layout_floating_pair`` with the left square
+       tied to the ring's metal1 by a strip
+     - Symmetry, on another net's shape
    * - ``layout_wrong_net_rotation``
      - ``diff_pair_centroid`` with every column cut half way up, the lower
        halves of ``outp`` and ``outn`` labelled with each other's name
@@ -1309,9 +1414,14 @@ and ``cross_quad`` as drawn, ``layout_both_rings`` (the own ring inside
 the foreign one), ``layout_centroid_3`` (3 grid units longer, 4.86 nm,
 inside the limit), ``layout_column_stubs_both`` (the stub of
 ``layout_column_stub`` on the outermost column of each side),
-``mirror_cascode_narrow`` (section Guard rings) and
+``mirror_cascode_narrow`` (section Guard rings), ``layout_floating_pair``
+(two floating 0.3 um metal1 squares inside the ring of
+``diff_pair_interdigitated``, mirror images about the axis, which failed
+the symmetry line before floating pieces counted as one net) and
 ``diff_pair_interdigitated`` placed in a wrapper cell, whose checked lines
-pass. ``layout_ring_corner_overlap`` erases the same corner as
+pass. The three floating cases share the free spot that
+``tests/cases/layout_floating.tcl`` finds, the lowest and leftmost inside
+the ring whose square and mirror image keep 0.15 um from all metal1. ``layout_ring_corner_overlap`` erases the same corner as
 ``layout_ring_corner`` and paints a 2 by 2 grid unit square of tap across
 the inner corner, which both sides overlap, and its ring line passes (its
 symmetry line fails on the square, which has no image). Three figures are

@@ -224,6 +224,7 @@ set built [expr {![catch {
         case_quad cross_quad.tcl {}
         case_column_stubs_both cross_quad.tcl layout_column_stubs_both.tcl
         case_cascode_narrow mirror_cascode_narrow.tcl {}
+        case_floating_pair diff_pair_interdigitated.tcl layout_floating_pair.tcl
     } {
         lappend good [list [dict_path $dict] [make_case $dict $name $edit]]
     }
@@ -241,6 +242,8 @@ set built [expr {![catch {
         case_ring_corner_overlap diff_pair_interdigitated.tcl layout_ring_corner_overlap.tcl
         case_column_stub cross_quad.tcl layout_column_stub.tcl
         case_cut_row cross_quad.tcl layout_cut_row.tcl
+        case_floating_one diff_pair_interdigitated.tcl layout_floating_one.tcl
+        case_floating_tied diff_pair_interdigitated.tcl layout_floating_tied.tcl
     } {
         lappend bad [list [file join $root cells $dict] [make_case $dict $name $edit]]
     }
@@ -270,7 +273,7 @@ test layout-cases-drawn {every case cell was drawn} -body {set built} -result 1
 test layout-good-cells {the good cells pass every line} -body {
     lassign [run_check $good] code lines
     list $code [lindex $lines end]
-} -result {0 {layout check: PASS, 28 lines}}
+} -result {0 {layout check: PASS, 32 lines}}
 
 lassign [run_check [concat $good $bad]] checked_code checked
 test layout-exit {any failing case fails the run} -body {
@@ -359,6 +362,21 @@ test layout-centroid-4 {a B finger 4 units longer: 6.49 nm, past one grid unit} 
 test layout-wrong-net-mirror {mirrored shapes on swapped drain nets} -body {
     set line [case_line case_wrong_net_mirror Symmetry]
     list [lindex $line 0] [string match {mirror,*lands on another net's*} [lindex $line 1]]
+} -result {FAIL 1}
+
+test layout-floating-pair {two floating metal1 squares, mirror images of each other (C9)} -body {
+    case_line case_floating_pair Symmetry
+} -result {PASS {mirror, 0.000000 um2 off}}
+
+test layout-floating-one {one floating metal1 square on one side} -body {
+    set line [case_line case_floating_one Symmetry]
+    list [lindex $line 0] [string match {mirror,*first floating metal1 at*lands on no metal1} \
+        [lindex $line 1]]
+} -result {FAIL 1}
+
+test layout-floating-tied {a square tied to the ring's net whose image floats} -body {
+    set line [case_line case_floating_tied Symmetry]
+    list [lindex $line 0] [string match {mirror,*first*metal1*lands on another net's metal1} [lindex $line 1]]
 } -result {FAIL 1}
 
 test layout-wrong-net-rotation {rotated shapes on swapped drain nets} -body {

@@ -1,242 +1,332 @@
-# Cross-quad wiring fit: its parts on known numbers, then the committed fit
-# against a quad it did not use
+# Cross-quad wiring fit: its parts on known numbers, the committed fit, the
+# held-out quads against it, and its delay against the quad bench
 
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools quad_fit.tcl]
+source [file join $root tests lib spice.tcl]
 
 proc read_lines {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split [string trimright $text \n] \n]
+    return [split [string trimright [quad_fit::read_text $path] \n] \n]
 }
 
 proc scratch {} {
     return [exec mktemp -d]
 }
 
-proc fF {result} {
-    dict map {figure value} $result {format %.6f $value}
+proc rounded {result {digits 6}} {
+    dict map {figure value} $result {format %.${digits}f $value}
 }
 
 # Names and counts
-test quad_fit-name {a name from width in nm, fingers, units and rows} -body {
-    list [quad_fit::name {0.5 4 4 4}] [quad_fit::name {1.305 2 4 4}]
-} -result {quad_fit_w0500_f4_m4_r4 quad_fit_w1305_f2_m4_r4}
+test quad_fit-name {a name from length and width in nm and fingers a unit} -body {
+    list [quad_fit::name {0.25 1.0 2}] [quad_fit::name {0.15 0.63 9}]
+} -result {quad_fit_l250_w1000_f2 quad_fit_l150_w0630_f9}
 
-test quad_fit-name-neighbours {widths 5 nm apart keep names of their own} -body {
-    expr {[quad_fit::name {0.625 4 4 4}] ne [quad_fit::name {0.63 4 4 4}]}
-} -result 1
+test quad_fit-name-neighbours {lengths and widths 5 nm apart keep names of their own} -body {
+    list [expr {[quad_fit::name {0.15 0.63 4}] ne [quad_fit::name {0.155 0.63 4}]}] \
+        [expr {[quad_fit::name {0.15 0.625 4}] ne [quad_fit::name {0.15 0.63 4}]}]
+} -result {1 1}
 
-test quad_fit-counts {gate fingers of one input and rows} -body {
-    list [quad_fit::counts {1.0 2 4 4}] [quad_fit::counts {0.5 12 4 4}]
-} -result {{16 4} {96 4}}
+test quad_fit-counts {gate fingers of one input, a device's width and the parity} -body {
+    list [quad_fit::gate_fingers {0.25 1.0 3}] [format %.2f [quad_fit::device_width {0.15 0.63 9}]] \
+        [quad_fit::parity 3] [quad_fit::parity 4]
+} -result {24 22.68 odd even}
 
-test quad_fit-device-width {one device's gate width} -body {
-    format %.2f [quad_fit::device_width {0.63 4 4 4}]
-} -result 10.08
+test quad_fit-cuts {the drawer's contacts a region on each side of two steps} -body {
+    lmap width {0.63 1.305 1.31 1.985 1.99} {quad_fit::cuts $width}
+} -result {2 2 4 4 6}
 
-test quad_fit-pattern-eight-rows {eight-row quads are not fitted} -body {
-    quad_fit::pattern {1.0 2 8 8}
-} -returnCodes error -match glob -result {quad_fit: no pattern of 8 units a device in 8 rows*}
+# Fitted quads and holdouts
+test quad_fit-geometries {every fitted width and count whose device is 8 to 24 um} -body {
+    set geometries [quad_fit::geometries]
+    set outside {}
+    foreach geometry $geometries {
+        set device [quad_fit::device_width $geometry]
+        if {$device < 8 - 1e-9 || $device > 24 + 1e-9} {lappend outside $geometry}
+    }
+    list [llength $geometries] $outside \
+        [expr {{0.15 1.0 2} in $geometries}] [expr {{0.25 6.0 1} in $geometries}] \
+        [expr {{0.25 0.63 3} in $geometries}] [expr {{0.25 6.0 2} in $geometries}]
+} -result {62 {} 1 1 0 0}
 
-test quad_fit-pattern-long-rows {ABBAABBA rows are not fitted} -body {
-    quad_fit::pattern {1.0 2 8 4}
-} -returnCodes error -match glob -result {quad_fit: no pattern of 8 units a device in 4 rows*}
+test quad_fit-cover {the fitted quads hold every corner of the band} -body {
+    quad_fit::check_cover [quad_fit::geometries]
+} -result {}
 
-# Geometries
-test quad_fit-geometries-three {three finger counts at each width} -body {
-    quad_fit::check_geometries {{2.0 2 4 4} {1.0 2 4 4} {2.0 4 4 4} {1.0 4 4 4}
-        {2.0 6 4 4} {1.0 6 4 4}} 3
-} -result {1.0 2.0}
-
-test quad_fit-geometries-two {two finger counts at one width, one of them twice} -body {
-    quad_fit::check_geometries {{1.0 2 4 4} {1.0 4 4 4} {1.0 4 4 4}
-        {2.0 2 4 4} {2.0 4 4 4} {2.0 6 4 4}} 3
-} -returnCodes error -result {quad_fit: 1.0 um has 2 finger counts, not the 3 a width needs}
-
-test quad_fit-geometries-committed {the generator's quads and widths} -body {
-    set widths [quad_fit::check_geometries $quad_fit::geometries $quad_fit::least_fingers]
-    list [expr {$quad_fit::least_fingers >= 3}] \
-        [lmap width {0.5 1.0 2.0} {expr {$width in $widths}}]
-} -result {1 {1 1 1}}
-
-# Contact steps
-proc step_at {step width} {
-    expr {$width >= $step}
+foreach {number corner} {1 {0.25 0.63 9} 2 {0.15 6.0 1} 3 {0.25 3.0 2} 4 {0.15 0.63 8}} {
+    test quad_fit-cover-$number "without the corner $corner the fit is refused" -body {
+        set geometries [lsearch -all -inline -not -exact [quad_fit::geometries] $corner]
+        quad_fit::check_cover $geometries
+    } -returnCodes error -match glob -result "quad_fit: no fitted quad at the * corner $corner of the band*"
 }
 
-test quad_fit-steps-bracketed {a step with a fitted width on each grid side} -body {
-    quad_fit::check_steps {0.5 0.695 0.7 1.0} {step_at 0.7}
-} -result 0.7
+test quad_fit-holdouts-unfitted {no holdout is fitted, and none has a fitted width} -body {
+    set found {}
+    foreach holdout $quad_fit::holdouts {
+        if {$holdout in [quad_fit::geometries]
+                || [lindex $holdout 1] in $quad_fit::fitted_widths} {
+            lappend found $holdout
+        }
+    }
+    list [llength $quad_fit::holdouts] $found
+} -result {6 {}}
 
-test quad_fit-steps-one-grid-short {a step one grid width past the lower fitted width} -body {
-    quad_fit::check_steps {0.5 0.69 0.7 1.0} {step_at 0.695}
-} -returnCodes error -result {quad_fit: the drawer's contacts change between 0.69 and 0.7 um (at 0.695 um), so the fit needs a width on each side of the step}
+test quad_fit-holdouts-kinds {holdouts of an unfitted length, both parities and unfitted contacts} -body {
+    set fitted_cuts [lsort -unique [lmap g [quad_fit::geometries] {quad_fit::cuts [lindex $g 1]}]]
+    set lengths 0
+    set parities {}
+    set cuts {}
+    foreach holdout $quad_fit::holdouts {
+        lassign $holdout length width fingers
+        if {$length ni $quad_fit::lengths} {incr lengths}
+        lappend parities [quad_fit::parity $fingers]
+        set count [quad_fit::cuts $width]
+        if {$count ni $fitted_cuts} {lappend cuts $count}
+    }
+    list [expr {$lengths >= 1}] [lsort -unique $parities] [lsort -integer $cuts]
+} -result {1 {even odd} {10 12}}
 
-test quad_fit-steps-inside {a step well inside an interval} -body {
-    quad_fit::check_steps {0.5 1.0} {step_at 0.7}
-} -returnCodes error -match glob -result {quad_fit: the drawer's contacts change between 0.5 and 1.0 um (at 0.7 um)*}
-
-test quad_fit-steps-at-upper {a step on the upper fitted width, with grid widths before it} -body {
-    quad_fit::check_steps {0.5 0.69 0.7 1.0} {step_at 0.7}
-} -returnCodes error -match glob -result {quad_fit: the drawer's contacts change between 0.69 and 0.7 um (at 0.7 um)*}
-
-test quad_fit-steps-drawer {the fitted widths bracket every contact step of the drawer} -body {
-    quad_fit::check_steps [quad_fit::check_geometries $quad_fit::geometries 3]
-} -result {0.63 1.31 1.99}
+test quad_fit-cut-steps {the steps give the drawer's count at every grid width of the range} -body {
+    set steps [quad_fit::cut_steps]
+    set misses {}
+    for {set nm 630} {$nm <= 6000} {incr nm 5} {
+        set width [expr {$nm / 1000.0}]
+        if {[quad_fit_rule::cuts_at $width $steps] != [quad_fit::cuts $width]} {
+            lappend misses $width
+        }
+    }
+    list [lindex $steps 0] $misses
+} -result {{630 2} {}}
 
 # Schematics
-test quad_fit-schematic-four-rows {dummies at both ends of the two rows of each pair} -body {
+test quad_fit-schematic-even {even fingers end each row on its pair's source} -body {
     set directory [scratch]
-    set name [quad_fit::write_cell {1.0 2 4 4} $directory]
+    set name [quad_fit::write_cell {0.25 1.0 2} $directory]
     set lines [read_lines [file join $directory $name.spice]]
     file delete -force $directory
     lrange $lines 2 end
-} -result {{XA da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XB db inn sa vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XC dc inn sb vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XD dd inp sb vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XDSA vss vss sa vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=4} {XDSB vss vss sb vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=4} .ends}
+} -result {{XA da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XB db inn sa vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XC dc inn sb vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XD dd inp sb vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=8} {XDUMMYSA vss vss sa vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=4} {XDUMMYSB vss vss sb vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.25 m=4} .ends}
 
-test quad_fit-schematic-two-dummies {two dummies an end} -body {
+test quad_fit-schematic-odd {odd fingers end each row on its outer unit's drain} -body {
     set directory [scratch]
-    set name [quad_fit::write_cell {0.5 4 4 4} $directory 2]
+    set name [quad_fit::write_cell {0.15 2.0 3} $directory]
     set lines [read_lines [file join $directory $name.spice]]
     set dict [read_lines [file join $directory $name.tcl]]
     file delete -force $directory
-    list [lsearch -all -inline -glob $lines XDS*] [lsearch -inline -glob $dict dummies*]
-} -result {{{XDSA vss vss sa vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 m=8} {XDSB vss vss sb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 m=8}} {dummies    2}}
+    list [lsearch -all -inline -glob $lines XDUMMY*] [lsearch -inline -glob $lines XA*] \
+        [lsearch -inline -glob $dict {l *}] [lsearch -inline -glob $dict fingers*]
+} -result {{{XDUMMYDA vss vss da vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 m=2} {XDUMMYDB vss vss db vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 m=2} {XDUMMYDC vss vss dc vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 m=2} {XDUMMYDD vss vss dd vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 m=2}} {XA da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 m=12} {l          0.15} {fingers    3}}
+
+test quad_fit-schematic-two-dummies {two dummies an end} -body {
+    set directory [scratch]
+    set name [quad_fit::write_cell {0.25 0.63 4} $directory 2]
+    set lines [read_lines [file join $directory $name.spice]]
+    file delete -force $directory
+    lsearch -all -inline -glob $lines XDUMMY*
+} -result {{XDUMMYSA vss vss sa vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.25 m=8} {XDUMMYSB vss vss sb vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.25 m=8}}
 
 test quad_fit-schematic-no-dummies {no dummies, no dummy devices} -body {
     set directory [scratch]
-    set name [quad_fit::write_cell {1.0 2 4 4} $directory 0]
+    set name [quad_fit::write_cell {0.25 1.0 3} $directory 0]
     set lines [read_lines [file join $directory $name.spice]]
     file delete -force $directory
-    lsearch -all -inline -glob $lines XDS*
+    lsearch -all -inline -glob $lines XDUMMY*
 } -result {}
 
-test quad_fit-schematic-odd-fingers {an odd count of fingers ends a row on a drain} -body {
-    quad_fit::write_cell {2.0 1 4 4} /nonexistent
-} -returnCodes error -match glob -result {quad_fit: 1 fingers a unit end a row on a drain*}
-
-# Fit
-proc point {fingers rows gate {width 1.0}} {
-    return [dict create name [format quad_w%04d_%d [expr {round($width * 1000)}] $fingers] \
-        w $width device [expr {$width * $fingers / 2}] fingers $fingers rows $rows \
-        gate $gate gate_inn [expr {$gate + 0.1}] gate_coupling 1.0 source [expr {2 * $gate}]]
-}
-
-proc terms {fit} {
-    lmap term {per_finger per_row} {format %.6f [dict get $fit $term]}
-}
-
-test quad_fit-fit-exact {points on a line give back its terms} -body {
-    terms [quad_fit::fit [list [point 16 4 16.0] [point 32 4 24.0] [point 32 8 32.0]] gate]
-} -result {0.500000 2.000000}
-
-test quad_fit-fit-least-squares {three points that no line through the origin holds} -body {
-    terms [quad_fit::fit [list [point 1 0 1.0] [point 0 1 2.0] [point 1 1 6.0]] gate]
-} -result {2.000000 3.000000}
-
-test quad_fit-fit-four-rows {four rows throughout: the row term is a quarter of the rest} -body {
-    terms [quad_fit::fit [list [point 16 4 5.0] [point 32 4 7.0] [point 48 4 9.0]] gate]
-} -result {0.125000 0.750000}
-
-test quad_fit-fit-proportional {rows in proportion to fingers at every point} -body {
-    quad_fit::fit [list [point 16 4 20.0] [point 32 8 40.0] [point 64 16 70.0]] gate
-} -returnCodes error -match glob -result {quad_fit: the points hold fingers and rows in one proportion*}
-
-test quad_fit-fit-one-count {one finger count at a width cannot part the terms} -body {
-    quad_fit::fit_widths [list [point 32 4 8.0] [point 32 4 8.2] [point 32 4 8.1]]
-} -returnCodes error -match glob -result {quad_fit: the points hold fingers and rows in one proportion*}
-
-test quad_fit-fit-widths {each width on its own points, whichever order they come in} -body {
-    set points [list [point 16 4 6.0 2.0] [point 16 4 5.0 1.0] [point 32 4 9.0 2.0] \
-        [point 32 4 7.0 1.0] [point 48 4 12.0 2.0] [point 48 4 9.0 1.0]]
-    lmap order [list $points [lreverse $points]] {
-        set fits [quad_fit::fit_widths $order]
-        list [dict keys $fits] [terms [dict get $fits 1.0 gate]] \
-            [terms [dict get $fits 2.0 gate]] [terms [dict get $fits 2.0 source]]
+# Least squares
+proc made_rows {coefficients points} {
+    set rows {}
+    set values {}
+    foreach point $points {
+        lappend rows $point
+        set sum 0.0
+        foreach c $coefficients x $point {set sum [expr {$sum + $c * $x}]}
+        lappend values $sum
     }
-} -result [lrepeat 2 {{1.0 2.0} {0.125000 0.750000} {0.187500 0.750000} {0.375000 1.500000}}]
+    return [list $rows $values]
+}
 
-test quad_fit-predict {a finger term and a row term} -body {
-    quad_fit::predict {per_finger 0.5 per_row 2.0} 16 4
-} -result 16.0
+test quad_fit-least-exact {points on a plane give back its terms, in both orders} -body {
+    lassign [made_rows {0.5 -2.0 3.0} {{1 0 1} {2 1 1} {3 5 1} {4 2 1} {0.5 9 1}}] rows values
+    list [lmap c [quad_fit::least_squares $rows $values {a b c}] {format %.6f $c}] \
+        [lmap c [quad_fit::least_squares [lreverse $rows] [lreverse $values] {a b c}] {format %.6f $c}]
+} -result {{0.500000 -2.000000 3.000000} {0.500000 -2.000000 3.000000}}
 
-test quad_fit-residual-span {the larger residual of two, in both orders} -body {
-    set fits {1.0 {gate {per_finger 0.1 per_row 1.0}}}
-    set near [point 16 4 5.6 1.0]
-    dict set near gate [expr {5.6 / 0.99}]
-    set far [point 16 4 5.6 1.0]
-    dict set far gate [expr {5.6 / 1.03}]
-    list [quad_fit::residual_span [list $near $far] $fits gate] \
-        [quad_fit::residual_span [list $far $near] $fits gate]
-} -result {3.00 3.00}
+test quad_fit-least-squares {four values on one constant give their mean} -body {
+    format %.6f [lindex [quad_fit::least_squares {1 1 1 1} {1.0 2.0 3.0 4.0} {1}] 0]
+} -result 2.500000
 
-test quad_fit-gate-spread {the larger gap between the gate nets, in both orders} -body {
-    set small {gate 5.0 gate_inn 5.1}
-    set large {gate 6.3 gate_inn 6.0}
-    list [format %.3f [quad_fit::gate_spread [list $small $large]]] \
-        [format %.3f [quad_fit::gate_spread [list $large $small]]]
+test quad_fit-least-scales {terms a thousand times apart in size} -body {
+    lassign [made_rows {2e-3 5.0} {{1000 1} {2000 1} {5000 1}}] rows values
+    lmap c [quad_fit::least_squares $rows $values {big small}] {format %.6f $c}
+} -result {0.002000 5.000000}
+
+test quad_fit-least-dependent {a term that the others make up} -body {
+    quad_fit::least_squares {{1 2} {2 4} {3 6}} {1.0 2.0 3.0} {a b}
+} -returnCodes error -result {quad_fit: the points cannot part the term b from the others}
+
+test quad_fit-least-few {fewer points than terms} -body {
+    quad_fit::least_squares {{1 2 3} {2 1 0}} {1.0 2.0} {a b c}
+} -returnCodes error -result {quad_fit: 2 points for 3 terms (a, b, c)}
+
+test quad_fit-least-zero {a term that is zero at every point} -body {
+    quad_fit::least_squares {{1 0} {2 0} {3 0}} {1.0 2.0 3.0} {a b}
+} -returnCodes error -result {quad_fit: the term b is zero at every point}
+
+# Fits by family, on points made from known coefficients
+set made_terms {
+    0.15 {
+        even {gate {0.8 -0.05 0.07 3.1 0.3 -0.01} source {3.8 0.4 0.6 4.4 2.8 -0.04}
+            delay {0.4 1.0 0.36 0.3 0.7}}
+        odd {gate {0.9 -0.07 0.08 3.2 0.4 -0.03} source {4.0 0.6 0.65 6.2 2.0 -0.1}
+            delay {0.3 1.2 0.36 0.7 -0.1}}
+    }
+    0.25 {
+        even {gate {1.0 -0.04 0.1 3.2 0.36 -0.01} source {3.9 0.2 0.5 4.0 3.1 -0.1}
+            delay {0.6 1.7 0.14 0.6 -0.3}}
+        odd {gate {1.1 -0.03 0.11 3.1 0.38 -0.04} source {4.0 0.45 0.6 6.1 2.2 -0.15}
+            delay {0.85 0.43 0.42 0.1 2.1}}
+    }
+}
+
+proc made_points {terms} {
+    set points {}
+    foreach geometry [quad_fit::geometries] {
+        lassign $geometry length width fingers
+        set cuts [quad_fit::cuts $width]
+        set point [dict create name [quad_fit::name $geometry] l [expr {double($length)}] \
+            w [expr {double($width)}] f $fingers device [quad_fit::device_width $geometry] cuts $cuts]
+        foreach figure {gate source delay} {
+            dict set point $figure [quad_fit_rule::predict \
+                [dict get $terms [expr {double($length)}] [quad_fit::parity $fingers] $figure] \
+                $figure $width $fingers $cuts]
+        }
+        dict set point gate_inn [expr {[dict get $point gate] + 0.1}]
+        dict set point gate_coupling 1.0
+        dict set point delay_inp [expr {[dict get $point delay] - 0.2}]
+        dict set point delay_inn [expr {[dict get $point delay] + 0.2}]
+        lappend points $point
+    }
+    return $points
+}
+
+proc terms_of {fits} {
+    set result {}
+    dict for {length parities} $fits {
+        dict for {parity figures} $parities {
+            dict for {figure coefficients} $figures {
+                lappend result [lmap c $coefficients {format %.6f $c}]
+            }
+        }
+    }
+    return $result
+}
+
+set made_points [made_points $made_terms]
+
+test quad_fit-families {each length and parity on its own points, whichever order} -body {
+    set expected [terms_of $made_terms]
+    list [expr {[terms_of [quad_fit::fit_families $made_points]] eq $expected}] \
+        [expr {[terms_of [quad_fit::fit_families [lreverse $made_points]]] eq $expected}] \
+        [dict keys [quad_fit::fit_families $made_points]]
+} -result {1 1 {0.15 0.25}}
+
+test quad_fit-families-one-width {a family drawn at one width cannot part its width terms} -body {
+    set points [lsearch -all -inline -regexp $made_points {w 1\.0 }]
+    quad_fit::fit_families $points
+} -returnCodes error -match glob -result {quad_fit: gate at 0.15 um, even fingers: *}
+
+test quad_fit-spread {the larger gap between the inputs, in both orders} -body {
+    set small {delay_inp 5.0 delay_inn 5.1}
+    set large {delay_inp 6.3 delay_inn 6.0}
+    list [format %.3f [quad_fit::spread [list $small $large] delay_inp delay_inn]] \
+        [format %.3f [quad_fit::spread [list $large $small] delay_inp delay_inn]]
 } -result {0.300 0.300}
 
-test quad_fit-words {steps named in prose} -body {
-    list [quad_fit::words {0.63}] [quad_fit::words {0.63 1.31}] [quad_fit::words {0.63 1.31 1.99}]
-} -result {0.63 {0.63 and 1.31} {0.63, 1.31 and 1.99}}
+test quad_fit-residual-span {the larger residual of two, in both orders} -body {
+    set fits [quad_fit::fit_families $made_points]
+    set near [lindex $made_points 0]
+    dict set near gate [expr {[dict get $near gate] / 0.99}]
+    set far [lindex $made_points 1]
+    dict set far gate [expr {[dict get $far gate] / 1.03}]
+    list [quad_fit::residual_span [list $near $far] $fits gate] \
+        [quad_fit::residual_span [list $far $near] $fits gate]
+} -result {3.0 3.0}
 
-# Interpolation, on fits made up for the purpose; widths out of order
-set made {
-    rows {4}
-    widths {
-        2.0 {gate {per_finger 0.4 per_row 2.0} source {per_finger 1.5 per_row 4.0}}
-        1.0 {gate {per_finger 0.1 per_row 1.0} source {per_finger 0.5 per_row 2.0}}
-        1.2 {gate {per_finger 0.2 per_row 1.0} source {per_finger 0.5 per_row 2.0}}
-    }
+# The rule, on the made-up fit
+set made_fit [dict create device nfet_01v8_lvt units 4 rows 4 width_range {0.63 6.0} device_range {8 24} \
+    cut_steps [quad_fit::cut_steps] families $made_terms]
+
+test quad_fit-at-fitted {at a fitted length, that length's terms for the parity} -body {
+    # 0.25 um, 1.0 um, 2 fingers, 2 contacts: gate 1.0 * 2 - 0.04 * 2 + 0.1 * 4 + 3.2
+    # + 0.36 - 0.02, source 7.8 + 0.4 + 2.0 + 4.0 + 3.1 - 0.2, delay 2.4 + 3.4 + 0.14 + 1.2 - 0.3
+    rounded [quad_fit_rule::at nfet_01v8_lvt 0.25 1.0 2 4 4 $made_fit]
+} -result {gate 5.860000 source 17.100000 delay 6.840000}
+
+test quad_fit-at-parity {three fingers take the odd family} -body {
+    # 0.25 um, 1.0 um, 3 fingers, 2 contacts, odd: gate 3.3 - 0.09 + 0.66 + 3.1 + 0.38 - 0.08
+    rounded [dict filter [quad_fit_rule::at nfet_01v8_lvt 0.25 1.0 3 4 4 $made_fit] key gate]
+} -result {gate 7.270000}
+
+test quad_fit-at-between {halfway between the fitted lengths, the mean of both} -body {
+    # 0.15 um even at 1.0 um, 2 fingers: gate 1.6 - 0.1 + 0.28 + 3.1 + 0.3 - 0.02 = 5.16,
+    # and 5.86 at 0.25 um
+    rounded [dict filter [quad_fit_rule::at nfet_01v8_lvt 0.2 1.0 2 4 4 $made_fit] key gate]
+} -result {gate 5.510000}
+
+test quad_fit-at-quarter {a quarter of the way from 0.15 to 0.25 um} -body {
+    rounded [dict filter [quad_fit_rule::at nfet_01v8_lvt 0.175 1.0 2 4 4 $made_fit] key gate]
+} -result {gate 5.335000}
+
+test quad_fit-at-contacts {the contact count on each side of a step} -body {
+    # 1.305 um holds 2 contacts and 1.31 um 4: gate at 0.25 um, 2 fingers,
+    # 1.0 * 2 - 0.04 * 2 * w + 0.1 * 2 * n + 3.2 + 0.36 * w - 0.01 * n,
+    # 5.9454 and 6.3268
+    list [rounded [dict filter [quad_fit_rule::at nfet_01v8_lvt 0.25 1.305 2 4 4 $made_fit] key gate]] \
+        [rounded [dict filter [quad_fit_rule::at nfet_01v8_lvt 0.25 1.31 2 4 4 $made_fit] key gate]]
+} -result {{gate 5.945400} {gate 6.326800}}
+
+foreach {number arguments reason} {
+    0 {nfet_01v8 0.25 1.0 2 4 4} {the fit covers nfet_01v8_lvt, not 'nfet_01v8'}
+    1 {nfet_01v8_lvt 0.145 1.0 2 4 4} {0.145 um long is outside the fitted 0.15 to 0.25 um}
+    2 {nfet_01v8_lvt 0.255 1.0 2 4 4} {0.255 um long is outside the fitted 0.15 to 0.25 um}
+    3 {nfet_01v8_lvt 0.25 0.625 4 4 4} {0.625 um a finger is outside the fitted 0.63 to 6.0 um}
+    4 {nfet_01v8_lvt 0.25 6.005 1 4 4} {6.005 um a finger is outside the fitted 0.63 to 6.0 um}
+    5 {nfet_01v8_lvt 0.25 0.995 2 4 4} {a device of 7.96 um is outside the fitted 8 to 24 um}
+    6 {nfet_01v8_lvt 0.25 1.005 6 4 4} {a device of 24.12 um is outside the fitted 8 to 24 um}
+    7 {nfet_01v8_lvt 0.25 1.0 2 2 4} {the fit covers 4 units, not '2'}
+    8 {nfet_01v8_lvt 0.25 1.0 2 4 8} {the fit covers 4 rows, not '8'}
+    9 {nfet_01v8_lvt 0.25 1.5um 2 4 4} {width '1.5um' is not a number}
+    10 {nfet_01v8_lvt 0.25 1.502 2 4 4} {width 1.502 um is off the 5 nm grid}
+    11 {nfet_01v8_lvt 0.152 1.0 2 4 4} {length 0.152 um is off the 5 nm grid}
+    12 {nfet_01v8_lvt 0.25 1.0 0 4 4} {'0' is not a count of fingers a unit}
+    13 {nfet_01v8_lvt 0.25 1.0 2.5 4 4} {'2.5' is not a count of fingers a unit}
+    14 {nfet_01v8_lvt long 1.0 2 4 4} {length 'long' is not a number}
+} {
+    test quad_fit-at-refused-$number "refused: $reason" -body {
+        quad_fit_rule::at {*}$arguments $made_fit
+    } -returnCodes error -result "quad_wiring: $reason"
 }
 
-test quad_fit-at-between {between the two nearest widths, not the outer ones} -body {
-    # 1.6 um is halfway from 1.2 to 2.0: gate 0.3 * 16 + 1.5 * 4, source 1.0 * 16 + 3.0 * 4
-    fF [quad_fit::wiring_at 1.6 16 4 $made]
-} -result {gate 10.800000 source 28.000000}
+test quad_fit-at-inside {just inside each bound} -body {
+    lmap arguments {{0.15 1.0 2 4 4} {0.25 0.63 4 4 4} {0.25 6.0 1 4 4} {0.25 1.0 2 4 4}
+            {0.25 1.0 6 4 4}} {
+        catch {quad_fit_rule::at nfet_01v8_lvt {*}$arguments $made_fit}
+    }
+} -result {0 0 0 0 0}
 
-test quad_fit-at-between-low {a quarter of the way from 1.0 to 1.2 um} -body {
-    # gate 0.125 * 32 + 1.0 * 4, source 0.5 * 32 + 2.0 * 4
-    fF [quad_fit::wiring_at 1.05 32 4 $made]
-} -result {gate 8.000000 source 24.000000}
+test quad_fit-at-no-family {a length whose fit has no odd family} -body {
+    set fit $made_fit
+    dict unset fit families 0.25 odd
+    quad_fit_rule::at nfet_01v8_lvt 0.2 1.0 3 4 4 $fit
+} -returnCodes error -result {quad_wiring: no gate fit for odd fingers at 0.25 um}
 
-test quad_fit-at-fitted {at a fitted width, that width's terms} -body {
-    fF [quad_fit::wiring_at 1.2 16 4 $made]
-} -result {gate 7.200000 source 16.000000}
-
-test quad_fit-at-ends {the lowest and the highest fitted width} -body {
-    list [fF [quad_fit::wiring_at 1.0 16 4 $made]] [fF [quad_fit::wiring_at 2.0 16 4 $made]]
-} -result {{gate 5.600000 source 16.000000} {gate 14.400000 source 40.000000}}
-
-test quad_fit-at-below {one grid width under the lowest fitted width} -body {
-    quad_fit::wiring_at 0.995 16 4 $made
-} -returnCodes error -result {quad_wiring: 0.995 um is outside the fitted 1.0 to 2.0 um}
-
-test quad_fit-at-above {one grid width over the highest fitted width} -body {
-    quad_fit::wiring_at 2.005 16 4 $made
-} -returnCodes error -result {quad_wiring: 2.005 um is outside the fitted 1.0 to 2.0 um}
-
-test quad_fit-at-garbled-width {a width that is no number} -body {
-    quad_fit::wiring_at 1.5um 16 4 $made
-} -returnCodes error -result {quad_wiring: width '1.5um' is not a number}
-
-test quad_fit-at-off-grid {a width off the drawing grid} -body {
-    quad_fit::wiring_at 1.502 16 4 $made
-} -returnCodes error -result {quad_wiring: 1.502 um is off the 5 nm grid}
-
-test quad_fit-at-garbled-fingers {fingers that are no count} -body {
-    lmap fingers {16.5 x 0 -16} {catch {quad_fit::wiring_at 1.5 $fingers 4 $made}}
-} -result {1 1 1 1}
-
-test quad_fit-at-rows {a row count the fit does not cover} -body {
-    list [catch {quad_fit::wiring_at 1.5 16 8 $made} message] $message \
-        [catch {quad_fit::wiring_at 1.5 16 four $made}]
-} -result {1 {quad_wiring: the fit covers 4 rows, not '8'} 1}
+test quad_fit-cuts-below {a width under the first contact step} -body {
+    quad_fit_rule::cuts_at 0.5 {{630 2} {1310 4}}
+} -returnCodes error -result {quad_wiring: no contact count at 0.5 um}
 
 # Tolerance
 test quad_fit-judge-inside-low {9.9 % under the measured figure} -body {
@@ -251,34 +341,43 @@ test quad_fit-judge-past-low {10.1 % under the measured figure} -body {
     quad_fit::judge gate 100.0 89.9 0.10
 } -result {gate measured 100.000 fF, fitted 89.900 fF, -10.1 %, past 10 %}
 
-test quad_fit-judge-past-high {10.1 % over the measured figure} -body {
-    quad_fit::judge source 100.0 110.1 0.10
-} -result {source measured 100.000 fF, fitted 110.100 fF, +10.1 %, past 10 %}
+test quad_fit-judge-past-high {10.1 % over the measured figure, in ps} -body {
+    quad_fit::judge delay 100.0 110.1 0.10 ps
+} -result {delay measured 100.000 ps, fitted 110.100 ps, +10.1 %, past 10 %}
 
 test quad_fit-judge-zero {no wiring at all is not within anything} -body {
     quad_fit::judge gate 0.0 0.0 0.10
-} -result {gate measured 0.000 fF, which is no wiring}
+} -result {gate measured 0.000 fF, which is none}
 
-# Writing a fit
-test quad_fit-write {a written fit reads back and interpolates} -body {
-    set points [list [point 16 4 5.0 1.0] [point 32 4 7.0 1.0] [point 48 4 9.0 1.0] \
-        [point 16 4 6.0 2.0] [point 32 4 9.0 2.0] [point 48 4 12.0 2.0]]
+test quad_fit-judge-garbled {a figure that is no number} -body {
+    quad_fit::judge gate {} 1.0 0.10
+} -result {gate has no number to judge (measured '', fitted '1.0')}
+
+# Writing and reading a fit
+proc rule_text {} {
+    set lines [list "namespace eval ::quad_fit_rule {}"]
+    foreach name $quad_fit::rule_procs {
+        lappend lines [quad_fit::proc_text $name]
+    }
+    lappend lines {proc ::quad_wiring_at {args} {tailcall ::quad_fit_rule::at {*}$args}}
+    return [join $lines \n]
+}
+
+test quad_fit-write {a written fit reads back and its rule gives the fit} -body {
+    set fits [quad_fit::fit_families $made_points]
     set directory [scratch]
     set path [file join $directory fit.tcl]
-    quad_fit::write_fit $path $points [quad_fit::fit_widths $points] {}
+    quad_fit::write_fit $path $made_points $fits [quad_fit::cut_steps]
     set fit [quad_fit::read_fit $path]
     set child [interp create -safe]
-    $child eval [join [read_lines $path] \n]
-    # halfway: gate 0.15625 * 32 + 0.75 * 4, source twice that
-    set result [fF [$child eval {quad_wiring_at 1.5 32 4}]]
+    $child eval [quad_fit::read_text $path]
+    set result [rounded [$child eval {quad_wiring_at nfet_01v8_lvt 0.25 1.0 2 4 4}] 4]
     interp delete $child
     set first [lindex [read_lines $path] 0]
-    set wide [lsearch -all -inline -glob [read_lines $path] {*quad_w2000_48*}]
     file delete -force $directory
-    list $first [dict keys [dict get $fit widths]] $result [llength $wide]
-} -result {{# Generated by make devices (tools/quad_fit.tcl); do not edit} {1.0 2.0} {gate 8.000000 source 16.000000} 2}
+    list $first [dict keys [dict get $fit families]] $result
+} -result {{# Generated by make devices (tools/quad_fit.tcl); do not edit} {0.15 0.25} {gate 5.8600 source 17.1000 delay 6.8400}}
 
-# Reading a fit
 proc fit_file {text} {
     set directory [scratch]
     set path [file join $directory fit.tcl]
@@ -287,8 +386,6 @@ proc fit_file {text} {
     file delete -force $directory
     list $status [string map [list $path PATH] $message]
 }
-
-set rule [quad_fit::proc_text quad_fit::wiring_at ::quad_wiring_at]
 
 test quad_fit-read-missing {a fit file that does not exist} -body {
     quad_fit::read_fit [file join $root tests cases wiring_no_such_fit.tcl]
@@ -299,30 +396,53 @@ test quad_fit-read-garbled {a file that is no fit} -body {
 } -returnCodes error -match glob -result {quad_fit: *garbled_brace.tcl does not read*}
 
 test quad_fit-read-made {a whole fit reads} -body {
-    lindex [fit_file "set ::quad_wiring [list $made]\n$rule\n"] 0
-} -result 0
+    lassign [fit_file "set ::quad_wiring [list $made_fit]\n[rule_text]\n"] status fit
+    list $status [dict keys $fit] [dict keys [dict get $fit families]]
+} -result {0 {device units rows width_range device_range cut_steps families} {0.15 0.25}}
 
-test quad_fit-read-no-term {a width without its source terms} -body {
-    fit_file "set ::quad_wiring {rows 4 widths {1.0 {gate {per_finger 0.4 per_row 3.0}}}}\n$rule\n"
-} -result {1 {quad_fit: PATH has no number for source per_finger at 1.0 um}}
+test quad_fit-read-short-terms {a family with a term missing} -body {
+    set fit $made_fit
+    dict set fit families 0.25 odd delay {0.85 0.43 0.42 0.1}
+    fit_file "set ::quad_wiring [list $fit]\n[rule_text]\n"
+} -result {1 {quad_fit: PATH has no 5 numbers for delay, odd fingers at 0.25 um}}
 
-test quad_fit-read-garbled-width {a width that is no number} -body {
-    fit_file "set ::quad_wiring {rows 4 widths {wide {}}}\n$rule\n"
-} -result {1 {quad_fit: PATH has 'wide' among its widths}}
+test quad_fit-read-garbled-term {a term that is no number} -body {
+    set fit $made_fit
+    dict set fit families 0.15 even gate {0.8 -0.05 x 3.1 0.3 -0.01}
+    fit_file "set ::quad_wiring [list $fit]\n[rule_text]\n"
+} -result {1 {quad_fit: PATH has no 6 numbers for gate, even fingers at 0.15 um}}
 
-test quad_fit-read-no-rows {a fit that names no rows} -body {
-    fit_file "set ::quad_wiring {widths {}}\n$rule\n"
-} -result {1 {quad_fit: PATH names no rows}}
+test quad_fit-read-garbled-length {a length that is no number} -body {
+    set fit $made_fit
+    dict set fit families long [dict get $made_fit families 0.25]
+    fit_file "set ::quad_wiring [list $fit]\n[rule_text]\n"
+} -result {1 {quad_fit: PATH has 'long' among its lengths}}
 
-test quad_fit-read-no-rule {a fit without its interpolation proc} -body {
-    fit_file "set ::quad_wiring [list $made]\n"
+test quad_fit-read-no-steps {a fit without its contact steps} -body {
+    fit_file "set ::quad_wiring [list [dict remove $made_fit cut_steps]]\n[rule_text]\n"
+} -result {1 {quad_fit: PATH has no contact steps}}
+
+test quad_fit-read-no-device {a fit that names no device} -body {
+    fit_file "set ::quad_wiring [list [dict remove $made_fit device]]\n[rule_text]\n"
+} -result {1 {quad_fit: PATH names no device}}
+
+test quad_fit-read-no-units {a fit that names no count of units} -body {
+    fit_file "set ::quad_wiring [list [dict remove $made_fit units]]\n[rule_text]\n"
+} -result {1 {quad_fit: PATH names no count of units}}
+
+test quad_fit-read-one-range {a width range of one number} -body {
+    fit_file "set ::quad_wiring [list [dict replace $made_fit width_range 0.63]]\n[rule_text]\n"
+} -result {1 {quad_fit: PATH has no width_range of two numbers}}
+
+test quad_fit-read-no-rule {a fit without its rule} -body {
+    fit_file "set ::quad_wiring [list $made_fit]\n"
 } -result {1 {quad_fit: PATH defines no quad_wiring_at}}
 
-# Committed fit, read in an interpreter of its own as the sizing sources it
+# The committed fit, read in an interpreter of its own as the sizing sources it
 proc committed {script} {
     set child [interp create -safe]
     try {
-        $child eval [join [read_lines $quad_fit::target] \n]
+        $child eval [quad_fit::read_text $quad_fit::target]
         return [$child eval $script]
     } finally {
         interp delete $child
@@ -335,66 +455,133 @@ test quad_fit-committed-first-line {the committed fit names its generator} -body
 
 test quad_fit-committed-points {the committed fit is of the quads the generator lists} -body {
     set fit [quad_fit::read_fit $quad_fit::target]
-    expr {[dict keys [dict get $fit points]] eq
-        [lmap geometry $quad_fit::geometries {quad_fit::name $geometry}]}
+    expr {[dict keys [dict get $fit points]] eq [lmap g [quad_fit::geometries] {quad_fit::name $g}]}
 } -result 1
 
 test quad_fit-committed-rule {the committed rule is the generator's} -body {
-    expr {[committed {info body ::quad_wiring_at}] eq [info body quad_fit::wiring_at]
-        && [committed {info args ::quad_wiring_at}] eq [info args quad_fit::wiring_at]}
-} -result 1
+    lmap name $quad_fit::rule_procs {
+        expr {[committed [list info body $name]] eq [info body $name]
+            && [committed [list info args $name]] eq [info args $name]}
+    }
+} -result {1 1 1 1}
 
-test quad_fit-committed-fitted-width {at a fitted width the rule gives that width's fit} -body {
+test quad_fit-committed-ranges {the committed ranges and steps are the generator's} -body {
+    set fit [quad_fit::read_fit $quad_fit::target]
+    list [expr {[dict get $fit width_range] eq $quad_fit::width_range}] \
+        [expr {[dict get $fit device_range] eq $quad_fit::device_range}] \
+        [expr {[dict get $fit cut_steps] eq [quad_fit::cut_steps]}] \
+        [dict get $fit units] [dict get $fit rows] [dict keys [dict get $fit families]]
+} -result {1 1 1 4 4 {0.15 0.25}}
+
+test quad_fit-committed-residuals {the rule gives each point its measured figure less its residual} -body {
     set fit [quad_fit::read_fit $quad_fit::target]
     set misses {}
-    dict for {width figures} [dict get $fit widths] {
-        set result [committed [list quad_wiring_at $width 32 4]]
-        foreach figure {gate source} {
-            set expected [quad_fit::predict [dict get $figures $figure] 32 4]
-            if {abs([dict get $result $figure] - $expected) > 1e-9} {
-                lappend misses "$width $figure"
+    dict for {name point} [dict get $fit points] {
+        set result [committed [list quad_wiring_at nfet_01v8_lvt [dict get $point l] [dict get $point w] \
+            [dict get $point f] 4 4]]
+        foreach figure {gate source delay} {
+            set fitted [expr {[dict get $point $figure] - [dict get $point ${figure}_residual]}]
+            if {abs([dict get $result $figure] - $fitted) > 2e-3} {
+                lappend misses "$name $figure"
             }
         }
     }
     set misses
 } -result {}
 
-test quad_fit-holdout-unused {the holdout is not a fitted quad} -body {
-    set fit [quad_fit::read_fit $quad_fit::target]
-    expr {[quad_fit::name $quad_fit::holdout] in [dict keys [dict get $fit points]]}
-} -result 0
+# Holdouts and the quad bench's own point, drawn, extracted and run once
+namespace eval quad_fit_test {
+    variable bench_geometry {0.25 1.0 2}
+    variable points {}
+}
 
-test quad_fit-holdout-between {the holdout's width lies strictly between fitted widths} -body {
-    set fit [quad_fit::read_fit $quad_fit::target]
-    set widths [lsort -real [dict keys [dict get $fit widths]]]
-    set width [lindex $quad_fit::holdout 0]
-    list [expr {$width in $widths}] [expr {$width > [lindex $widths 0]}] \
-        [expr {$width < [lindex $widths end]}]
-} -result {0 1 1}
-
-# Holdout, drawn and extracted once, against the committed rule
-proc holdout {} {
-    global holdout_point
-    if {![info exists holdout_point]} {
-        set holdout_point [lindex [quad_fit::run [list $quad_fit::holdout] quad_fit_holdout] 0]
+proc quad_fit_test::points {} {
+    variable points
+    variable bench_geometry
+    if {$points eq ""} {
+        set points [quad_fit::run [concat $quad_fit::holdouts [list $bench_geometry]] \
+            quad_fit_holdout]
     }
-    return $holdout_point
+    return $points
 }
 
-proc holdout_judge {figure} {
-    set point [holdout]
-    set predicted [committed [list quad_wiring_at [lindex $quad_fit::holdout 0] \
-        [dict get $point fingers] [dict get $point rows]]]
+proc quad_fit_test::point {name} {
+    foreach point [points] {
+        if {[dict get $point name] eq $name} {
+            return $point
+        }
+    }
+    error "no point $name"
+}
+
+proc quad_fit_test::judge {geometry figure} {
+    set point [point [quad_fit::name $geometry]]
+    set fitted [committed [list quad_wiring_at nfet_01v8_lvt {*}$geometry 4 4]]
     quad_fit::judge "[dict get $point name] $figure" [dict get $point $figure] \
-        [dict get $predicted $figure] $quad_fit::tolerance
+        [dict get $fitted $figure] $quad_fit::tolerance [expr {$figure eq "delay" ? "ps" : "fF"}]
 }
 
-test quad_fit-holdout-gate {gate-net wiring of the holdout against the fit} -body {
-    holdout_judge gate
-} -result {}
+foreach holdout $quad_fit::holdouts {
+    foreach figure {gate source delay} {
+        test quad_fit-holdout-[string range [quad_fit::name $holdout] 9 end]-$figure \
+            "$figure of the holdout [quad_fit::name $holdout] against the fit" -body {
+            quad_fit_test::judge $holdout $figure
+        } -result {}
+    }
+}
 
-test quad_fit-holdout-source {source-net wiring of the holdout against the fit} -body {
-    holdout_judge source
-} -result {}
+# The fit's delay against the quad bench and its post on the same extracted
+# netlist: the fitted point of the cross_quad test cell's geometry, renamed
+# to cross_quad, in the bench's deck at its row's conditions
+proc quad_fit_test::bench_delays {} {
+    variable bench_geometry
+    global root
+    set name [quad_fit::name $bench_geometry]
+    points
+    set work [scratch]
+    try {
+        set text [quad_fit::read_text [file join $root build extracted $name.spice]]
+        set renamed [regsub -all -nocase "(\\.subckt\\s+)$name\\M" $text {\1cross_quad}]
+        if {$renamed eq $text} {
+            error "no subcircuit $name in its extracted netlist"
+        }
+        set netlist [file join $work cross_quad.spice]
+        quad_fit::write_text $netlist $renamed
+        set deck [spice::deck "quad bench on $name" [list $netlist] \
+            [spice::body [file join $root benches primitives quad.sp]] tt 1.8 \
+            [spice::row_params $root quad]]
+        set result [spice::run [file join $work bench] $deck]
+        if {[dict get $result status] != 0} {
+            error "the quad bench failed: [dict get $result log]"
+        }
+        set here [pwd]
+        cd $root
+        try {
+            set output [exec env SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=[file join $work bench] \
+                tclsh benches/lib/gate_delay.tcl cross_quad xdut3 inp=cinp inn=cinn 2>@1]
+        } finally {
+            cd $here
+        }
+        return [spice::figures [dict create status 0 log $output] gate_delay_ps 2]
+    } finally {
+        file delete -force $work
+    }
+}
+
+test quad_fit-bench-delay {the fit's delays of inp and inn are the quad bench's within 1 %} -body {
+    set point [quad_fit_test::point [quad_fit::name $quad_fit_test::bench_geometry]]
+    lassign [quad_fit_test::bench_delays] inp inn
+    list [spice::within [dict get $point delay_inp] $inp 0.01] \
+        [spice::within [dict get $point delay_inn] $inn 0.01]
+} -result {ok ok}
+
+test quad_fit-bench-committed {the committed point of that geometry is this run's within 1 %} -body {
+    set name [quad_fit::name $quad_fit_test::bench_geometry]
+    set fit [quad_fit::read_fit $quad_fit::target]
+    set point [quad_fit_test::point $name]
+    lmap figure {gate source delay} {
+        spice::within [dict get $fit points $name $figure] [dict get $point $figure] 0.01
+    }
+} -result {ok ok ok}
 
 cleanupTests

@@ -27,7 +27,7 @@ make          # draw every cell into build/ and sign off
 make test     # the own tests, the same build and sign-off, then the layout check
 ```
 
-`make devices` regenerates `blocks/gilbert_pd/quad_wiring.tcl`, the cross-quad wiring fit that the block's sizing reads.
+`make devices` regenerates `blocks/gilbert_pd/quad_wiring.tcl`, the cross-quad wiring fit (gate and source wiring, gate delay at 500 MHz) that the block's sizing reads.
 
 The own tests run from `tests/all.tcl`, which ends with `tcltest: N passed, M failed`. A test that fails or is skipped (by a constraint or a `-match` filter) fails the run, unless `signoff/pending` lists it as `kindred:miss:NAME`, and a listed test that passes fails the run until its row is removed. `make test` prints the sign-off's verdict line and ends with the layout check's last line. `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints the pending list.
 
@@ -38,7 +38,7 @@ The own tests run from `tests/all.tcl`, which ends with `tcltest: N passed, M fa
 | `lib/kindred/` | the Tcl package: parameters, rules, row drawer, rings, primitives |
 | `cells/` | one dict and one schematic a cell |
 | `tools/build.tcl` | batch entry that turns a dict into `build/mag/NAME.mag` and `build/gds/NAME.gds` |
-| `tools/quad_fit.tcl`, `tools/wiring.tcl` | `make devices`: draws and extracts cross-quads of several sizes and fits their wiring capacitance for the block's sizing |
+| `tools/quad_fit.tcl`, `tools/wiring.tcl` | `make devices`: draws and extracts cross-quads over the lengths, finger widths and finger counts the sizing may choose, and fits their wiring capacitance and gate delay |
 | `blocks/gilbert_pd/` | the detector's inputs to its sizing, so far the generated quad wiring fit |
 | `check/` | the matched-group layout check, run by `make check-layout` |
 | `benches/primitives/` | ngspice decks that `signoff` runs on the extracted cells |
