@@ -1067,7 +1067,7 @@ fitted. None has a fitted width, three are at 0.2 um, between the fitted
 lengths, two take 10 and 12 contacts a region, which no fitted quad has,
 and both finger parities are among them. ``tests/quad_fit.test`` draws,
 extracts and runs them and holds each figure within 10 % of the committed
-fit. ``make devices`` on the tree of commit ``FITCOMMIT`` (159 s on 8
+fit. ``make devices`` on the tree of commit ``a1dcc57`` (159 s on 8
 cores, the holdouts included) gave:
 
 .. list-table::
