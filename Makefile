@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 MAGS := $(CELLS:%=build/mag/%.mag)
 LIB := $(wildcard lib/kindred/*.tcl)
 
-.PHONY: all cells signoff check-layout devices test tests clean
+.PHONY: all cells signoff signoff-primitives signoff-gilbert_pd check-layout devices device-table sizing test tests clean
 .DELETE_ON_ERROR:
 
 all: cells signoff
@@ -24,10 +24,19 @@ build/mag/%.mag: cells/%.tcl $(LIB) tools/build.tcl
 
 # SIGNOFF OPEN passes the gate only because every open item is a row of
 # signoff/pending, which CI prints. Only SIGNOFF PASS is signed off.
-signoff: cells
+signoff: signoff-primitives signoff-gilbert_pd
+
+signoff-primitives: cells
 	@signoff run signoff/primitives.toml >build/signoff-primitives.txt 2>&1; \
 		status=$$?; cat build/signoff-primitives.txt; \
 		[ $$status -eq 0 ] && tail -n 1 build/signoff-primitives.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+
+# The block has no layout yet, so its rows run on the schematic
+signoff-gilbert_pd: signoff-primitives
+	@mkdir -p build
+	@signoff run signoff/gilbert_pd.toml >build/signoff-gilbert_pd.txt 2>&1; \
+		status=$$?; cat build/signoff-gilbert_pd.txt; \
+		[ $$status -eq 0 ] && tail -n 1 build/signoff-gilbert_pd.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # The layout check is not part of the build, so that a layout failing it
 # still reaches extraction and the benches.
@@ -40,8 +49,16 @@ check-layout: cells
 		[ $$status -eq 0 ] && tail -n 1 build/check-layout.txt | grep -q '^layout check: PASS'
 
 # The cross-quad's wiring fit for the block's sizing, drawn and extracted anew
-devices:
+devices: device-table
 	PDK_ROOT=$(PDK_ROOT) tclsh tools/quad_fit.tcl
+
+# The device table for the block's sizing, from single kit devices
+device-table:
+	PDK_ROOT=$(PDK_ROOT) tclsh tools/devices.tcl
+
+# The block's sizes and operating point from the device table and the wiring fit
+sizing:
+	tclsh blocks/gilbert_pd/sizing.tcl
 
 tests:
 	tclsh tests/all.tcl
