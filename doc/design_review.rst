@@ -29,7 +29,11 @@ row-less ``pair_cin`` bench), the gate delay method (printed by the
 ``quad`` bench), the cross-quad wiring fit of ``make devices``, the
 validator and build tests, eleven cross-quad variants through DRC, LVS and
 the layout check, and the matched-group layout check (``make
-check-layout``) with its cases. The
+check-layout``) with its cases, and the Gilbert-cell phase detector on its
+schematic: the device table, the sizing script, the ``phase`` and ``cin``
+benches with their method tests, and ``signoff run
+signoff/gilbert_pd.toml``, which ends with ``SIGNOFF OPEN`` until the
+block is drawn. The
 cells are ``guard_ring_ptap``, ``guard_ring_ntap``,
 ``diff_pair_interdigitated``, ``diff_pair_single_finger``,
 ``diff_pair_centroid``, ``diff_pair_minimum``, ``diff_pair_long``,
@@ -73,8 +77,12 @@ First review
        with gate-source voltages at the real source-bulk voltages, subtracts
        the input-1 peak and keeps 50 mV on the tail mirror at ss, -10 C and
        1.62 V.
-     - Not covered yet. A sizing test against an op-point run at ss, -10 C
-       and 1.62 V, and the ``gain`` row at every corner.
+     - ``sizing-headroom-tail`` and ``sizing-headroom-pair`` in
+       ``tests/sizing.test`` hold the sizing script's tail-mirror and
+       lower-pair margins against an operating-point run of the schematic
+       at ss, -10 C and 1.62 V within 20 mV, and ``sizing-headroom-met``
+       checks both above their floors there. The ``gain`` row is met on the
+       schematic at every corner. The script chose a 1.24 V common mode.
    * - R3
      - The bench methods needed 325 to 560 transients, about 27 to 47
        minutes of benches on 2 cores, and CI would have passed 60 minutes
@@ -96,8 +104,11 @@ First review
        steps, with a failure outside 30 to 150 degrees. The ``phase`` bench
        then errors out and the ``mismatch`` bench prints ``in_window = 0``
        for that sample.
-     - Not covered yet. A bench-method test with a known zero at 99 degrees
-       and one with no crossing, and the ``halved_quad_device`` fault.
+     - In part. ``tests/phase_bench.test`` reads 99 degrees from a
+       multiplier stand-in whose input 2 lags 9 degrees, fails one with no
+       crossing and one with its outputs swapped, and holds the bracket's
+       and the secant window's edges. The ``halved_quad_device`` fault is
+       not planted yet (``kindred:fault:halved_quad_device``).
    * - R5
      - At the planning point (mean 91.9, sigma 1.42 degrees) 7 % of samples
        fall outside 86 to 94 degrees, so a 40-sample run holds 38 inside
@@ -106,8 +117,12 @@ First review
      - Size for \|mean - 90\| + 2.1 sigma of at most 4 degrees after
        extraction, aiming at a mean within 0.5 degree and a sigma of at most
        1.2 degrees. The gate resistor is tuned at 1.62 V as well as 1.8 V.
-     - Not covered yet. The ``mc_yield`` row, and ``make mc500`` for the
-       sigma.
+     - In part. The sizing script sizes for the figure and predicts a
+       sigma of 0.93 degree at 1.62 V. A 40-sample run of the ``phase``
+       bench on the schematic gave a mean of 89.29 and a sigma of 1.06
+       degrees (the block's guide names the run). The ``mc_yield`` row
+       waits for the ``mismatch`` bench, and ``make mc500`` is not written
+       yet.
    * - R6
      - Halving a quad device through its sizes unbalances the group, so the
        validator or the layout check stops it before ``spec:zero_phase`` is
@@ -174,7 +189,11 @@ First review
      - Moderate, not reproduced
      - The sizing script estimates both temperature terms, and the ``drift``
        bench on the extracted netlist decides.
-     - Not covered yet. The ``zero_phase_drift`` row.
+     - In part. The sizing script integrates the common-source nodes at
+       -10, 27 and 85 C and predicts 0.41 degree on the schematic at tt,
+       against 0.30 degree from the ``phase`` bench at tt_cold, tt and
+       tt_hot (``sizing-drift-tt``). The ``zero_phase_drift`` row waits for
+       the ``drift`` bench.
    * - R11
      - Every corner sits at 1.8 V, which suggested that the mismatch row ran
        there. The row's ``at`` sets ``vdd = 1.62``, and a trial showed that
@@ -346,8 +365,11 @@ Review of the block plan
        counts. The trial measured 52.3 fF at a 16/0.25 quad.
      - The sizing script budgets each input at ff, which caps the quad
        area.
-     - Not covered yet. The ``cin`` bench's method test, the sizing
-       script's prediction and the ``input_capacitance`` row.
+     - ``tests/gilbert_cin.test`` reads 20 fF to ground and 10 fF across
+       the port as 40 fF at ``in2_p``. ``sizing-cin-tt`` holds the sizing
+       script's prediction against the ``cin`` bench, and the
+       ``input_capacitance`` row is met on the schematic at every corner
+       (39.8 fF at worst). The row after extraction waits for the layout.
    * - B2
      - The patched copy without the lower pair's ring passes DRC, LVS and
        every bench, and only ``make check-layout`` catches it.
@@ -390,17 +412,39 @@ Review of the block plan
        row.
      - The capacitance is taken from the current into the port, drift and
        supply shift are spans, and each method is tested in both orders.
-     - Not covered yet (``kindred:block:gilbert_pd``).
+     - In part. The ``cin`` bench stops on a capacitance that is not
+       positive (an inductive and an open input in
+       ``tests/gilbert_cin.test``) and is read with 30 and 70 fF in both
+       orders. The drift and supply-shift spans come with their benches
+       (``kindred:block:gilbert_pd``).
    * - B6
      - The ``phase`` bench runs 7 transients, not 5, and the extracted
        block carries every finger.
      - The counts are corrected and one extracted transient is timed first.
-     - Not covered yet (``kindred:block:gilbert_pd``).
+     - In part. The ``phase`` bench runs seven transients (checked in
+       ``tests/phase_bench.test``), and its step and period counts were set
+       by a run at twice each. No extracted transient exists yet
+       (``kindred:block:gilbert_pd``).
    * - B7
      - A group outline of an odd width has its centre on a half step, so
        straps between groups cannot mirror about both centres.
      - The drawer pads every ring to an even width.
      - Not built yet. The block layout comes with ``kindred:block:gilbert_pd``.
+   * - R10, reproduced
+     - At the real input levels the planning trial found the compensated
+       zero drifting 0.66, 1.27 and 1.76 degrees for 8/0.25, 16/0.25 and
+       24/0.25 quads, so the drift row binds the quad size with the input
+       capacitance.
+     - The sizing script estimates both temperature terms, and the
+       ``drift`` row decides.
+     - In part. The script's drift comes from the common-source nodes
+       integrated at each temperature and the gate resistor at its
+       temperature, 0.41 degree on the schematic at tt against 0.30 from
+       the ``phase`` bench (``sizing-drift-tt``). A plain C/gm estimate
+       gave three times the schematic's temperature coefficient, which is
+       why the script integrates. ngspice keeps the res_xhigh_po body
+       flat over temperature, so in simulation only the resistor's ends
+       drift. The ``zero_phase_drift`` row waits for the ``drift`` bench.
 
 Review of the third-round changes
 ---------------------------------
@@ -423,10 +467,13 @@ Review of the third-round changes
        ``sb`` together (library guide, Cross-quad), and ``make devices``
        fits the source-net wiring by length, finger width and fingers for
        the sizing (``blocks/gilbert_pd/quad_wiring.tcl``, held against six
-       unfitted quads in ``tests/quad_fit.test``). Not covered yet: the
+       unfitted quads in ``tests/quad_fit.test``). The sizing script adds half
+       the fitted source wiring to each common-source node in its extracted
+       estimate, which moves the zero by -1.9 degrees at the chosen 12/0.25
+       quad and is cancelled by the gate resistor. Not covered yet: the
        sizing's predicted drift against the ``drift`` bench, and the
-       ``zero_phase_drift`` row after extraction (pending rows
-       ``kindred:study:sizing`` and ``gilbert_pd:spec:zero_phase_drift``).
+       ``zero_phase_drift`` row after extraction (pending row
+       ``gilbert_pd:spec:zero_phase_drift``).
    * - C2
      - A wiring ratio taken from one finger geometry does not carry to
        another.
@@ -436,10 +483,12 @@ Review of the third-round changes
        part, each with a width and a contact term, for each length and
        finger parity of four-row quads, and ``tests/quad_fit.test`` holds
        six quads that the fit did not use within 10 % (at most 1.4 % on
-       either net; library guide, Wiring fit). Not covered yet: the
-       sizing's predicted input capacitance against the ``cin`` bench on
-       the extracted block (pending rows ``kindred:study:sizing`` and
-       ``gilbert_pd:spec:input_capacitance``).
+       either net; library guide, Wiring fit). The sizing script budgets
+       input 2 with the fitted gate wiring and 3 fF of straps (48.7 fF at
+       worst for the chosen quad), and its schematic prediction is held
+       against the ``cin`` bench (``sizing-cin-tt``). Not covered yet: the
+       prediction against the ``cin`` bench on the extracted block (pending
+       row ``gilbert_pd:spec:input_capacitance``).
    * - C3
      - The block's quad and the primitive test cell would both be written
        to ``build/mag/cross_quad.mag``.
@@ -499,9 +548,11 @@ Review of the fourth-round changes
        Gate delay). The wiring fit gives the delay, averaged over both
        inputs, and ``quad_fit-bench-delay`` in ``tests/quad_fit.test``
        holds the fit's AC run within 1 % of the ``quad`` bench and its
-       post on the same extracted quad. Not covered yet: the sizing's
-       zero against the ``phase`` bench (pending rows
-       ``kindred:study:sizing`` and ``gilbert_pd:spec:zero_phase``).
+       post on the same extracted quad. The sizing script subtracts the
+       fitted delay (9.81 ps for the chosen quad) from what the gate
+       resistor supplies, and its schematic zero is held against the
+       ``phase`` bench (``sizing-zero-tt``). Not covered yet: the zero on
+       the extracted block (pending row ``gilbert_pd:spec:zero_phase``).
    * - C8
      - The wiring fit has no length and misses at odd finger counts.
      - The fit spans the device table's lengths, odd and even fingers and

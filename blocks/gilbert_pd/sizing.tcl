@@ -475,11 +475,6 @@ proc sizing::corner {name} {
     return [dict get $limits corners $name]
 }
 
-# Resistor corner that signoff pairs with each process
-proc sizing::res_process {process} {
-    return $process
-}
-
 # Operating point
 
 # DC levels with the inputs at vcm and the quad balanced
@@ -513,7 +508,7 @@ proc sizing::operating_point {design corner} {
     }
     set load 0.0
     if {[dict exists $design load]} {
-        set load [expr {[resistance [res_process $process] $temp [dict get $design load width] \
+        set load [expr {[resistance $process $temp [dict get $design load width] \
             [dict get $design load length]] / [dict get $design load units]}]
     }
     set v_tail 0.3
@@ -587,8 +582,7 @@ proc sizing::quad_grid {design corner} {
                     + ([current $upper $w3 [expr {$gate - $vs + $h}] [expr {max(0.0, $vs - $h)}] [expr {$drain - $vs + $h}]]
                     - [current $upper $w3 [expr {$gate - $vs - $h}] [expr {max(0.0, $vs + $h)}] [expr {$drain - $vs - $h}]]) / (2.0 * $h)}]
             }
-            lappend row [list [expr {$ia - $ib}] [expr {(($ja - $jb) - ($ia - $ib)) / $step}] \
-                $conductance $vs]
+            lappend row [list [expr {$ia - $ib}] [expr {(($ja - $jb) - ($ia - $ib)) / $step}] $conductance]
         }
         lappend rows $row
     }
@@ -597,7 +591,7 @@ proc sizing::quad_grid {design corner} {
     return $result
 }
 
-# Quantity q (0 split, 1 offset slope, 2 conductance, 3 source voltage) of the quad pair at
+# Quantity q (0 split, 1 offset slope, 2 conductance) of the quad pair at
 # period index i and tail current, by the symmetry of the quarter grid
 proc sizing::quad_at {grid index current q} {
     variable points
@@ -614,9 +608,9 @@ proc sizing::quad_at {grid index current q} {
     set row [lindex [dict get $grid rows] $index]
     set levels [dict get $grid levels]
     set values [lmap cell $row {lindex $cell $q}]
-    # the split and its slope vanish with the current; the conductance and
-    # the source voltage are held at their lowest level below it
-    if {$q >= 2} {
+    # the split and its slope vanish with the current; the conductance is
+    # held at its lowest level below it
+    if {$q == 2} {
         return [interpolate $levels $values [expr {max([lindex $levels 0], $current)}]]
     }
     set xs [linsert $levels 0 0.0]
@@ -646,7 +640,7 @@ proc sizing::pair_wave {design corner} {
         set angle [expr {2.0 * acos(-1) * ($i + 0.5) / $points}]
         set swing [expr {$in1_amplitude / 2.0 * sin($angle)}]
         lassign [pair $lower $w1 [expr {$vcm + $swing}] [expr {$vcm - $swing}] $tail $drain] - i1 i2
-        lappend wave [list $i1 $i2 $swing]
+        lappend wave [list $i1 $i2]
     }
     set v_tail [dict get $op v_tail]
     set gm [transconductance $lower $w1 [expr {$vcm - $v_tail}] $v_tail [expr {$drain - $v_tail}]]
@@ -656,49 +650,24 @@ proc sizing::pair_wave {design corner} {
 }
 
 # Averaged differential output current at a lag of input 1 (in steps of
-# the grid) and its first-order errors: the slope against each quad pair's
-# offset, the current that a capacitance on the common-source nodes draws as
-# they follow the quasi-static waveform (per farad), and the current that
-# the lower pair's gate-drain capacitance injects (per farad)
+# the grid), and its slope against each quad pair's offset
 proc sizing::averages {design corner shift} {
     variable points
-    variable frequency
     set grid [quad_grid $design $corner]
     set wave [dict get [pair_wave $design $corner] wave]
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set step [expr {2.0 * acos(-1) / $points}]
-    set levels [dict get $grid levels]
-    set delta [expr {[lindex $levels 0] * 0.25}]
     set output 0.0
     set slope_ab 0.0
     set slope_cd 0.0
-    set node 0.0
-    set inject 0.0
     for {set i 0} {$i < $points} {incr i} {
-        lassign [lindex $wave [expr {($i - $shift) % $points}]] i1 i2 v1
-        lassign [lindex $wave [expr {($i - $shift - 1) % $points}]] i1_before i2_before v1_before
-        lassign [lindex $wave [expr {($i - $shift + 1) % $points}]] i1_after i2_after v1_after
-        set before [expr {$i - 1}]
-        set after [expr {$i + 1}]
-        set va_rate [expr {([quad_at $grid $after $i1_after 3] - [quad_at $grid $before $i1_before 3])
-            * $omega / (2.0 * $step)}]
-        set vb_rate [expr {([quad_at $grid $after $i2_after 3] - [quad_at $grid $before $i2_before 3])
-            * $omega / (2.0 * $step)}]
-        set v1_rate [expr {($v1_after - $v1_before) * $omega / (2.0 * $step)}]
-        set split_ab [expr {([quad_at $grid $i [expr {$i1 + $delta}] 0]
-            - [quad_at $grid $i [expr {$i1 - $delta}] 0]) / (2.0 * $delta)}]
-        set split_cd [expr {([quad_at $grid $i [expr {$i2 + $delta}] 0]
-            - [quad_at $grid $i [expr {$i2 - $delta}] 0]) / (2.0 * $delta)}]
+        lassign [lindex $wave [expr {($i - $shift) % $points}]] i1 i2
         set output [expr {$output + [quad_at $grid $i $i1 0] - [quad_at $grid $i $i2 0]}]
         set slope_ab [expr {$slope_ab + [quad_at $grid $i $i1 1]}]
         set slope_cd [expr {$slope_cd + [quad_at $grid $i $i2 1]}]
-        set node [expr {$node + $split_ab * $va_rate - $split_cd * $vb_rate}]
-        # in1_n moves opposite to in1_p
-        set inject [expr {$inject + $split_ab * ($va_rate - $v1_rate) - $split_cd * ($vb_rate + $v1_rate)}]
     }
     return [dict create output [expr {$output / $points}] slope_ab [expr {$slope_ab / $points}] \
-        slope_cd [expr {$slope_cd / $points}] node [expr {$node / $points}] inject [expr {$inject / $points}]]
+        slope_cd [expr {$slope_cd / $points}]]
 }
+
 
 # Gain in A/rad, from the averaged output at 90 +/- one grid step
 proc sizing::gain {design corner} {
@@ -735,8 +704,8 @@ proc sizing::device_caps {design corner} {
 proc sizing::gate_resistor {design corner} {
     dict with corner {}
     set gate [dict get $design gate]
-    set unit [resistance [res_process $process] $temp [dict get $gate width] [dict get $gate length]]
-    set body [res_cap [res_process $process] $temp [dict get $gate width] [dict get $gate length]]
+    set unit [resistance $process $temp [dict get $gate width] [dict get $gate length]]
+    set body [res_cap $process $temp [dict get $gate width] [dict get $gate length]]
     return [list [expr {$unit / [dict get $gate units]}] [expr {$body * [dict get $gate units]}]]
 }
 
