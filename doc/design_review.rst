@@ -445,6 +445,12 @@ Review of the block plan
        why the script integrates. ngspice keeps the res_xhigh_po body
        flat over temperature, so in simulation only the resistor's ends
        drift. The ``zero_phase_drift`` row waits for the ``drift`` bench.
+   * - R10, conditions
+     - With the model card's body coefficient acting and a constant
+       reference, the schematic fails the drift row at ss.
+     - The detector's guide names a PTAT reference and gives both
+       conditions with each drift figure.
+     - ``zero_phase_drift`` stays pending.
 
 Review of the third-round changes
 ---------------------------------

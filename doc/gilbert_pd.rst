@@ -32,13 +32,17 @@ a later release.
      - load resistor nodes
    * - ``ibias``
      - input
-     - 20 uA reference current into the tail mirror's diode device
+     - reference current into the tail mirror's diode device, 20 uA at
+       27 C, proportional to absolute temperature (PTAT)
    * - ``vdd``, ``vss``
      - supply
      - 1.8 V nominal
 
-Both input ports sit at ``vcm_in``, because the line is DC-coupled. The
-sizing script sets ``vcm_in`` and writes it to
+By the kit's model card, the gate resistors' body resistance falls as the
+temperature rises, and with it input 2's delay and the zero. The zero rises
+with the tail current, so a PTAT reference offsets that fall. Both input
+ports sit at ``vcm_in``, because the line is DC-coupled. The sizing script
+sets ``vcm_in`` and writes it to
 ``blocks/gilbert_pd/operating_point.spice``, which every bench includes.
 
 Schematic
@@ -255,7 +259,10 @@ requires to lie 1 degree inside the 88 to 92 degree row.
 *Drift.* The same integration runs at -10, 27 and 85 C at tt, ss and ff
 with every device figure at its temperature, and the span of each process
 is the drift. The quad's current and capacitance and the resistor's ends
-carry the temperature terms; the resistor body has none in simulation.
+carry the temperature terms. The script's drift figures are taken with a
+constant 20 uA reference and with the resistor body's temperature
+coefficient dropped, as ngspice simulates the kit. With that coefficient
+acting and a constant reference, the schematic fails the drift row at ss.
 
 *Input capacitance.* Input 2 sees half the gate resistor's body and the
 gate node through the resistor, :math:`C_g / (1 + (\omega R_g C_g)^2)`. It
@@ -405,7 +412,10 @@ core):
 
 The margins are at 1.62 V. The predicted drift is 0.41 degree on the
 schematic at tt and 0.53 degree on the extracted estimate (ss, the worst
-process). The predicted sigma of the zero at 1.62 V is 0.93 degree (quad
+process), both with a constant 20 uA reference and the resistor body's
+temperature coefficient dropped, as ngspice simulates the kit. With that
+coefficient acting and a constant reference, the schematic fails the drift
+row at ss. The predicted sigma of the zero at 1.62 V is 0.93 degree (quad
 0.81, loads 0.43, gate resistors 0.11), and with the extracted mean at
 89.99 degrees the mismatch figure is 1.97 degrees.
 
@@ -414,7 +424,9 @@ Benches
 
 The benches follow the Benches section of the plan. They instantiate
 ``gilbert_pd``, include ``operating_point.spice`` and feed the reference
-current from the supply source, so the supply current includes it.
+current from the supply source, so the supply current includes it. They
+feed a constant 20 uA at every temperature, and so did every run reported
+in this guide.
 
 ``benches/gilbert_pd/phase.sp`` drives input 2 at 0.3 V and input 1 at
 0.181 V differential amplitude, both at 500 MHz around ``vcm_in``, with
@@ -519,7 +531,10 @@ Both inputs of a port read alike to the printed digits. Against the
 script's predictions at tt the zero is 0.18 degree lower, the gain 6.5 %
 lower, the supply current 1.3 % lower and input 2's capacitance 0.6 %
 lower. The span over -10, 27 and 85 C at tt is 0.30 degree against the
-predicted 0.41. ``tests/sizing.test`` holds each of these against its
+predicted 0.41, both with a constant 20 uA reference and the resistor
+body's temperature coefficient dropped, as ngspice simulates the kit. With
+that coefficient acting and a constant reference, the schematic fails the
+drift row at ss. ``tests/sizing.test`` holds each of these against its
 prediction, closely enough to catch a factor of 2 or a sign, and the
 lower pair's and tail mirror's margins at ss, -10 C and 1.62 V against an
 operating-point run within 20 mV. The stretch row ``zero_phase_corners``

@@ -694,11 +694,11 @@ cascode row first, so ``{KCCK ORRO}`` reads as it is drawn. C and K take
 their gates from a bias net of their own, and C stands on R's drain and K
 on O's. The reference input is C's drain, which also drives the mirror
 gates. This is the low-voltage cascode, in which the bias sets R's and O's
-drain voltage and the cascodes hold the two equal, so the ratio does not
-depend on where the output sits. In the cascode row C and K have no net in
-common, so the planner breaks it into three islands, ``K``, ``CC`` and
-``K``, mirrored about the axis (Design review of the architecture, R14),
-each with its own end dummies.
+drain voltage and the cascodes hold the two equal, so the ratio moves
+little with the output while the cascodes stay saturated. In the cascode
+row C and K have no net in common, so the planner breaks it into three
+islands, ``K``, ``CC`` and ``K``, mirrored about the axis (Design review
+of the architecture, R14), each with its own end dummies.
 
 .. list-table::
    :header-rows: 1
